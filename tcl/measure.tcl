@@ -1,0 +1,331 @@
+package require Tcl 8.6
+package provide measure 1.0
+
+namespace eval measure {
+    namespace export dac_linearity count_pulses pulse_widths first_crossing \
+        worst max_abs min_abs read_wrdata search_rule root
+    variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
+}
+
+proc measure::Numbers {values what} {
+    variable number
+    foreach value $values {
+        if {![regexp $number [string trim $value]]} {
+            error "measure: $what holds \"$value\", not a number"
+        }
+    }
+    return $values
+}
+
+proc measure::Waveform {times values} {
+    Numbers $times times
+    Numbers $values values
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "measure: a waveform needs two samples or more"
+    }
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {$time < $previous} {
+            error "measure: time runs backwards at $time"
+        }
+        set previous $time
+    }
+}
+
+# every crossing of level as {time rise|fall}, by linear interpolation
+proc measure::Crossings {times values level} {
+    set found {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$v0 < $level && $v1 >= $level} {
+            set direction rise
+        } elseif {$v0 >= $level && $v1 < $level} {
+            set direction fall
+        } else {
+            set t0 $t1
+            set v0 $v1
+            continue
+        }
+        set time [expr {$t0 + ($level - $v0) * ($t1 - $t0) / double($v1 - $v0)}]
+        lappend found [list $time $direction]
+        set t0 $t1
+        set v0 $v1
+    }
+    return $found
+}
+
+proc measure::InWindow {time from to} {
+    expr {($from eq "" || $time >= $from) && ($to eq "" || $time <= $to)}
+}
+
+proc measure::first_crossing {times values level direction {from {}}} {
+    Waveform $times $values
+    Numbers [list $level] level
+    if {$direction ni {rise fall either}} {
+        error "measure: direction is rise, fall or either, not \"$direction\""
+    }
+    foreach crossing [Crossings $times $values $level] {
+        lassign $crossing time sense
+        if {$from ne "" && $time < $from} continue
+        if {$direction eq "either" || $direction eq $sense} {
+            return $time
+        }
+    }
+    error "measure: no $direction crossing of $level"
+}
+
+proc measure::count_pulses {times values threshold {from {}} {to {}}} {
+    Waveform $times $values
+    Numbers [list $threshold] threshold
+    set count 0
+    foreach crossing [Crossings $times $values $threshold] {
+        lassign $crossing time sense
+        if {$sense eq "rise" && [InWindow $time $from $to]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Widths of the pulses that rise inside the window. A pulse that never falls
+# again is an error, because a stuck output must not read as a shorter list.
+proc measure::pulse_widths {times values threshold {from {}} {to {}}} {
+    Waveform $times $values
+    Numbers [list $threshold] threshold
+    set widths {}
+    set start {}
+    foreach crossing [Crossings $times $values $threshold] {
+        lassign $crossing time sense
+        if {$sense eq "rise" && [InWindow $time $from $to]} {
+            set start $time
+        } elseif {$sense eq "fall" && $start ne ""} {
+            lappend widths [expr {$time - $start}]
+            set start {}
+        }
+    }
+    if {$start ne ""} {
+        error "measure: the pulse that rises at $start never falls"
+    }
+    return $widths
+}
+
+proc measure::max_abs {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    Numbers $values values
+    set most 0.0
+    foreach value $values {
+        set most [expr {max($most, abs($value))}]
+    }
+    return $most
+}
+
+proc measure::min_abs {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    Numbers $values values
+    set least [expr {abs([lindex $values 0])}]
+    foreach value $values {
+        set least [expr {min($least, abs($value))}]
+    }
+    return $least
+}
+
+# the value farthest from zero, with its sign
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    Numbers $values values
+    set found [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($found)} {
+            set found $value
+        }
+    }
+    return $found
+}
+
+# End-point linearity of 64 currents in code order. A falling DAC (a sink
+# measured as negative current) gives a negative lsb and the same DNL and INL.
+proc measure::dac_linearity {currents} {
+    if {[llength $currents] != 64} {
+        error "measure: a 6-bit DAC needs 64 currents, not [llength $currents]"
+    }
+    Numbers $currents currents
+    set first [lindex $currents 0]
+    set lsb [expr {([lindex $currents end] - $first) / 63.0}]
+    if {$lsb == 0.0} {
+        error "measure: the DAC's end points are equal"
+    }
+    set monotonic 1
+    set dnl {}
+    set inl {}
+    for {set code 1} {$code < 64} {incr code} {
+        set step [expr {([lindex $currents $code] - [lindex $currents $code-1]) / $lsb}]
+        if {$step <= 0.0} {
+            set monotonic 0
+        }
+        lappend dnl [expr {$step - 1.0}]
+        lappend inl [expr {([lindex $currents $code] - $first) / $lsb - $code}]
+    }
+    return [dict create lsb $lsb monotonic $monotonic dnl_max [max_abs $dnl] \
+        inl_max [max_abs $inl]]
+}
+
+# ngspice wrdata: each vector follows its own copy of the scale unless
+# wr_singlescale was set, and wr_vecnames adds a header line.
+proc measure::read_wrdata {file {names {}}} {
+    variable number
+    if {![file readable $file]} {
+        error "measure: no readable file $file"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+
+    set header {}
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        if {$header eq "" && [llength $rows] == 0 && ![regexp $number [lindex $words 0]]} {
+            set header $words
+            continue
+        }
+        foreach word $words {
+            if {![regexp $number $word]} {
+                error "measure: $file line $line_number holds \"$word\", not a number"
+            }
+        }
+        if {[llength $rows] && [llength $words] != [llength [lindex $rows 0]]} {
+            error "measure: $file line $line_number has [llength $words] columns, not [llength [lindex $rows 0]]"
+        }
+        lappend rows $words
+    }
+    if {[llength $rows] == 0} {
+        error "measure: $file holds no data"
+    }
+    set columns [llength [lindex $rows 0]]
+    if {$header ne "" && [llength $header] != $columns} {
+        error "measure: $file names [llength $header] columns but has $columns"
+    }
+    for {set i 0} {$i < $columns} {incr i} {
+        set column($i) [lmap row $rows {lindex $row $i}]
+    }
+
+    # one scale per vector, or a single scale
+    set paired [expr {$columns >= 4 && $columns % 2 == 0}]
+    if {$header ne ""} {
+        set paired [expr {$paired && [lindex $header 2] eq [lindex $header 0]}]
+    }
+    for {set i 2} {$paired && $i < $columns} {incr i 2} {
+        if {$column($i) ne $column(0)} {
+            if {$header ne ""} {
+                error "measure: $file has scale columns that differ"
+            }
+            set paired 0
+        }
+    }
+    set vector_columns {}
+    for {set i 1} {$i < $columns} {incr i [expr {$paired ? 2 : 1}]} {
+        lappend vector_columns $i
+    }
+    if {[llength $vector_columns] == 0} {
+        error "measure: $file holds a scale and no vector"
+    }
+
+    if {[llength $names] == 0} {
+        if {$header ne ""} {
+            set names [lmap i $vector_columns {lindex $header $i}]
+        } else {
+            set names {}
+            for {set n 1} {$n <= [llength $vector_columns]} {incr n} {
+                lappend names v$n
+            }
+        }
+    }
+    if {[llength $names] != [llength $vector_columns]} {
+        error "measure: $file has [llength $vector_columns] vectors, not [llength $names]"
+    }
+    set scale [expr {$header ne "" ? [lindex $header 0] : "time"}]
+    set result [dict create $scale $column(0)]
+    foreach name $names i $vector_columns {
+        if {[dict exists $result $name]} {
+            error "measure: $file names $name twice"
+        }
+        dict set result $name $column($i)
+    }
+    return $result
+}
+
+# The search by operating points. probe takes a code and answers 1 when node A
+# is above VTGT there; CMP high keeps the bit, from the MSB down.
+proc measure::search_rule {probe ofs} {
+    if {![string is integer -strict $ofs] || $ofs < 0 || $ofs > 63} {
+        error "measure: ofs is 0 to 63, not \"$ofs\""
+    }
+    set balance 0
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$balance | (1 << $bit)}]
+        set answer [{*}$probe $trial]
+        if {![string is boolean -strict $answer]} {
+            error "measure: the probe answered \"$answer\" at code $trial"
+        }
+        if {$answer} {
+            set balance $trial
+        }
+    }
+    set code [expr {max($balance - $ofs, 0)}]
+    set err [expr {$balance < $ofs || $balance == 63}]
+    return [dict create balance $balance code $code err $err]
+}
+
+
+# Root of a probe by false position with the Illinois step. probe takes x and
+# returns f(x); f(low) and f(high) must differ in sign. Stops when the bracket
+# is narrower than tolerance or after count probes.
+proc measure::root {probe low high tolerance count} {
+    Numbers [list $low $high $tolerance] root
+    if {$low >= $high} {
+        error "measure: root needs low below high, not $low and $high"
+    }
+    set a $low
+    set b $high
+    set fa [Numbers [{*}$probe $a] "the probe's answer"]
+    set fb [Numbers [{*}$probe $b] "the probe's answer"]
+    if {$fa == 0} { return $a }
+    if {$fb == 0} { return $b }
+    if {$fa * $fb > 0} {
+        error "measure: no root between $low and $high"
+    }
+    set side 0
+    set c $a
+    for {set i 0} {$i < $count && abs($b - $a) > $tolerance} {incr i} {
+        set c [expr {($fa * $b - $fb * $a) / ($fa - $fb)}]
+        set fc [Numbers [{*}$probe $c] "the probe's answer"]
+        if {$fc == 0} {
+            return $c
+        }
+        if {$fc * $fb > 0} {
+            set b $c
+            set fb $fc
+            if {$side == -1} { set fa [expr {$fa / 2.0}] }
+            set side -1
+        } else {
+            set a $c
+            set fa $fc
+            if {$side == 1} { set fb [expr {$fb / 2.0}] }
+            set side 1
+        }
+    }
+    return [expr {($fa * $b - $fb * $a) / ($fa - $fb)}]
+}
