@@ -12,7 +12,7 @@ Vdd vdd 0 {vdd}
 Vtarget target_s 0 {vdd/2}
 Rtarget target_s vtgt 1k
 Ctarget vtgt 0 10p
-Vreference reference_s 0 0.4
+Vreference reference_s 0 0.35
 Rreference reference_s vref 1k
 Creference vref 0 10p
 Vmid mid_s 0 0.8
@@ -40,7 +40,9 @@ xload tot 0 0 vdd vdd tot_buffered sky130_fd_sc_hd__buf_4
 Cload tot 0 50f
 
 .control
-optran 1 1 1 1u 200u 0
+* Where Newton fails (ss_cold) the operating point comes from a transient, which
+* must run long enough for the slow normal-mode mout servo to settle.
+optran 1 1 1 2u 3m 0
 tran 0.05n 200n
 let inp_quiet = v(inp)[0]
 let peak_1pe_inp_mv = 1000*(inp_quiet - vecmin(v(inp)))

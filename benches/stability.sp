@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Vtarget target_s 0 {vdd/2}
 Rtarget target_s vtgt 1k
 Ctarget vtgt 0 10p
-Vreference reference_s 0 0.4
+Vreference reference_s 0 0.35
 Rreference reference_s vref 1k
 Creference vref 0 10p
 Vmid mid_s 0 0.8
@@ -48,7 +48,9 @@ Iservo 0 xdut.xmirror.vtrim dc 0 ac 0
 Chold xdut.mout 0 1e-18
 
 .control
-optran 1 1 1 1u 200u 0
+* Where Newton fails (ss_cold) the operating point comes from a transient, which
+* must run long enough for the slow normal-mode mout servo to settle.
+optran 1 1 1 2u 3m 0
 alter @r.xdut.xdac.xref.xrs.rbody[resistance] = 1e12
 alter @r.xdut.xdac.xref.xrgs.rbody[resistance] = 1e12
 

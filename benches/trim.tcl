@@ -30,15 +30,7 @@ set pm1 [spice::value $sample "$bench::pm1\[id\]"]
 set pm1_margin [expr {abs([spice::value $sample "$bench::pm1\[vds\]"]) - abs([spice::value $sample "$bench::pm1\[vdsat\]"])}]
 set cascode_margin [expr {abs([spice::value $sample "$bench::cascode\[vds\]"]) - abs([spice::value $sample "$bench::cascode\[vdsat\]"])}]
 
-# DIN pole at the trip point
-spice::alter $sample iinject ac=1
-spice::send $sample "ac dec 40 100k 3g"
-spice::send $sample "let z = mag(v(xdut.din))"
-spice::send $sample "let z_low = z\[0\]*0.7071"
-spice::send $sample "meas ac din_pole when z=z_low fall=1"
-set din_pole [spice::value $sample din_pole]
-
-spice::alter $sample iinject dc=0 ac=0
+spice::alter $sample iinject dc=0
 set own_gain [dict get [bench::din_peak $sample {*}$window] din_peak]
 spice::close $sample
 
@@ -56,4 +48,3 @@ bench::report err [dict get $rule err]
 bench::report pm_ratio [expr {$pm1 / $pm0}]
 bench::report pm1_margin_mv [expr {$pm1_margin * 1e3}]
 bench::report cascode_margin_mv [expr {$cascode_margin * 1e3}]
-bench::report din_pole_mhz [expr {$din_pole / 1e6}]
