@@ -10,7 +10,7 @@
 
 * supply and reference
 Vdd VDD 0 {vdd}
-Vref vref_bench 0 0.35
+Vref vref_bench 0 0.335
 Cref vref_bench 0 10p
 Rref vref_bench VREF 1k
 

@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Vtarget target_s 0 {vdd/2}
 Rtarget target_s vtgt 1k
 Ctarget vtgt 0 10p
-Vreference reference_s 0 0.35
+Vreference reference_s 0 0.335
 Rreference reference_s vref 1k
 Creference vref 0 10p
 Vmid mid_s 0 0.8

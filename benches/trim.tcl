@@ -21,10 +21,14 @@ set gain_nominal [dict get $gain din_peak]
 set sample [bench::session [bench::core_deck $setup [dict get $setup header] trim_sample $pulses]]
 set rule [bench::rule $sample $vdd]
 set code [dict get $rule code]
-set untrimmed [bench::trip_current $sample $vdd $nominal_code]
 set trimmed [bench::trip_current $sample $vdd $code]
+set steps [expr {[dict get $rule balance] + 0.5 - $code}]
+set untrimmed [bench::trip_current $sample $vdd $nominal_code \
+    [expr {$trimmed * ([dict get $rule balance] + 0.5 - $nominal_code) / $steps}]]
 
 # matching and headroom at the trip point
+bench::set_code $sample $code $vdd
+bench::node_a_above $sample $trimmed
 set pm0 [spice::value $sample "$bench::pm0\[id\]"]
 set pm1 [spice::value $sample "$bench::pm1\[id\]"]
 set pm1_margin [expr {abs([spice::value $sample "$bench::pm1\[vds\]"]) - abs([spice::value $sample "$bench::pm1\[vdsat\]"])}]

@@ -65,7 +65,7 @@ Vdd vdd 0 $vdd
 Vtarget target_s 0 [expr {$vdd / 2.0}]
 Rtarget target_s vtgt 1k
 Ctarget vtgt 0 10p
-Vreference reference_s 0 0.35
+Vreference reference_s 0 0.335
 Rreference reference_s vref 1k
 Creference vref 0 10p
 Vmid mid_s 0 0.8
@@ -143,11 +143,15 @@ proc bench::node_a_above {session current} {
     expr {[spice::value $session v(xdut.a)] - [spice::value $session v(vtgt)]}
 }
 
-# DC current into DIN that brings node A to VTGT at a code, CAL low
-proc bench::trip_current {session vdd code} {
+# DC current into DIN that brings node A to VTGT at a code, CAL low; a guess
+# narrows the first bracket, and the full range is searched when it misses
+proc bench::trip_current {session vdd code {guess {}}} {
     set_mode $session 0 $vdd
     set_code $session $code $vdd
-    set current [measure::root [list bench::node_a_above $session] 1e-6 16e-6 5e-9 14]
+    set probe [list bench::node_a_above $session]
+    if {$guess eq "" || [catch {measure::root $probe [expr {max($guess - 1e-6, 0.1e-6)}] [expr {$guess + 1e-6}] 10e-9 12} current]} {
+        set current [measure::root $probe 1e-6 16e-6 10e-9 14]
+    }
     node_a_above $session $current
     return $current
 }
