@@ -6,7 +6,7 @@ tot channel: supply ramp, reset, calibration, then 0.3 pe and 1 pe pulses
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tramp=2u trst=15u tsmall=23.5u tlarge=24.5u
-.param npe_cal=0 tcal=6u
+.param npe_cal=0 tcal=17u
 
 * supply
 Vsupply supply 0 pwl(0 0 {tramp} {vdd})
@@ -40,7 +40,7 @@ Rofs4 vdd ofs4 1k
 Rofs5 0 ofs5 1k
 
 * photomultiplier
-Bpmt anode 0 I=pmt_pulse(0.3, tsmall) + pmt_pulse(1, tlarge) + pmt_pulse(npe_cal, tcal)
+Bpmt anode 0 I=pmt_pulse(0.3, tsmall) + pmt_pulse(1, tlarge) + pmt_pulse({npe_cal}, {tcal})
 xinput anode inp inn pmt_input
 
 * channel

@@ -111,10 +111,10 @@ proc bench::set_mode {session cal vdd} {
     spice::alter $session vcal dc=[expr {$cal * $vdd}]
 }
 
-# The channel core has no latch, and at the slow corner its operating point
-# converges only through ngspice's transient fallback, which is taken here once
-# the reference is seen to be running. The fallback runs 100 us, long enough
-# for the MOUT servo to settle (see bench::session).
+# The channel core has no latch, and where Newton and its stepping fail the
+# operating point comes from ngspice's transient fallback, which is taken here
+# once the reference is seen to be running. The fallback runs 100 us, long
+# enough for the MOUT servo to settle (see bench::session).
 proc bench::op {session} {
     spice::op $session 1
     if {[spice::value $session v(xdut.xdac.xref.vr)] < 0.2} {
