@@ -62,7 +62,7 @@ schematic (no block is drawn yet) and names the run that made it; "tt" means
      - The search runs with the front end live; its noise at node A is 0.5 to 0.9 LSB.
      - high
      - PRE switch from MOUT to VMID during the search.
-     - Noise bench, CAL high, tt: 1.65 (tt), 2.50 (ss_cold) and 1.62 (ff_hot) LSB rms at node A, so PRE does not isolate DIN enough. A 4000 PE pulse during the search was not run. Open.
+     - Noise bench, CAL high, tt: 1.65 (tt), 2.50 (ss_cold) and 1.62 (ff_hot) LSB rms at node A, so PRE does not isolate DIN enough. Channel bench at tt with a 4000 PE pulse at 17 us, during the search (``--at npe_cal=4000``): the deck printed code 18, the same as without the pulse, but the co-simulation reported time reversal 16 times during the pulse, so signoff voided the run. Open.
    * - 10
      - The reference has a zero-current state that .op hides.
      - high
