@@ -22,11 +22,13 @@ PMT -> 30 m cable -> 50 ohm -> 1 kohm -> INP --+-- gm ------ OUT --> mirror 1:20
 ## Results
 
 The table is the one that `signoff run signoff/channel.toml` wrote (build/signoff/channel/spec/table.md)
-in a clean clone of this revision's parent, whose circuits and benches are the same. Every figure is from the
+through `.ci/run` in a clean clone of revision ff02fd9; the circuits and benches are the same here, but for an
+optional pulse during the search in the channel deck, which is off by default. Every figure is from the
 schematic netlists of the leaf cells (no block is drawn yet, so "extracted" in a row's wording is not yet met),
 at the corners of the locked limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and
-ff_hot (1.98 V, 85 C, low R and C). The run ended SIGNOFF FAIL only because three printed cable figures were
-asked for as goals of a bench that no row runs; those goals are removed. Rows that are not met, and the
+ff_hot (1.98 V, 85 C, low R and C). That run ended SIGNOFF FAIL because threshold_trimmed was not yet listed as pending and because three
+cable figures were asked for as goals of a bench that no row runs; the row is now listed and the goals are
+removed, and the corrected revision has not been run whole yet. Rows that are not met, and the
 parts not built yet (Verilog-A model, logic flow, layouts, planted faults), stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
