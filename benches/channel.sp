@@ -4,6 +4,7 @@ tot channel: supply ramp, reset, calibration, then 0.3 pe and 1 pe pulses
 .include $ROOT/spice/search.sp
 .include $ROOT/benches/include/pmt.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/include/levels.sp
 
 .param tramp=2u trst=15u tsmall=23.5u tlarge=24.5u
 .param npe_cal=0 tcal=17u
@@ -18,10 +19,10 @@ Vip vdd vdd_ip 0
 Vtarget target_s 0 pwl(0 0 {tramp} {vdd/2})
 Rtarget target_s vtgt 1k
 Ctarget vtgt 0 10p
-Vreference reference_s 0 pwl(0 0 {tramp} 0.335)
+Vreference reference_s 0 pwl(0 0 {tramp} {vref_level})
 Rreference reference_s vref 1k
 Creference vref 0 10p
-Vmid mid_s 0 pwl(0 0 {tramp} 0.8)
+Vmid mid_s 0 pwl(0 0 {tramp} {vmid_level})
 Rmid mid_s vmid 1k
 Cmid vmid 0 10p
 

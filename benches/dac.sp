@@ -1,6 +1,7 @@
 * calibration dac, idac over all 64 codes
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/dac.sp
+.include $ROOT/benches/include/levels.sp
 
 * gear, because the trapezoidal rule rings on the charge of the long unit gates
 .option method=gear
@@ -10,7 +11,7 @@
 
 * supply and reference
 Vdd VDD 0 {vdd}
-Vref vref_bench 0 0.335
+Vref vref_bench 0 {vref_level}
 Cref vref_bench 0 10p
 Rref vref_bench VREF 1k
 

@@ -1,5 +1,6 @@
 * front end: gm and mirror from the pmt input to a stand-in discriminator input
 .include $ROOT/benches/include/pmt.sp
+.include $ROOT/benches/include/levels.sp
 
 .param t_release=2u t_pulse=14u t_step=16u t_stop=24u
 .csparam t_release={t_release}
@@ -20,7 +21,7 @@ Iibdisc vdd ibdisc 10u
 Ribdisc vdd ibdisc 1meg
 
 * bench references
-Vmid_src vmid_bench 0 0.8
+Vmid_src vmid_bench 0 {vmid_level}
 Rmid vmid_bench vmid 1k
 Cmid vmid_bench 0 10p
 

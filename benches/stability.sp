@@ -3,6 +3,7 @@ loop gain of the reference ota loop, the constant-gm cell and the mout servo
 .include $ROOT/spice/dac.sp
 .include $ROOT/benches/include/pmt.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/include/levels.sp
 
 .csparam vdd_level={vdd}
 
@@ -11,10 +12,10 @@ Vdd vdd 0 {vdd}
 Vtarget target_s 0 {vdd/2}
 Rtarget target_s vtgt 1k
 Ctarget vtgt 0 10p
-Vreference reference_s 0 0.335
+Vreference reference_s 0 {vref_level}
 Rreference reference_s vref 1k
 Creference vref 0 10p
-Vmid mid_s 0 0.8
+Vmid mid_s 0 {vmid_level}
 Rmid mid_s vmid 1k
 Cmid vmid 0 10p
 

@@ -3,6 +3,7 @@ bias start-up from 0 v, supply ramps of 1 us and 1 ms
 .include $ROOT/spice/dac.sp
 .include $ROOT/benches/include/pmt.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/include/levels.sp
 
 .param tramp=1u
 
@@ -11,10 +12,10 @@ Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vtarget target_s 0 pwl(0 0 {tramp} {vdd/2})
 Rtarget target_s vtgt 1k
 Ctarget vtgt 0 10p
-Vreference reference_s 0 pwl(0 0 {tramp} 0.335)
+Vreference reference_s 0 pwl(0 0 {tramp} {vref_level})
 Rreference reference_s vref 1k
 Creference vref 0 10p
-Vmid mid_s 0 pwl(0 0 {tramp} 0.8)
+Vmid mid_s 0 pwl(0 0 {tramp} {vmid_level})
 Rmid mid_s vmid 1k
 Cmid vmid 0 10p
 

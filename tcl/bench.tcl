@@ -55,7 +55,7 @@ proc bench::core_deck {setup header name pulses} {
     puts $out "$name"
     puts $out ".include [file normalize $header]"
     puts $out ".include [file normalize [dict get $setup netlist]]"
-    foreach level {spice/channel.sp spice/dac.sp benches/include/pmt.sp} {
+    foreach level {spice/channel.sp spice/dac.sp benches/include/pmt.sp benches/include/levels.sp} {
         puts $out ".include [file join $root $level]"
     }
     puts $out ".include $cells"
@@ -65,10 +65,10 @@ Vdd vdd 0 $vdd
 Vtarget target_s 0 [expr {$vdd / 2.0}]
 Rtarget target_s vtgt 1k
 Ctarget vtgt 0 10p
-Vreference reference_s 0 0.335
+Vreference reference_s 0 {vref_level}
 Rreference reference_s vref 1k
 Creference vref 0 10p
-Vmid mid_s 0 0.8
+Vmid mid_s 0 {vmid_level}
 Rmid mid_s vmid 1k
 Cmid vmid 0 10p
 
