@@ -34,39 +34,39 @@ C {lab_pin.sym} 220.0 270.0 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220.0 240.0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {half of the input, 5 uA} 290 230 0 0 0.2 0.2 {}
 T {din bias sink} 860 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MS0 L=4 W=80 nf=16 mult=1 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MS0 L=4 W=120 nf=24 mult=1 ad=17.4 pd=127 as=18.85 ps=137.5 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920.0 -30.0 0 1 {name=l13 sig_type=std_logic lab=DIN}
 C {lab_pin.sym} 880.0 0.0 0 0 {name=l14 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 920.0 30.0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920.0 0.0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {5x input, 50 uA sets i_p} 990 -10 0 0 0.2 0.2 {}
+T {7.5x input, 60 uA for the din pole} 990 -10 0 0 0.2 0.2 {}
 T {base sink i_0} 1560 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1 L=4 W=60 nf=12 mult=1 ad=8.7 pd=63.48 as=10.15 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1 L=4 W=98 nf=14 mult=1 ad=14.21 pd=102.1 as=16.24 ps=116.6 nrd=0.002959 nrs=0.002959 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620.0 -30.0 0 1 {name=l17 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 1580.0 0.0 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1620.0 30.0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620.0 0.0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {3.75x input, balance near 44 codes} 1690 -10 0 0 0.2 0.2 {}
+T {6x input, balance near mid-range} 1690 -10 0 0 0.2 0.2 {}
 T {pm0:pm1} 2260 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=PM0 L=1.5 W=24 nf=4 mult=1 ad=3.48 pd=25.16 as=5.22 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=PM0 L=1.25 W=28 nf=4 mult=1 ad=4.06 pd=29.16 as=6.09 ps=43.74 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320.0 30.0 0 1 {name=l21 sig_type=std_logic lab=DIN}
 C {lab_pin.sym} 2280.0 0.0 0 0 {name=l22 sig_type=std_logic lab=DIN}
 C {lab_pin.sym} 2320.0 -30.0 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320.0 0.0 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {36 um2, 0.7% ratio, overdrive 0.25 v} 2390 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 120 0 0 {name=PM1 L=1.5 W=24 nf=4 mult=1 ad=3.48 pd=25.16 as=5.22 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {35 um2 for the ratio, short for the din pole} 2390 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 120 0 0 {name=PM1 L=1.25 W=28 nf=4 mult=1 ad=4.06 pd=29.16 as=6.09 ps=43.74 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320.0 150.0 0 1 {name=l25 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2280.0 120.0 0 0 {name=l26 sig_type=std_logic lab=DIN}
 C {lab_pin.sym} 2320.0 90.0 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320.0 120.0 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {1:1 copy of pm0} 2390 110 0 0 0.2 0.2 {}
 T {node a cascode} 2960 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MC0 L=0.5 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MC0 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020.0 -30.0 0 1 {name=l29 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2980.0 0.0 0 0 {name=l30 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 3020.0 30.0 0 1 {name=l31 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 3020.0 0.0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {small drain on node a, vdsat 0.15 v} 3090 -10 0 0 0.2 0.2 {}
+T {small drain on node a} 3090 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 120 0 0 {name=MC1 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020.0 90.0 0 1 {name=l33 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 2980.0 120.0 0 0 {name=l34 sig_type=std_logic lab=VBC}
@@ -86,12 +86,12 @@ C {lab_pin.sym} 3020.0 330.0 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3020.0 360.0 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {5 uA} 3090 350 0 0 0.2 0.2 {}
 T {rest clamp} 3660 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MR0 L=0.5 W=16 nf=4 mult=1 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MR0 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720.0 30.0 0 1 {name=l45 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 3680.0 0.0 0 0 {name=l46 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 3720.0 -30.0 0 1 {name=l47 sig_type=std_logic lab=VTGT}
 C {lab_pin.sym} 3720.0 0.0 0 1 {name=l48 sig_type=std_logic lab=VTGT}
-T {replica at vtgt, own well, weak inversion} 3790 -10 0 0 0.2 0.2 {}
+T {half of the clamp, rest 0.15 v above vtgt} 3790 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 120 0 0 {name=MR1 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720.0 90.0 0 1 {name=l49 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 3680.0 120.0 0 0 {name=l50 sig_type=std_logic lab=IBIAS}
@@ -103,96 +103,111 @@ C {lab_pin.sym} 3720.0 270.0 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3680.0 240.0 0 0 {name=l54 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 3720.0 210.0 0 1 {name=l55 sig_type=std_logic lab=A}
 C {lab_pin.sym} 3720.0 240.0 0 1 {name=l56 sig_type=std_logic lab=A}
-T {quarter of replica, own well, rests near 0.2 v up} 3790 230 0 0 0.2 0.2 {}
-T {driver} 4360 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 0 0 0 {name=MD0 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 30.0 0 1 {name=l57 sig_type=std_logic lab=S1}
+T {own well} 3790 230 0 0 0.2 0.2 {}
+T {driver, node a against vtgt} 4360 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 0 0 0 {name=MD0 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420.0 -30.0 0 1 {name=l57 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 4380.0 0.0 0 0 {name=l58 sig_type=std_logic lab=A}
-C {lab_pin.sym} 4420.0 -30.0 0 1 {name=l59 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 4420.0 0.0 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {trip near vdd/2} 4490 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 120 0 0 {name=MD1 L=2 W=16 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 150.0 0 1 {name=l61 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 4380.0 120.0 0 0 {name=l62 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 4420.0 90.0 0 1 {name=l63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4420.0 120.0 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {starved, 10 uA} 4490 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 240 0 0 {name=MD2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 210.0 0 1 {name=l65 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 4380.0 240.0 0 0 {name=l66 sig_type=std_logic lab=A}
-C {lab_pin.sym} 4420.0 270.0 0 1 {name=l67 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 4420.0 240.0 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {small load on node a} 4490 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 360 0 0 {name=MD3 L=4 W=16 nf=4 mult=1 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 330.0 0 1 {name=l69 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 4380.0 360.0 0 0 {name=l70 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 4420.0 390.0 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4420.0 360.0 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {starved, 10 uA} 4490 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 480 0 0 {name=MD4 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420.0 30.0 0 1 {name=l59 sig_type=std_logic lab=DT}
+C {lab_pin.sym} 4420.0 0.0 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {low vt, tail saturates at vtgt of 0.81 v} 4490 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 120 0 0 {name=MD1 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420.0 90.0 0 1 {name=l61 sig_type=std_logic lab=DV}
+C {lab_pin.sym} 4380.0 120.0 0 0 {name=l62 sig_type=std_logic lab=VTGT}
+C {lab_pin.sym} 4420.0 150.0 0 1 {name=l63 sig_type=std_logic lab=DT}
+C {lab_pin.sym} 4420.0 120.0 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 240 0 0 {name=MD2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420.0 270.0 0 1 {name=l65 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 4380.0 240.0 0 0 {name=l66 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 4420.0 210.0 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4420.0 240.0 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 360 0 0 {name=MD3 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420.0 390.0 0 1 {name=l69 sig_type=std_logic lab=DV}
+C {lab_pin.sym} 4380.0 360.0 0 0 {name=l70 sig_type=std_logic lab=DV}
+C {lab_pin.sym} 4420.0 330.0 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4420.0 360.0 0 1 {name=l72 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 480 0 0 {name=MD4 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 510.0 0 1 {name=l73 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 4380.0 480.0 0 0 {name=l74 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 4380.0 480.0 0 0 {name=l74 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 4420.0 450.0 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 480.0 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 600 0 0 {name=MD5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 570.0 0 1 {name=l77 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 4380.0 600.0 0 0 {name=l78 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 4420.0 630.0 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4420.0 600.0 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {2x, full tail into s2} 4490 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 600 0 0 {name=MD5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420.0 630.0 0 1 {name=l77 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4380.0 600.0 0 0 {name=l78 sig_type=std_logic lab=DV}
+C {lab_pin.sym} 4420.0 570.0 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4420.0 600.0 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 720 0 0 {name=MDN0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420.0 690.0 0 1 {name=l81 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4380.0 720.0 0 0 {name=l82 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4420.0 750.0 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420.0 720.0 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 840 0 0 {name=MDN1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420.0 810.0 0 1 {name=l85 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 4380.0 840.0 0 0 {name=l86 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4420.0 870.0 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420.0 840.0 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {2x} 4490 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 960 0 0 {name=MDT L=4 W=32 nf=8 mult=1 ad=4.64 pd=34.32 as=5.8 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420.0 930.0 0 1 {name=l89 sig_type=std_logic lab=DT}
+C {lab_pin.sym} 4380.0 960.0 0 0 {name=l90 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 4420.0 990.0 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420.0 960.0 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {2x input, 16 uA tail} 4490 950 0 0 0.2 0.2 {}
 T {tot low while cal} 5060 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 0 0 0 {name=MD6 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 30.0 0 1 {name=l81 sig_type=std_logic lab=S3X}
-C {lab_pin.sym} 5080.0 0.0 0 0 {name=l82 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 0.0 0 1 {name=l84 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 30.0 0 1 {name=l93 sig_type=std_logic lab=S3X}
+C {lab_pin.sym} 5080.0 0.0 0 0 {name=l94 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 0.0 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {series pair, 2x width} 5190 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 120 0 0 {name=MD7 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 150.0 0 1 {name=l85 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5080.0 120.0 0 0 {name=l86 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 5120.0 90.0 0 1 {name=l87 sig_type=std_logic lab=S3X}
-C {lab_pin.sym} 5120.0 120.0 0 1 {name=l88 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 150.0 0 1 {name=l97 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 5080.0 120.0 0 0 {name=l98 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 5120.0 90.0 0 1 {name=l99 sig_type=std_logic lab=S3X}
+C {lab_pin.sym} 5120.0 120.0 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 240 0 0 {name=MD8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 210.0 0 1 {name=l89 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5080.0 240.0 0 0 {name=l90 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 5120.0 270.0 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 240.0 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 210.0 0 1 {name=l101 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 5080.0 240.0 0 0 {name=l102 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 5120.0 270.0 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 240.0 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 360 0 0 {name=MD9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 330.0 0 1 {name=l93 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5080.0 360.0 0 0 {name=l94 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 5120.0 390.0 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 360.0 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 330.0 0 1 {name=l105 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 5080.0 360.0 0 0 {name=l106 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 5120.0 390.0 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 360.0 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {output buffer} 5760 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=MD10 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 30.0 0 1 {name=l97 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 5780.0 0.0 0 0 {name=l98 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5820.0 0.0 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 30.0 0 1 {name=l109 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 5780.0 0.0 0 0 {name=l110 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 0.0 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 120 0 0 {name=MD11 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 90.0 0 1 {name=l101 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 5780.0 120.0 0 0 {name=l102 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5820.0 150.0 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 120.0 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 90.0 0 1 {name=l113 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 5780.0 120.0 0 0 {name=l114 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 5820.0 150.0 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 120.0 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 240 0 0 {name=MD12 L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 270.0 0 1 {name=l105 sig_type=std_logic lab=TOT}
-C {lab_pin.sym} 5780.0 240.0 0 0 {name=l106 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 5820.0 210.0 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5820.0 240.0 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 270.0 0 1 {name=l117 sig_type=std_logic lab=TOT}
+C {lab_pin.sym} 5780.0 240.0 0 0 {name=l118 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 5820.0 210.0 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 240.0 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {50 ff and buf_4 in 0.2 ns} 5890 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 360 0 0 {name=MD13 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 330.0 0 1 {name=l109 sig_type=std_logic lab=TOT}
-C {lab_pin.sym} 5780.0 360.0 0 0 {name=l110 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 5820.0 390.0 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 360.0 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 330.0 0 1 {name=l121 sig_type=std_logic lab=TOT}
+C {lab_pin.sym} 5780.0 360.0 0 0 {name=l122 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 5820.0 390.0 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 360.0 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {wire load} 6460 -120 0 0 0.4 0.4 {}
 C {capa.sym} 6500 0 0 0 {name=Cw_din m=1 value=20f}
-C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l113 sig_type=std_logic lab=DIN}
-C {lab_pin.sym} 6500.0 30.0 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l125 sig_type=std_logic lab=DIN}
+C {lab_pin.sym} 6500.0 30.0 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 120 0 0 {name=Cw_a m=1 value=10f}
-C {lab_pin.sym} 6500.0 90.0 0 0 {name=l115 sig_type=std_logic lab=A}
-C {lab_pin.sym} 6500.0 150.0 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 90.0 0 0 {name=l127 sig_type=std_logic lab=A}
+C {lab_pin.sym} 6500.0 150.0 0 0 {name=l128 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 240 0 0 {name=Cw_idac m=1 value=30f}
-C {lab_pin.sym} 6500.0 210.0 0 0 {name=l117 sig_type=std_logic lab=IDAC}
-C {lab_pin.sym} 6500.0 270.0 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 210.0 0 0 {name=l129 sig_type=std_logic lab=IDAC}
+C {lab_pin.sym} 6500.0 270.0 0 0 {name=l130 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 360 0 0 {name=Cw_tot m=1 value=5f}
-C {lab_pin.sym} 6500.0 330.0 0 0 {name=l119 sig_type=std_logic lab=TOT}
-C {lab_pin.sym} 6500.0 390.0 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 330.0 0 0 {name=l131 sig_type=std_logic lab=TOT}
+C {lab_pin.sym} 6500.0 390.0 0 0 {name=l132 sig_type=std_logic lab=VSS}

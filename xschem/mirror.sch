@@ -88,41 +88,41 @@ C {lab_pin.sym} 1620.0 90.0 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620.0 120.0 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {mout swing couples in through cgd} 1690 110 0 0 0.2 0.2 {}
 T {mirror 1:20} 2260 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 0 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 0 0 0 {name=M1 L=0.35 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320.0 30.0 0 1 {name=l49 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2280.0 0.0 0 0 {name=l50 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 2320.0 -30.0 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320.0 0.0 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {short l and narrow for the input pole} 2390 -10 0 0 0.2 0.2 {}
+T {overdrive 0.3 v for the input pole} 2390 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 120 0 0 {name=M1c L=1 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320.0 150.0 0 1 {name=l53 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 2280.0 120.0 0 0 {name=l54 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 2320.0 90.0 0 1 {name=l55 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2320.0 120.0 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 240 0 0 {name=M2 L=0.35 W=80 nf=20 mult=1 ad=11.6 pd=85.8 as=12.76 ps=94.38 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 240 0 0 {name=M2 L=0.35 W=50 nf=10 mult=1 ad=7.25 pd=52.9 as=8.7 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320.0 270.0 0 1 {name=l57 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2280.0 240.0 0 0 {name=l58 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 2320.0 210.0 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320.0 240.0 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {twenty input units} 2390 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 360 0 0 {name=M2c L=1 W=120 nf=20 mult=1 ad=17.4 pd=125.8 as=19.14 ps=138.4 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1:20} 2390 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 360 0 0 {name=M2c L=0.5 W=60 nf=10 mult=1 ad=8.7 pd=62.9 as=10.44 ps=75.48 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320.0 390.0 0 1 {name=l61 sig_type=std_logic lab=MOUT}
 C {lab_pin.sym} 2280.0 360.0 0 0 {name=l62 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 2320.0 330.0 0 1 {name=l63 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2320.0 360.0 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {long l for about 250 kohm at mout} 2390 350 0 0 0.2 0.2 {}
+T {small drain on mout, still far above 1/gm at din} 2390 350 0 0 0.2 0.2 {}
 T {fixed sink, 25 units of ibias} 2960 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 0 0 0 {name=Rsk W=0.35 L=330 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000.0 30.0 0 0 {name=l65 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 3000.0 -30.0 0 0 {name=l66 sig_type=std_logic lab=SKG}
 C {lab_pin.sym} 2980.0 0.0 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {330 kohm, with the sink gate a 150 khz corner} 3090 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 120 0 0 {name=Msk_c L=0.5 W=125 nf=25 mult=1 ad=18.85 pd=137.5 as=18.85 ps=137.5 nrd=0.00232 nrs=0.00232 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 120 0 0 {name=Msk_c L=0.5 W=60 nf=12 mult=1 ad=8.7 pd=63.48 as=10.15 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020.0 90.0 0 1 {name=l68 sig_type=std_logic lab=MOUT}
 C {lab_pin.sym} 2980.0 120.0 0 0 {name=l69 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 3020.0 150.0 0 1 {name=l70 sig_type=std_logic lab=SK_D}
 C {lab_pin.sym} 3020.0 120.0 0 1 {name=l71 sig_type=std_logic lab=VSS}
-T {keeps mout above 0.45 v} 3090 110 0 0 0.2 0.2 {}
+T {keeps mout above 0.45 v with a small drain} 3090 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 240 0 0 {name=Msk L=2 W=250 nf=25 mult=1 ad=37.7 pd=267.5 as=37.7 ps=267.5 nrd=0.00116 nrs=0.00116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020.0 210.0 0 1 {name=l72 sig_type=std_logic lab=SK_D}
 C {lab_pin.sym} 2980.0 240.0 0 0 {name=l73 sig_type=std_logic lab=SKG}
@@ -241,33 +241,38 @@ C {lab_pin.sym} 5120.0 1410.0 0 1 {name=l149 sig_type=std_logic lab=OT}
 C {lab_pin.sym} 5080.0 1440.0 0 0 {name=l150 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 5120.0 1470.0 0 1 {name=l151 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 5120.0 1440.0 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 1560 0 0 {name=Ci1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5100.0 1530.0 0 0 {name=l153 sig_type=std_logic lab=VTRIM}
-C {lab_pin.sym} 5100.0 1590.0 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {integrator, slews 0.25 v/us in preset} 5190 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 1680 0 0 {name=Ci2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5100.0 1650.0 0 0 {name=l155 sig_type=std_logic lab=VTRIM}
-C {lab_pin.sym} 5100.0 1710.0 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 5100 1560 0 0 {name=Rci W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5100.0 1590.0 0 0 {name=l153 sig_type=std_logic lab=VTRIM}
+C {lab_pin.sym} 5100.0 1530.0 0 0 {name=l154 sig_type=std_logic lab=CI}
+C {lab_pin.sym} 5080.0 1560.0 0 0 {name=l155 sig_type=std_logic lab=VSS}
+T {80 kohm, zero near 400 khz for the preset loop} 5190 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 1680 0 0 {name=Ci1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5100.0 1650.0 0 0 {name=l156 sig_type=std_logic lab=CI}
+C {lab_pin.sym} 5100.0 1710.0 0 0 {name=l157 sig_type=std_logic lab=VSS}
+T {integrator, slews 0.25 v/us in preset} 5190 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 1800 0 0 {name=Ci2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5100.0 1770.0 0 0 {name=l158 sig_type=std_logic lab=CI}
+C {lab_pin.sym} 5100.0 1830.0 0 0 {name=l159 sig_type=std_logic lab=VSS}
 T {precharge switch} 5760 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 0 0 0 {name=Mpre L=0.5 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l157 sig_type=std_logic lab=MOUT}
-C {lab_pin.sym} 5780.0 0.0 0 0 {name=l158 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 5820.0 30.0 0 1 {name=l159 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 5820.0 0.0 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l160 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 5780.0 0.0 0 0 {name=l161 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 5820.0 30.0 0 1 {name=l162 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 5820.0 0.0 0 1 {name=l163 sig_type=std_logic lab=VSS}
 T {about 4 kohm, so a servo offset leaves little current} 5890 -10 0 0 0.2 0.2 {}
 T {wire} 6460 -120 0 0 0.4 0.4 {}
 C {capa.sym} 6500 0 0 0 {name=Cw_in m=1 value=20f}
-C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l161 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 6500.0 30.0 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l164 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 6500.0 30.0 0 0 {name=l165 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 120 0 0 {name=Cw_x1 m=1 value=5f}
-C {lab_pin.sym} 6500.0 90.0 0 0 {name=l163 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 6500.0 150.0 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 90.0 0 0 {name=l166 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 6500.0 150.0 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 240 0 0 {name=Cw_x2 m=1 value=20f}
-C {lab_pin.sym} 6500.0 210.0 0 0 {name=l165 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 6500.0 270.0 0 0 {name=l166 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 210.0 0 0 {name=l168 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 6500.0 270.0 0 0 {name=l169 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 360 0 0 {name=Cw_mout m=1 value=30f}
-C {lab_pin.sym} 6500.0 330.0 0 0 {name=l167 sig_type=std_logic lab=MOUT}
-C {lab_pin.sym} 6500.0 390.0 0 0 {name=l168 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 330.0 0 0 {name=l170 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 6500.0 390.0 0 0 {name=l171 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 480 0 0 {name=Cw_trim m=1 value=10f}
-C {lab_pin.sym} 6500.0 450.0 0 0 {name=l169 sig_type=std_logic lab=VTRIM}
-C {lab_pin.sym} 6500.0 510.0 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 450.0 0 0 {name=l172 sig_type=std_logic lab=VTRIM}
+C {lab_pin.sym} 6500.0 510.0 0 0 {name=l173 sig_type=std_logic lab=VSS}
