@@ -3,9 +3,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist logic channel bench test tcltest logictest signoff check clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlist logic
+.PHONY: all netlist logic layout channel bench test tcltest logictest signoff check clean
+
+all: netlist logic layout
 
 # leaf cells from xschem
 netlist: $(NETLISTS)
@@ -21,6 +23,14 @@ logic: build/logic/search.vvp
 build/logic/search.vvp: rtl/search.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# drawn blocks, from their Magic scripts
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/dac_array.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # whole channel at one corner
 channel: all

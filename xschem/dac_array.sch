@@ -474,64 +474,3 @@ C {lab_pin.sym} 6480.0 1080.0 0 0 {name=l330 sig_type=std_logic lab=T6}
 C {lab_pin.sym} 6520.0 1110.0 0 1 {name=l331 sig_type=std_logic lab=st6}
 C {lab_pin.sym} 6520.0 1080.0 0 1 {name=l332 sig_type=std_logic lab=VSS}
 T {millivolt drop at 2.2 uA} 6590 1070 0 0 0.2 0.2 {}
-T {wire load} 7160 -120 0 0 0.4 0.4 {}
-C {capa.sym} 7200 0 0 0 {name=Cw_nb0 m=1 value=1.5f}
-C {lab_pin.sym} 7200.0 -30.0 0 0 {name=l333 sig_type=std_logic lab=nb0}
-C {lab_pin.sym} 7200.0 30.0 0 0 {name=l334 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 120 0 0 {name=Cw_sb0 m=1 value=1f}
-C {lab_pin.sym} 7200.0 90.0 0 0 {name=l335 sig_type=std_logic lab=sb0}
-C {lab_pin.sym} 7200.0 150.0 0 0 {name=l336 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 240 0 0 {name=Cw_nb1 m=1 value=2f}
-C {lab_pin.sym} 7200.0 210.0 0 0 {name=l337 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 7200.0 270.0 0 0 {name=l338 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 360 0 0 {name=Cw_sb1 m=1 value=1f}
-C {lab_pin.sym} 7200.0 330.0 0 0 {name=l339 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 7200.0 390.0 0 0 {name=l340 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 480 0 0 {name=Cw_nb2 m=1 value=3f}
-C {lab_pin.sym} 7200.0 450.0 0 0 {name=l341 sig_type=std_logic lab=nb2}
-C {lab_pin.sym} 7200.0 510.0 0 0 {name=l342 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 600 0 0 {name=Cw_sb2 m=1 value=1f}
-C {lab_pin.sym} 7200.0 570.0 0 0 {name=l343 sig_type=std_logic lab=sb2}
-C {lab_pin.sym} 7200.0 630.0 0 0 {name=l344 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 720 0 0 {name=Cw_nt0 m=1 value=5f}
-C {lab_pin.sym} 7200.0 690.0 0 0 {name=l345 sig_type=std_logic lab=nt0}
-C {lab_pin.sym} 7200.0 750.0 0 0 {name=l346 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 840 0 0 {name=Cw_st0 m=1 value=1f}
-C {lab_pin.sym} 7200.0 810.0 0 0 {name=l347 sig_type=std_logic lab=st0}
-C {lab_pin.sym} 7200.0 870.0 0 0 {name=l348 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 960 0 0 {name=Cw_nt1 m=1 value=5f}
-C {lab_pin.sym} 7200.0 930.0 0 0 {name=l349 sig_type=std_logic lab=nt1}
-C {lab_pin.sym} 7200.0 990.0 0 0 {name=l350 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 1080 0 0 {name=Cw_st1 m=1 value=1f}
-C {lab_pin.sym} 7200.0 1050.0 0 0 {name=l351 sig_type=std_logic lab=st1}
-C {lab_pin.sym} 7200.0 1110.0 0 0 {name=l352 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 1200 0 0 {name=Cw_nt2 m=1 value=5f}
-C {lab_pin.sym} 7200.0 1170.0 0 0 {name=l353 sig_type=std_logic lab=nt2}
-C {lab_pin.sym} 7200.0 1230.0 0 0 {name=l354 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 1320 0 0 {name=Cw_st2 m=1 value=1f}
-C {lab_pin.sym} 7200.0 1290.0 0 0 {name=l355 sig_type=std_logic lab=st2}
-C {lab_pin.sym} 7200.0 1350.0 0 0 {name=l356 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 1440 0 0 {name=Cw_nt3 m=1 value=5f}
-C {lab_pin.sym} 7200.0 1410.0 0 0 {name=l357 sig_type=std_logic lab=nt3}
-C {lab_pin.sym} 7200.0 1470.0 0 0 {name=l358 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 1560 0 0 {name=Cw_st3 m=1 value=1f}
-C {lab_pin.sym} 7200.0 1530.0 0 0 {name=l359 sig_type=std_logic lab=st3}
-C {lab_pin.sym} 7200.0 1590.0 0 0 {name=l360 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 1680 0 0 {name=Cw_nt4 m=1 value=5f}
-C {lab_pin.sym} 7200.0 1650.0 0 0 {name=l361 sig_type=std_logic lab=nt4}
-C {lab_pin.sym} 7200.0 1710.0 0 0 {name=l362 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 1800 0 0 {name=Cw_st4 m=1 value=1f}
-C {lab_pin.sym} 7200.0 1770.0 0 0 {name=l363 sig_type=std_logic lab=st4}
-C {lab_pin.sym} 7200.0 1830.0 0 0 {name=l364 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 1920 0 0 {name=Cw_nt5 m=1 value=5f}
-C {lab_pin.sym} 7200.0 1890.0 0 0 {name=l365 sig_type=std_logic lab=nt5}
-C {lab_pin.sym} 7200.0 1950.0 0 0 {name=l366 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 2040 0 0 {name=Cw_st5 m=1 value=1f}
-C {lab_pin.sym} 7200.0 2010.0 0 0 {name=l367 sig_type=std_logic lab=st5}
-C {lab_pin.sym} 7200.0 2070.0 0 0 {name=l368 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 2160 0 0 {name=Cw_nt6 m=1 value=5f}
-C {lab_pin.sym} 7200.0 2130.0 0 0 {name=l369 sig_type=std_logic lab=nt6}
-C {lab_pin.sym} 7200.0 2190.0 0 0 {name=l370 sig_type=std_logic lab=VSS}
-C {capa.sym} 7200 2280 0 0 {name=Cw_st6 m=1 value=1f}
-C {lab_pin.sym} 7200.0 2250.0 0 0 {name=l371 sig_type=std_logic lab=st6}
-C {lab_pin.sym} 7200.0 2310.0 0 0 {name=l372 sig_type=std_logic lab=VSS}
