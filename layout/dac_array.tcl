@@ -79,8 +79,8 @@ load dac_array -force
 load scratch -force
 load dac_array
 
-# unit array, 16 rows by 4 columns, one dummy ring around it
-# rows from the bottom; T0..T6 thermometer, B0..B2 binary, D spare dummy
+# unit array, 16 rows by 4 columns, top row first, with a ring of dummies around it
+# T0..T6 thermometer, B0..B2 binary, D spare dummy
 set map {
     {T6 T4 T2 T1}
     {T5 B1 T0 T0}
@@ -233,13 +233,19 @@ for {set r 1} {$r < $rows - 1} {incr r} {
     set spare [lsearch -exact $row D]
     if {$spare < 0} {
         wire locali 0.17 $vbn_left $y $vbn_right $y
-    } else {
-        set spare_x [expr {($spare + 1) * $pitch_x}]
-        if {$spare > 0} { wire locali 0.17 $vbn_left $y [expr {$spare_x - $pitch_x + 8.0}] $y }
-        if {$spare < 3} { wire locali 0.17 [expr {$spare_x + $pitch_x - 8.0}] $y $vbn_right $y }
+        via $vbn_left $y 0 1
+        via $vbn_right $y 0 1
+        continue
     }
-    via $vbn_left $y 0 1
-    via $vbn_right $y 0 1
+    set spare_x [expr {($spare + 1) * $pitch_x}]
+    if {$spare > 0} {
+        wire locali 0.17 $vbn_left $y [expr {$spare_x - $pitch_x + 8.0}] $y
+        via $vbn_left $y 0 1
+    }
+    if {$spare < 3} {
+        wire locali 0.17 [expr {$spare_x + $pitch_x - 8.0}] $y $vbn_right $y
+        via $vbn_right $y 0 1
+    }
 }
 
 # substrate taps and VSS bars, top and bottom
