@@ -5,7 +5,7 @@ CORNER ?= tt
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist logic layout channel bench test tcltest logictest signoff check clean
+.PHONY: all netlist logic layout png channel bench test tcltest logictest signoff check clean
 
 all: netlist logic layout
 
@@ -29,8 +29,15 @@ layout: build/layout/dac_array.gds
 
 build/layout/dac_array.gds: layout/dac_array.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/dac_array.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# layout picture for the documents
+png: doc/dac_array_layout.png
+
+doc/dac_array_layout.png: build/layout/dac_array.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 1200
 
 # whole channel at one corner
 channel: all

@@ -83,20 +83,20 @@ load dac_array
 # T0..T6 thermometer, B0..B2 binary, D spare dummy
 set map {
     {T6 T4 T2 T1}
-    {T5 B1 T0 T0}
-    {B2 T5 T3 T3}
+    {T5 B1 T3 T0}
+    {B2 T5 T0 T3}
     {T4 T6 T1 T2}
-    {T3 T3 T5 B2}
+    {T3 T0 T5 B2}
     {T2 T1 T6 T4}
     {T1 T2 T4 T6}
-    {T0 T0 B0 T5}
-    {T0 T0 D  T5}
+    {T0 T3 B0 T5}
+    {T0 T3 D  T5}
     {T1 T2 T4 T6}
     {T2 T1 T6 T4}
-    {T3 T3 T5 B2}
+    {T3 T0 T5 B2}
     {T4 T6 T1 T2}
-    {B2 T5 T3 T3}
-    {T5 B1 T0 T0}
+    {B2 T5 T0 T3}
+    {T5 B1 T3 T0}
     {T6 T4 T2 T1}
 }
 set map [lreverse $map]
@@ -190,22 +190,8 @@ for {set r 0} {$r < $rows} {incr r} {
         via $drain_x $t 1 2
         via $bus_x($name) $t 2 3
         wire metal2 0.26 $drain_x $t $bus_x($name) $t
-        lappend landed($r,$name) [expr {$c - 1}]
         set bus_top($name) [expr {max($bus_top($name), $t)}]
     }
-}
-
-# two units of one cell in a row sit on neighbouring tracks: join their pads
-foreach key [array names landed] {
-    set used [lsort -integer $landed($key)]
-    if {[llength $used] < 2} continue
-    lassign [split $key ,] r name
-    if {[lindex $used end] - [lindex $used 0] != [llength $used] - 1} {
-        error "cell $name in row $r is not on neighbouring tracks"
-    }
-    set y [row_y $r]
-    rect metal2 [expr {$bus_x($name) - 0.19}] [expr {$y + [lindex $track [lindex $used 0]]}] \
-        [expr {$bus_x($name) + 0.19}] [expr {$y + [lindex $track [lindex $used end]]}]
 }
 
 # dummy rows: gate strip over the whole row, tied at every source strap

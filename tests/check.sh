@@ -19,6 +19,8 @@ step tcltest make tcltest
 step logictest make logictest
 step signoff make signoff
 cat build/log/signoff.log
+step dac_array signoff run signoff/dac_array.toml
+cat build/log/dac_array.log
 
 echo "open items (signoff/pending):"
 cat signoff/pending
