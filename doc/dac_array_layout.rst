@@ -106,19 +106,24 @@ C-only extraction from ``signoff extract signoff/channel.toml dac_array`` holds
 407 fF of wiring capacitance, of which 186 fF is VBN to VSS and 3 fF IDAC to
 VSS; the unit gates themselves add about 14 pF on VBN.
 
-RESULTS_RUN
+``signoff run signoff/dac_array.toml -j 2`` on revision a25c6a6 ended SIGNOFF
+PASS. DRC found no error in the kit's KLayout deck or in Magic's full rules,
+LVS matched the schematic with the 45 dummies dropped as shorted devices, the
+C-only extraction was made, the row cell_error was met at all three corners,
+and the planted layout slip (tests/faults/layout_slip.patch) failed LVS as it
+should. Antenna and density rules were not run.
 
 The dac bench (benches/dac.sp) simulates the extracted array with the
 schematic netlists of dac_ref and the decoder. These figures are from
 ``signoff sim signoff/channel.toml dac --corner CORNER --samples 40 -j 2`` on
-revision REVISION, 40 mismatch seeds a corner:
+revision dfc98f8, 40 mismatch seeds a corner:
 
 ======= ============== ============== =========
 Corner  Worst |DNL|    Worst |INL|    Monotonic
 ======= ============== ============== =========
 tt      0.106 LSB (4)  0.121 LSB (29) 40 of 40
 ss_cold 0.120 LSB (32) 0.138 LSB (29) 40 of 40
-ff_hot  FF_DNL         FF_INL         FF_MONO
+ff_hot  0.101 LSB (10) 0.104 LSB (27) 40 of 40
 ======= ============== ============== =========
 
 The seed of each worst figure is in parentheses. The limits are 0.5 LSB and
@@ -128,6 +133,8 @@ The seed of each worst figure is in parentheses. The limits are 0.5 LSB and
 The own row of signoff/dac_array.toml, cell_error, switches on one cell at a
 time without mismatch and compares each cell's current with its number of
 units times one 63rd of the sum of all ten. The thermometer cells agree
-exactly; the binary cells are low because their narrower cascodes have a
-higher threshold, which gives 0.0069 LSB at tt, 0.018 LSB at ss_cold and
-0.0023 LSB at ff_hot on the extracted array, against a limit of 0.05 LSB.
+exactly, and the binary cells come out low by up to 0.5% a unit (B0 at tt),
+on the schematic netlist as much as on the extracted one, so that error is the
+circuit's and not the drawing's. On the extracted array the largest error is
+0.0069 LSB at tt, 0.018 LSB at ss_cold and 0.0023 LSB at ff_hot, against a
+limit of 0.05 LSB.
