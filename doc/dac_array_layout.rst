@@ -52,13 +52,16 @@ array, and its second moments (x², y² and xy) equal those of the whole array,
 so a linear or quadratic gradient in any direction gives the seven cells the
 same current. The binary cells take the four rows left over:
 
-==== ================================ ==============================================
-Cell Place                            Gradient terms that cancel
-==== ================================ ==============================================
-B2   two mirrored pairs, outer columns linear and xy; its x² moment is 1.8 times the array's
-B1   one mirrored pair, second column  y and y²; centroid half a column pitch left of centre
-B0   third column, next to the centre  none; 8.9 um right and 1.3 um above the centre
-==== ================================ ==============================================
+==== ================================== ===========================================
+Cell Place                              Gradient terms that cancel
+==== ================================== ===========================================
+B2   two mirrored pairs, outer columns  linear and xy; y² within 1% of the array's,
+                                        x² 1.8 times the array's
+B1   one mirrored pair, second column   linear in y and xy; centroid half a column
+                                        pitch left of the centre
+B0   third column, next to the centre   none; 8.9 um right of and 1.3 um above the
+                                        centre
+==== ================================== ===========================================
 
 The spare dummy mirrors B0 below the centre line.
 
@@ -104,7 +107,7 @@ Results
 The cell measures 105.8 um by 49.0 um (5185 um², the GDS bounding box). The
 C-only extraction from ``signoff extract signoff/channel.toml dac_array`` holds
 407 fF of wiring capacitance, of which 186 fF is VBN to VSS and 3 fF IDAC to
-VSS; the unit gates themselves add about 14 pF on VBN.
+VSS.
 
 ``signoff run signoff/dac_array.toml -j 2`` on revision a25c6a6 ended SIGNOFF
 PASS. DRC found no error in the kit's KLayout deck or in Magic's full rules,
@@ -119,16 +122,17 @@ schematic netlists of dac_ref and the decoder. These figures are from
 revision dfc98f8, 40 mismatch seeds a corner:
 
 ======= ============== ============== =========
-Corner  Worst |DNL|    Worst |INL|    Monotonic
+Corner  Largest DNL    Largest INL    Monotonic
 ======= ============== ============== =========
 tt      0.106 LSB (4)  0.121 LSB (29) 40 of 40
 ss_cold 0.120 LSB (32) 0.138 LSB (29) 40 of 40
 ff_hot  0.101 LSB (10) 0.104 LSB (27) 40 of 40
 ======= ============== ============== =========
 
-The seed of each worst figure is in parentheses. The limits are 0.5 LSB and
-0.25 LSB. On the schematic netlist the same bench gave 0.122 LSB DNL and
-0.138 LSB INL worst at ss_cold (README results table).
+The figures are magnitudes, with the seed of each in parentheses, against
+limits of 0.5 LSB and 0.25 LSB. On the schematic netlist with estimated wire
+loads the same bench gave 0.122 LSB DNL and 0.138 LSB INL at worst at ss_cold
+(the results table of README.md).
 
 The own row of signoff/dac_array.toml, cell_error, switches on one cell at a
 time without mismatch and compares each cell's current with its number of

@@ -1,7 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-
 # helpers, all in um
 
 proc um {v} { return [format %.3fum $v] }
@@ -108,6 +106,9 @@ set columns 6
 set rows 18
 set track {-0.6 -0.12 0.36 0.84}
 
+# the unit's gate contact stays in li, because the source straps run in metal1
+# right beside it; from the generator, the unit's drain contact is centred at
+# x = -8.145, its source at +8.145, and its gate strip spans y 0.535 to 0.705
 set unit [device_cell 1 16 viagate 0]
 set cascode_cell(1) [device_cell 1 0.5]
 set cascode_cell(2) [device_cell 2 0.5]
@@ -130,7 +131,7 @@ for {set k 0} {$k < 10} {incr k} {
     set bus_top($name) $landing_y
 }
 
-set left [expr {-8.3}]
+set left -8.3
 set right [expr {($columns - 1) * $pitch_x + 8.75}]
 set bottom_tap -1.6
 
@@ -268,6 +269,7 @@ foreach name $cells {
     via $bus_x($name) $landing_y 1 3
     rect metal1 [expr {$x - 1.21}] [expr {$pair_top - 0.3}] [expr {$x - 0.28}] $pair_top
     rect metal1 [expr {$x - 1.21}] [expr {$pair_top - 0.3}] [expr {$x - 0.89}] [expr {$landing_y + 0.16}]
+    # cell nets labelled for probes
     pin n[string tolower $name] metal3 $bus_x($name) [expr {$landing_y + 0.6}] 0
 
     # cascode gate to VBC
@@ -293,6 +295,6 @@ pin VBC metal2 [expr {$pair_x($first) + 2.0}] $vbc_y
 pin IDAC metal2 [expr {$pair_x($first) + 3.52}] $idac_y
 
 select top cell
-file mkdir $out
-gds write $out/dac_array.gds
+file mkdir build/layout
+gds write build/layout/dac_array.gds
 quit -noprompt
