@@ -33,6 +33,7 @@ Vpre pre 0 0
 * one pe for the peak at inp, and the small-signal anode current
 Bpmt anode 0 I = pmt_pulse(1, 5n)
 Iac 0 anode dc 0 ac 1
+Ibalance 0 xdut.a dc 0
 xinput anode inp inn pmt_input
 
 * channel
@@ -127,10 +128,60 @@ end
 op
 let volts_per_lsb = $a_low - v(xdut.a)
 set volts_per_lsb = $&volts_per_lsb
+let i_high = @m.xdut.xdisc.xmc0.msky130_fd_pr__nfet_01v8[id]
+set i_high = $&i_high
 noise v(xdut.a) iac dec 20 10k 500meg 1
 let node_a_noise_lsb = onoise_total/$volts_per_lsb
 echo "node_a_code = $code"
 echo "node_a_volts_per_lsb = $volts_per_lsb"
 echo "node_a_noise_lsb = $&node_a_noise_lsb"
+* the comparator decides on its first stage, whose 0.2 pF sets the band; node a
+* is brought to the balance by a dc current so that the stage is linear
+set k = 0
+foreach weight 1 2 4 8 16 32
+  let level = (floor($code/$weight) - 2*floor($code/(2*$weight))) * $&vdd_level
+  set level = $&level
+  alter vcode$k dc = $level
+  let next = $k + 1
+  set k = $&next
+end
+op
+let lsb_amps = abs($i_high - @m.xdut.xdisc.xmc0.msky130_fd_pr__nfet_01v8[id])
+set lsb_amps = $&lsb_amps
+let bound = -2*$lsb_amps
+set bound_low = $&bound
+set bound_high = $lsb_amps
+set step = 0
+while $step < 24
+  let middle = ($bound_low + $bound_high)/2
+  set middle = $&middle
+  alter ibalance dc = $middle
+  op
+  if v(xdut.xcalcmp.d2) lt v(xdut.xcalcmp.d1)
+    set bound_high = $middle
+  else
+    set bound_low = $middle
+  end
+  let next = $step + 1
+  set step = $&next
+end
+let offset_mv = 1000*(v(xdut.xcalcmp.d2) - v(xdut.xcalcmp.d1))
+echo "cal_stage_offset_mv = $&offset_mv"
+alter ibalance ac = 1
+alter iac ac = 0
+ac dec 20 10k 500meg
+let transresistance = mag(v(xdut.xcalcmp.d2))
+let stage_gain = transresistance[0]
+set stage_gain = $&stage_gain
+let band_level = $stage_gain/sqrt(2)
+set band_level = $&band_level
+meas ac cal_band_hz when transresistance = $band_level fall=1
+alter ibalance ac = 0
+alter iac ac = 1
+noise v(xdut.xcalcmp.d2) iac dec 20 10k 500meg 1
+let cal_noise_lsb = onoise_total/($stage_gain*$lsb_amps)
+let lsb_ua = 1e6*$lsb_amps
+echo "lsb_ua = $&lsb_ua"
+echo "cal_noise_lsb = $&cal_noise_lsb"
 .endc
 .end

@@ -71,67 +71,71 @@ C {lab_pin.sym} 1580.0 120.0 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1620.0 150.0 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620.0 120.0 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {5 uA load, pulls low when idle} 1690 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 240 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620.0 270.0 0 1 {name=l41 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1580.0 240.0 0 0 {name=l42 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 1620.0 210.0 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620.0 240.0 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {holds stage off when idle} 1690 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 240 0 0 {name=Cd model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600.0 210.0 0 0 {name=l41 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1600.0 270.0 0 0 {name=l42 sig_type=std_logic lab=VDD}
+T {0.2 pF, decides on a band near 1 MHz} 1690 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 360 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620.0 390.0 0 1 {name=l43 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1580.0 360.0 0 0 {name=l44 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 1620.0 330.0 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620.0 360.0 0 1 {name=l46 sig_type=std_logic lab=VDD}
+T {holds stage off when idle} 1690 350 0 0 0.2 0.2 {}
 T {output} 2260 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320.0 30.0 0 1 {name=l45 sig_type=std_logic lab=O3}
-C {lab_pin.sym} 2280.0 0.0 0 0 {name=l46 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 2320.0 -30.0 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320.0 0.0 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320.0 30.0 0 1 {name=l47 sig_type=std_logic lab=O3}
+C {lab_pin.sym} 2280.0 0.0 0 0 {name=l48 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 2320.0 -30.0 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320.0 0.0 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 120 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320.0 90.0 0 1 {name=l49 sig_type=std_logic lab=O3}
-C {lab_pin.sym} 2280.0 120.0 0 0 {name=l50 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 2320.0 150.0 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320.0 120.0 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320.0 90.0 0 1 {name=l51 sig_type=std_logic lab=O3}
+C {lab_pin.sym} 2280.0 120.0 0 0 {name=l52 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 2320.0 150.0 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320.0 120.0 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 240 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320.0 270.0 0 1 {name=l53 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 2280.0 240.0 0 0 {name=l54 sig_type=std_logic lab=O3}
-C {lab_pin.sym} 2320.0 210.0 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320.0 240.0 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320.0 270.0 0 1 {name=l55 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 2280.0 240.0 0 0 {name=l56 sig_type=std_logic lab=O3}
+C {lab_pin.sym} 2320.0 210.0 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320.0 240.0 0 1 {name=l58 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 360 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320.0 330.0 0 1 {name=l57 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 2280.0 360.0 0 0 {name=l58 sig_type=std_logic lab=O3}
-C {lab_pin.sym} 2320.0 390.0 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320.0 360.0 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320.0 330.0 0 1 {name=l59 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 2280.0 360.0 0 0 {name=l60 sig_type=std_logic lab=O3}
+C {lab_pin.sym} 2320.0 390.0 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320.0 360.0 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {half-lsb source} 2960 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MH0 L=4 W=18 nf=2 mult=1 ad=2.61 pd=18.58 as=5.22 ps=37.16 nrd=0.01611 nrs=0.01611 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020.0 30.0 0 1 {name=l61 sig_type=std_logic lab=PH}
-C {lab_pin.sym} 2980.0 0.0 0 0 {name=l62 sig_type=std_logic lab=PH}
-C {lab_pin.sym} 3020.0 -30.0 0 1 {name=l63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020.0 0.0 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020.0 30.0 0 1 {name=l63 sig_type=std_logic lab=PH}
+C {lab_pin.sym} 2980.0 0.0 0 0 {name=l64 sig_type=std_logic lab=PH}
+C {lab_pin.sym} 3020.0 -30.0 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020.0 0.0 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {36 units of the output} 3090 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 120 0 0 {name=MH1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020.0 90.0 0 1 {name=l65 sig_type=std_logic lab=PH}
-C {lab_pin.sym} 2980.0 120.0 0 0 {name=l66 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 3020.0 150.0 0 1 {name=l67 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 3020.0 120.0 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020.0 90.0 0 1 {name=l67 sig_type=std_logic lab=PH}
+C {lab_pin.sym} 2980.0 120.0 0 0 {name=l68 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 3020.0 150.0 0 1 {name=l69 sig_type=std_logic lab=NH}
+C {lab_pin.sym} 3020.0 120.0 0 1 {name=l70 sig_type=std_logic lab=VSS}
 T {5 uA} 3090 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 240 0 0 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020.0 210.0 0 1 {name=l69 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 2980.0 240.0 0 0 {name=l70 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 3020.0 270.0 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3020.0 240.0 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020.0 210.0 0 1 {name=l71 sig_type=std_logic lab=NH}
+C {lab_pin.sym} 2980.0 240.0 0 0 {name=l72 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 3020.0 270.0 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020.0 240.0 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 360 0 0 {name=MH3 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020.0 390.0 0 1 {name=l73 sig_type=std_logic lab=A}
-C {lab_pin.sym} 2980.0 360.0 0 0 {name=l74 sig_type=std_logic lab=PH}
-C {lab_pin.sym} 3020.0 330.0 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020.0 360.0 0 1 {name=l76 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020.0 390.0 0 1 {name=l75 sig_type=std_logic lab=A}
+C {lab_pin.sym} 2980.0 360.0 0 0 {name=l76 sig_type=std_logic lab=PH}
+C {lab_pin.sym} 3020.0 330.0 0 1 {name=l77 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020.0 360.0 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {5 uA / 36, half an lsb} 3090 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 480 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020.0 510.0 0 1 {name=l77 sig_type=std_logic lab=PH}
-C {lab_pin.sym} 2980.0 480.0 0 0 {name=l78 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 3020.0 450.0 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020.0 480.0 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020.0 510.0 0 1 {name=l79 sig_type=std_logic lab=PH}
+C {lab_pin.sym} 2980.0 480.0 0 0 {name=l80 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 3020.0 450.0 0 1 {name=l81 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020.0 480.0 0 1 {name=l82 sig_type=std_logic lab=VDD}
 T {shuts the source hard off} 3090 470 0 0 0.2 0.2 {}
 T {wire load} 3660 -120 0 0 0.4 0.4 {}
 C {capa.sym} 3700 0 0 0 {name=Cw_a m=1 value=5f}
-C {lab_pin.sym} 3700.0 -30.0 0 0 {name=l81 sig_type=std_logic lab=A}
-C {lab_pin.sym} 3700.0 30.0 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3700.0 -30.0 0 0 {name=l83 sig_type=std_logic lab=A}
+C {lab_pin.sym} 3700.0 30.0 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {capa.sym} 3700 120 0 0 {name=Cw_cmp m=1 value=5f}
-C {lab_pin.sym} 3700.0 90.0 0 0 {name=l83 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 3700.0 150.0 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3700.0 90.0 0 0 {name=l85 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 3700.0 150.0 0 0 {name=l86 sig_type=std_logic lab=VSS}
