@@ -254,12 +254,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 1800 0 0 {name=Ci2 model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 5100.0 1770.0 0 0 {name=l158 sig_type=std_logic lab=CI}
 C {lab_pin.sym} 5100.0 1830.0 0 0 {name=l159 sig_type=std_logic lab=VSS}
 T {precharge switch} 5760 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 0 0 0 {name=Mpre L=0.15 W=30 nf=6 mult=1 ad=4.35 pd=31.74 as=5.8 ps=42.32 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 0 0 0 {name=Mpre L=0.5 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l160 sig_type=std_logic lab=MOUT}
 C {lab_pin.sym} 5780.0 0.0 0 0 {name=l161 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 5820.0 30.0 0 1 {name=l162 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 5820.0 0.0 0 1 {name=l163 sig_type=std_logic lab=VSS}
-T {about 150 ohm, so the mirror's noise bypasses din during calibration} 5890 -10 0 0 0.2 0.2 {}
+T {about 4 kohm, so a servo offset leaves little current} 5890 -10 0 0 0.2 0.2 {}
 T {wire} 6460 -120 0 0 0.4 0.4 {}
 C {capa.sym} 6500 0 0 0 {name=Cw_in m=1 value=20f}
 C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l164 sig_type=std_logic lab=IN}
