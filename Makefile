@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist logic channel bench test tcltest logictest signoff check clean
+.PHONY: all netlist logic channel bench crossings test tcltest logictest signoff check clean
 
 all: netlist logic
 
@@ -28,6 +28,11 @@ channel: all
 
 bench: all
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
+
+# front end and trim at the crossings of process, supply and temperature, outside CI
+CROSSINGS := ss_cold_rc_typical,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_rc_high,ss_cold_rc_low
+crossings: all
+	signoff sim signoff/crossings.toml frontend trim --corner $(CROSSINGS) --samples 0 -j 2 --out build/sim/crossings
 
 # tests
 tcltest:

@@ -70,7 +70,7 @@ let share = 100*(onoise_total_r.xinput.rterm^2)/onoise_total^2
 echo "noise_share_termination_pct = $&share"
 let share = 100*(onoise_total_r.xdut.xgm.xrda.rbody^2 + onoise_total_r.xdut.xgm.xrda.rhead^2 + onoise_total_r.xdut.xgm.xrdb.rbody^2 + onoise_total_r.xdut.xgm.xrdb.rhead^2)/onoise_total^2
 echo "noise_share_gm_rd_pct = $&share"
-let share = 100*(onoise_total.m.xdut.xgm.xmp1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xgm.xmp2.msky130_fd_pr__pfet_01v8^2)/onoise_total^2
+let share = 100*(onoise_total.m.xdut.xgm.xmp1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xgm.xmp2.msky130_fd_pr__pfet_01v8_lvt^2)/onoise_total^2
 echo "noise_share_gm_pair_pct = $&share"
 let share = 100*(onoise_total.m.xdut.xgm.xmt1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xgm.xmt2.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xgm.xmt1c.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xgm.xmt2c.msky130_fd_pr__pfet_01v8_lvt^2)/onoise_total^2
 echo "noise_share_gm_tails_pct = $&share"
@@ -78,6 +78,10 @@ let share = 100*(onoise_total.m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8^2 + onois
 echo "noise_share_gm_sinks_pct = $&share"
 let share = 100*(onoise_total.m.xdut.xgm.xmc2.msky130_fd_pr__nfet_01v8^2)/onoise_total^2
 echo "noise_share_gm_cascode_pct = $&share"
+let share = 100*(onoise_total.m.xdut.xgm.xmsf2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xgm.xma2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xgm.xmal2.msky130_fd_pr__pfet_01v8_lvt^2)/onoise_total^2
+echo "noise_share_gm_fold_pct = $&share"
+let share = 100*(onoise_total.m.xdut.xgm.xmclamp_pl.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xgm.xmclamp_nl.msky130_fd_pr__nfet_01v8^2)/onoise_total^2
+echo "noise_share_gm_clamps_pct = $&share"
 let share = 100*(onoise_total.m.xdut.xgm.xmcg.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xgm.xmtr_n.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xgm.xmtr_p.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xgm.xmbn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xgm.xmbp_ref.msky130_fd_pr__nfet_01v8^2 + onoise_total_r.xdut.xgm.xrsg.rbody^2 + onoise_total_r.xdut.xgm.xrtg.rbody^2)/onoise_total^2
 echo "noise_share_gm_bias_pct = $&share"
 let share = 100*(onoise_total.m.xdut.xmirror.xm1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xmirror.xm1c.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xmirror.xm2.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xmirror.xm2c.msky130_fd_pr__pfet_01v8_lvt^2)/onoise_total^2

@@ -415,150 +415,174 @@ C {lab_pin.sym} 4400.0 450.0 0 0 {name=l291 sig_type=std_logic lab=rg5}
 C {lab_pin.sym} 4380.0 480.0 0 0 {name=l292 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 600 0 0 {name=RG6 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4400.0 630.0 0 0 {name=l293 sig_type=std_logic lab=rg5}
-C {lab_pin.sym} 4400.0 570.0 0 0 {name=l294 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 4400.0 570.0 0 0 {name=l294 sig_type=std_logic lab=rg6}
 C {lab_pin.sym} 4380.0 600.0 0 0 {name=l295 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 720 0 0 {name=MG1 L=2 W=66.8 nf=1 mult=1 ad=19.37 pd=134.2 as=19.37 ps=134.2 nrd=0.004341 nrs=0.004341 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 750.0 0 1 {name=l296 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 4380.0 720.0 0 0 {name=l297 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 4420.0 690.0 0 1 {name=l298 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4420.0 720.0 0 1 {name=l299 sig_type=std_logic lab=VDD}
-T {inversion level of the gm pair} 4490 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 840 0 0 {name=MG2 L=2 W=267.2 nf=1 mult=1 ad=77.49 pd=535 as=77.49 ps=535 nrd=0.001085 nrs=0.001085 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 870.0 0 1 {name=l300 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 4380.0 840.0 0 0 {name=l301 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 4420.0 810.0 0 1 {name=l302 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 4420.0 840.0 0 1 {name=l303 sig_type=std_logic lab=S2}
-T {four times the diode} 4490 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4400 960 0 0 {name=RGS W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 990.0 0 0 {name=l304 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 4400.0 930.0 0 0 {name=l305 sig_type=std_logic lab=D2S}
-C {lab_pin.sym} 4380.0 960.0 0 0 {name=l306 sig_type=std_logic lab=VSS}
-T {gate line, opened by the loop probe} 4490 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1080 0 0 {name=MGN1 L=8 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 1050.0 0 1 {name=l307 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 4380.0 1080.0 0 0 {name=l308 sig_type=std_logic lab=D2S}
-C {lab_pin.sym} 4420.0 1110.0 0 1 {name=l309 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4420.0 1080.0 0 1 {name=l310 sig_type=std_logic lab=VSS}
-T {long for 1:1 match} 4490 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1200 0 0 {name=MGN2 L=8 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 1170.0 0 1 {name=l311 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 4380.0 1200.0 0 0 {name=l312 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 4420.0 1230.0 0 1 {name=l313 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4420.0 1200.0 0 1 {name=l314 sig_type=std_logic lab=VSS}
-T {long for 1:1 match} 4490 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 720 0 0 {name=RG7 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400.0 750.0 0 0 {name=l296 sig_type=std_logic lab=rg6}
+C {lab_pin.sym} 4400.0 690.0 0 0 {name=l297 sig_type=std_logic lab=rg7}
+C {lab_pin.sym} 4380.0 720.0 0 0 {name=l298 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4400 840 0 0 {name=RG8 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400.0 870.0 0 0 {name=l299 sig_type=std_logic lab=rg7}
+C {lab_pin.sym} 4400.0 810.0 0 0 {name=l300 sig_type=std_logic lab=rg8}
+C {lab_pin.sym} 4380.0 840.0 0 0 {name=l301 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4400 960 0 0 {name=RG9 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400.0 990.0 0 0 {name=l302 sig_type=std_logic lab=rg8}
+C {lab_pin.sym} 4400.0 930.0 0 0 {name=l303 sig_type=std_logic lab=rg9}
+C {lab_pin.sym} 4380.0 960.0 0 0 {name=l304 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4400 1080 0 0 {name=RG10 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400.0 1110.0 0 0 {name=l305 sig_type=std_logic lab=rg9}
+C {lab_pin.sym} 4400.0 1050.0 0 0 {name=l306 sig_type=std_logic lab=rg10}
+C {lab_pin.sym} 4380.0 1080.0 0 0 {name=l307 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4400 1200 0 0 {name=RG11 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400.0 1230.0 0 0 {name=l308 sig_type=std_logic lab=rg10}
+C {lab_pin.sym} 4400.0 1170.0 0 0 {name=l309 sig_type=std_logic lab=rg11}
+C {lab_pin.sym} 4380.0 1200.0 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4400 1320 0 0 {name=RG12 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400.0 1350.0 0 0 {name=l311 sig_type=std_logic lab=rg11}
+C {lab_pin.sym} 4400.0 1290.0 0 0 {name=l312 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 4380.0 1320.0 0 0 {name=l313 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 1440 0 0 {name=MG1 L=0.35 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420.0 1470.0 0 1 {name=l314 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 4380.0 1440.0 0 0 {name=l315 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 4420.0 1410.0 0 1 {name=l316 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4420.0 1440.0 0 1 {name=l317 sig_type=std_logic lab=VDD}
+T {density and length of the gm pair} 4490 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 1560 0 0 {name=MG2 L=0.35 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420.0 1590.0 0 1 {name=l318 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 4380.0 1560.0 0 0 {name=l319 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 4420.0 1530.0 0 1 {name=l320 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 4420.0 1560.0 0 1 {name=l321 sig_type=std_logic lab=S2}
+T {four times the diode} 4490 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 1680 0 0 {name=RGS W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400.0 1710.0 0 0 {name=l322 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 4400.0 1650.0 0 0 {name=l323 sig_type=std_logic lab=D2S}
+C {lab_pin.sym} 4380.0 1680.0 0 0 {name=l324 sig_type=std_logic lab=VSS}
+T {gate line, opened by the loop probe} 4490 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1800 0 0 {name=MGN1 L=8 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420.0 1770.0 0 1 {name=l325 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 4380.0 1800.0 0 0 {name=l326 sig_type=std_logic lab=D2S}
+C {lab_pin.sym} 4420.0 1830.0 0 1 {name=l327 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420.0 1800.0 0 1 {name=l328 sig_type=std_logic lab=VSS}
+T {long for 1:1 match} 4490 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1920 0 0 {name=MGN2 L=8 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420.0 1890.0 0 1 {name=l329 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 4380.0 1920.0 0 0 {name=l330 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 4420.0 1950.0 0 1 {name=l331 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420.0 1920.0 0 1 {name=l332 sig_type=std_logic lab=VSS}
+T {long for 1:1 match} 4490 1910 0 0 0.2 0.2 {}
 T {constant-gm outputs} 5060 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5100 0 0 0 {name=MGN3 L=8 W=7.3 nf=1 mult=1 ad=2.117 pd=15.18 as=2.117 ps=15.18 nrd=0.03973 nrs=0.03973 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l315 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 5080.0 0.0 0 0 {name=l316 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 5120.0 30.0 0 1 {name=l317 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 0.0 0 1 {name=l318 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 0 0 0 {name=MGN3 L=8 W=7.5 nf=1 mult=1 ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0.03867 nrs=0.03867 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l333 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 5080.0 0.0 0 0 {name=l334 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 5120.0 30.0 0 1 {name=l335 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 0.0 0 1 {name=l336 sig_type=std_logic lab=VSS}
 T {trims ICGM to 20 uA at tt} 5190 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 120 0 0 {name=MGPC L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 150.0 0 1 {name=l319 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 5080.0 120.0 0 0 {name=l320 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 5120.0 90.0 0 1 {name=l321 sig_type=std_logic lab=GQ}
-C {lab_pin.sym} 5120.0 120.0 0 1 {name=l322 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 150.0 0 1 {name=l337 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 5080.0 120.0 0 0 {name=l338 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 5120.0 90.0 0 1 {name=l339 sig_type=std_logic lab=GQ}
+C {lab_pin.sym} 5120.0 120.0 0 1 {name=l340 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 240 0 0 {name=MGP L=8 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 270.0 0 1 {name=l323 sig_type=std_logic lab=GQ}
-C {lab_pin.sym} 5080.0 240.0 0 0 {name=l324 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 5120.0 210.0 0 1 {name=l325 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 240.0 0 1 {name=l326 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 270.0 0 1 {name=l341 sig_type=std_logic lab=GQ}
+C {lab_pin.sym} 5080.0 240.0 0 0 {name=l342 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 5120.0 210.0 0 1 {name=l343 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 240.0 0 1 {name=l344 sig_type=std_logic lab=VDD}
 T {two reference units} 5190 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 360 0 0 {name=MOC L=8 W=64 nf=1 mult=1 ad=18.56 pd=128.6 as=18.56 ps=128.6 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 390.0 0 1 {name=l327 sig_type=std_logic lab=PGC}
-C {lab_pin.sym} 5080.0 360.0 0 0 {name=l328 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 5120.0 330.0 0 1 {name=l329 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 360.0 0 1 {name=l330 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 390.0 0 1 {name=l345 sig_type=std_logic lab=PGC}
+C {lab_pin.sym} 5080.0 360.0 0 0 {name=l346 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 5120.0 330.0 0 1 {name=l347 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 360.0 0 1 {name=l348 sig_type=std_logic lab=VDD}
 T {four units, twice the diode} 5190 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 480 0 0 {name=MOCC L=0.5 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 510.0 0 1 {name=l331 sig_type=std_logic lab=ICGM}
-C {lab_pin.sym} 5080.0 480.0 0 0 {name=l332 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 5120.0 450.0 0 1 {name=l333 sig_type=std_logic lab=PGC}
-C {lab_pin.sym} 5120.0 480.0 0 1 {name=l334 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 510.0 0 1 {name=l349 sig_type=std_logic lab=ICGM}
+C {lab_pin.sym} 5080.0 480.0 0 0 {name=l350 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 5120.0 450.0 0 1 {name=l351 sig_type=std_logic lab=PGC}
+C {lab_pin.sym} 5120.0 480.0 0 1 {name=l352 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 600 0 0 {name=MOM L=8 W=64 nf=1 mult=1 ad=18.56 pd=128.6 as=18.56 ps=128.6 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 630.0 0 1 {name=l335 sig_type=std_logic lab=PGM}
-C {lab_pin.sym} 5080.0 600.0 0 0 {name=l336 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 5120.0 570.0 0 1 {name=l337 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 600.0 0 1 {name=l338 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 630.0 0 1 {name=l353 sig_type=std_logic lab=PGM}
+C {lab_pin.sym} 5080.0 600.0 0 0 {name=l354 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 5120.0 570.0 0 1 {name=l355 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 600.0 0 1 {name=l356 sig_type=std_logic lab=VDD}
 T {four units, twice the diode} 5190 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 720 0 0 {name=MOMC L=0.5 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 750.0 0 1 {name=l339 sig_type=std_logic lab=IBMIR}
-C {lab_pin.sym} 5080.0 720.0 0 0 {name=l340 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 5120.0 690.0 0 1 {name=l341 sig_type=std_logic lab=PGM}
-C {lab_pin.sym} 5120.0 720.0 0 1 {name=l342 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 750.0 0 1 {name=l357 sig_type=std_logic lab=IBMIR}
+C {lab_pin.sym} 5080.0 720.0 0 0 {name=l358 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 5120.0 690.0 0 1 {name=l359 sig_type=std_logic lab=PGM}
+C {lab_pin.sym} 5120.0 720.0 0 1 {name=l360 sig_type=std_logic lab=VDD}
 T {start-up} 5760 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=MSU1 L=15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 30.0 0 1 {name=l343 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 5780.0 0.0 0 0 {name=l344 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l345 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5820.0 0.0 0 1 {name=l346 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 30.0 0 1 {name=l361 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 5780.0 0.0 0 0 {name=l362 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l363 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 0.0 0 1 {name=l364 sig_type=std_logic lab=VDD}
 T {weak pull-up, under 1 uA} 5890 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 120 0 0 {name=MSU2 L=15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 150.0 0 1 {name=l347 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 5780.0 120.0 0 0 {name=l348 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 90.0 0 1 {name=l349 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 5820.0 120.0 0 1 {name=l350 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 150.0 0 1 {name=l365 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 5780.0 120.0 0 0 {name=l366 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 90.0 0 1 {name=l367 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 5820.0 120.0 0 1 {name=l368 sig_type=std_logic lab=VDD}
 T {weak pull-up, under 1 uA} 5890 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 240 0 0 {name=MSA L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 210.0 0 1 {name=l351 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 5780.0 240.0 0 0 {name=l352 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 5820.0 270.0 0 1 {name=l353 sig_type=std_logic lab=SM}
-C {lab_pin.sym} 5820.0 240.0 0 1 {name=l354 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 210.0 0 1 {name=l369 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 5780.0 240.0 0 0 {name=l370 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5820.0 270.0 0 1 {name=l371 sig_type=std_logic lab=SM}
+C {lab_pin.sym} 5820.0 240.0 0 1 {name=l372 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 360 0 0 {name=MSB L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 330.0 0 1 {name=l355 sig_type=std_logic lab=SM}
-C {lab_pin.sym} 5780.0 360.0 0 0 {name=l356 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 5820.0 390.0 0 1 {name=l357 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 360.0 0 1 {name=l358 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 330.0 0 1 {name=l373 sig_type=std_logic lab=SM}
+C {lab_pin.sym} 5780.0 360.0 0 0 {name=l374 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 5820.0 390.0 0 1 {name=l375 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 360.0 0 1 {name=l376 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 480 0 0 {name=MKR L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 450.0 0 1 {name=l359 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 5780.0 480.0 0 0 {name=l360 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 5820.0 510.0 0 1 {name=l361 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 5820.0 480.0 0 1 {name=l362 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 450.0 0 1 {name=l377 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 5780.0 480.0 0 0 {name=l378 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 5820.0 510.0 0 1 {name=l379 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 5820.0 480.0 0 1 {name=l380 sig_type=std_logic lab=VSS}
 T {off once SU falls} 5890 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 600 0 0 {name=MKG L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 570.0 0 1 {name=l363 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 5780.0 600.0 0 0 {name=l364 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 5820.0 630.0 0 1 {name=l365 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 5820.0 600.0 0 1 {name=l366 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 570.0 0 1 {name=l381 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 5780.0 600.0 0 0 {name=l382 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 5820.0 630.0 0 1 {name=l383 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 5820.0 600.0 0 1 {name=l384 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 720 0 0 {name=MKC L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 690.0 0 1 {name=l367 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 5780.0 720.0 0 0 {name=l368 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 5820.0 750.0 0 1 {name=l369 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 720.0 0 1 {name=l370 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 690.0 0 1 {name=l385 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 5780.0 720.0 0 0 {name=l386 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 5820.0 750.0 0 1 {name=l387 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 720.0 0 1 {name=l388 sig_type=std_logic lab=VSS}
 T {wire load} 6460 -120 0 0 0.4 0.4 {}
 C {capa.sym} 6500 0 0 0 {name=Cw_vr m=1 value=10f}
-C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l371 sig_type=std_logic lab=VR}
-C {lab_pin.sym} 6500.0 30.0 0 0 {name=l372 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l389 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 6500.0 30.0 0 0 {name=l390 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 120 0 0 {name=Cw_vs m=1 value=5f}
-C {lab_pin.sym} 6500.0 90.0 0 0 {name=l373 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 6500.0 150.0 0 0 {name=l374 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 90.0 0 0 {name=l391 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 6500.0 150.0 0 0 {name=l392 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 240 0 0 {name=Cw_vg m=1 value=5f}
-C {lab_pin.sym} 6500.0 210.0 0 0 {name=l375 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 6500.0 270.0 0 0 {name=l376 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 210.0 0 0 {name=l393 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 6500.0 270.0 0 0 {name=l394 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 360 0 0 {name=Cw_pd m=1 value=20f}
-C {lab_pin.sym} 6500.0 330.0 0 0 {name=l377 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 6500.0 390.0 0 0 {name=l378 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 330.0 0 0 {name=l395 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 6500.0 390.0 0 0 {name=l396 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 480 0 0 {name=Cw_vpc m=1 value=20f}
-C {lab_pin.sym} 6500.0 450.0 0 0 {name=l379 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 6500.0 510.0 0 0 {name=l380 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 450.0 0 0 {name=l397 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 6500.0 510.0 0 0 {name=l398 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 600 0 0 {name=Cw_g1 m=1 value=10f}
-C {lab_pin.sym} 6500.0 570.0 0 0 {name=l381 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 6500.0 630.0 0 0 {name=l382 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 570.0 0 0 {name=l399 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 6500.0 630.0 0 0 {name=l400 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 720 0 0 {name=Cw_gp m=1 value=10f}
-C {lab_pin.sym} 6500.0 690.0 0 0 {name=l383 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 6500.0 750.0 0 0 {name=l384 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 690.0 0 0 {name=l401 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 6500.0 750.0 0 0 {name=l402 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 840 0 0 {name=Cw_d2 m=1 value=5f}
-C {lab_pin.sym} 6500.0 810.0 0 0 {name=l385 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 6500.0 870.0 0 0 {name=l386 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 810.0 0 0 {name=l403 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 6500.0 870.0 0 0 {name=l404 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 960 0 0 {name=Cw_s2 m=1 value=5f}
-C {lab_pin.sym} 6500.0 930.0 0 0 {name=l387 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 6500.0 990.0 0 0 {name=l388 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 930.0 0 0 {name=l405 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 6500.0 990.0 0 0 {name=l406 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 1080 0 0 {name=Cw_su m=1 value=2f}
-C {lab_pin.sym} 6500.0 1050.0 0 0 {name=l389 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 6500.0 1110.0 0 0 {name=l390 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 1050.0 0 0 {name=l407 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 6500.0 1110.0 0 0 {name=l408 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 1200 0 0 {name=Cw_od m=1 value=2f}
-C {lab_pin.sym} 6500.0 1170.0 0 0 {name=l391 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 6500.0 1230.0 0 0 {name=l392 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 1170.0 0 0 {name=l409 sig_type=std_logic lab=OD}
+C {lab_pin.sym} 6500.0 1230.0 0 0 {name=l410 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 1320 0 0 {name=Cw_tail m=1 value=3f}
-C {lab_pin.sym} 6500.0 1290.0 0 0 {name=l393 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 6500.0 1350.0 0 0 {name=l394 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 1290.0 0 0 {name=l411 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 6500.0 1350.0 0 0 {name=l412 sig_type=std_logic lab=VSS}

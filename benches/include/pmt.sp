@@ -61,9 +61,14 @@ X30 n29 B cable_block
 .subckt pmt_input ANODE INP INN
 Canode ANODE 0 5p
 Xcable ANODE TERM cable
-Rterm TERM 0 50
+Rterm TERM BIAS 50
 Rseries_p TERM INP 1k
 Cpad_p INP 0 0.5p
-Rseries_n INN 0 1k
+Rseries_n INN BIAS 1k
 Cpad_n INN 0 0.5p
+
+* input bias, so that the clamps hold the largest pulses above ground
+Vin_bias bias_source 0 {vin_bias_level}
+Rin_bias bias_source BIAS 10
+Cin_bias BIAS 0 100n
 .ends
