@@ -5,7 +5,7 @@ CORNER ?= tt
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist logic layout png channel bench test tcltest logictest signoff check clean
+.PHONY: all netlist logic layout png channel bench crossings test tcltest logictest signoff check clean
 
 all: netlist logic layout
 
@@ -45,6 +45,11 @@ channel: all
 
 bench: all
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
+
+# front end and trim at the crossings of process, supply and temperature, outside CI
+CROSSINGS := ss_cold_rc_typical,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_rc_high,ss_cold_rc_low
+crossings: all
+	signoff sim signoff/crossings.toml frontend trim --corner $(CROSSINGS) --samples 0 -j 2 --out build/sim/crossings
 
 # tests
 tcltest:
