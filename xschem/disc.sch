@@ -41,12 +41,12 @@ C {lab_pin.sym} 920.0 30.0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920.0 0.0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {7.5x input, 60 uA for the din pole} 990 -10 0 0 0.2 0.2 {}
 T {base sink i_0} 1560 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1 L=4 W=98 nf=14 mult=1 ad=14.21 pd=102.1 as=16.24 ps=116.6 nrd=0.002959 nrs=0.002959 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1 L=4 W=93.8 nf=14 mult=1 ad=13.6 pd=97.86 as=15.54 ps=111.8 nrd=0.003092 nrs=0.003092 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620.0 -30.0 0 1 {name=l17 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 1580.0 0.0 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1620.0 30.0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620.0 0.0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {6x input, balance near mid-range} 1690 -10 0 0 0.2 0.2 {}
+T {balance codes 36 to 51 over the corners} 1690 -10 0 0 0.2 0.2 {}
 T {pm0:pm1} 2260 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=PM0 L=1.25 W=28 nf=4 mult=1 ad=4.06 pd=29.16 as=6.09 ps=43.74 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320.0 30.0 0 1 {name=l21 sig_type=std_logic lab=DIN}
@@ -86,12 +86,12 @@ C {lab_pin.sym} 3020.0 330.0 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3020.0 360.0 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {5 uA} 3090 350 0 0 0.2 0.2 {}
 T {rest clamp} 3660 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MR0 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MR0 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3720.0 30.0 0 1 {name=l45 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 3680.0 0.0 0 0 {name=l46 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 3720.0 -30.0 0 1 {name=l47 sig_type=std_logic lab=VTGT}
 C {lab_pin.sym} 3720.0 0.0 0 1 {name=l48 sig_type=std_logic lab=VTGT}
-T {half of the clamp, rest 0.15 v above vtgt} 3790 -10 0 0 0.2 0.2 {}
+T {quarter of the clamp, rest 0.12 v above vtgt} 3790 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 120 0 0 {name=MR1 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720.0 90.0 0 1 {name=l49 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 3680.0 120.0 0 0 {name=l50 sig_type=std_logic lab=IBIAS}
