@@ -130,149 +130,155 @@ C {lab_pin.sym} 3020.0 270.0 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020.0 240.0 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {500 ua, above the mirror's untrimmed 410 ua} 3090 230 0 0 0.2 0.2 {}
 T {trim into the mirror input} 3660 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 0 0 0 {name=Mtrim L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720.0 -30.0 0 1 {name=l76 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 3680.0 0.0 0 0 {name=l77 sig_type=std_logic lab=VTRIM}
-C {lab_pin.sym} 3720.0 30.0 0 1 {name=l78 sig_type=std_logic lab=TRIM_S}
-C {lab_pin.sym} 3720.0 0.0 0 1 {name=l79 sig_type=std_logic lab=VSS}
-T {vtrim near the servo diode voltages} 3790 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3700 120 0 0 {name=Rtrim W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3700.0 150.0 0 0 {name=l80 sig_type=std_logic lab=TRIM_S}
-C {lab_pin.sym} 3700.0 90.0 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3680.0 120.0 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {40 kohm degeneration, 0 to 20 ua} 3790 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=Msrc L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3720.0 30.0 0 1 {name=l76 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 3680.0 0.0 0 0 {name=l77 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 3720.0 -30.0 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720.0 0.0 0 1 {name=l79 sig_type=std_logic lab=VDD}
+T {copy of mpb, 5 uA into the input centres the trim range} 3790 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 120 0 0 {name=Mtrim L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720.0 90.0 0 1 {name=l80 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 3680.0 120.0 0 0 {name=l81 sig_type=std_logic lab=VTRIM}
+C {lab_pin.sym} 3720.0 150.0 0 1 {name=l82 sig_type=std_logic lab=TRIM_S}
+C {lab_pin.sym} 3720.0 120.0 0 1 {name=l83 sig_type=std_logic lab=VSS}
+T {vtrim near the servo diode voltages} 3790 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3700 240 0 0 {name=Rtrim W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3700.0 270.0 0 0 {name=l84 sig_type=std_logic lab=TRIM_S}
+C {lab_pin.sym} 3700.0 210.0 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3680.0 240.0 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {40 kohm degeneration, 0 to 20 ua} 3790 230 0 0 0.2 0.2 {}
 T {coupling} 4360 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 0 0 0 {name=Cc1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4400.0 -30.0 0 0 {name=l83 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 4400.0 30.0 0 0 {name=l84 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 4400.0 -30.0 0 0 {name=l87 sig_type=std_logic lab=DOUT}
+C {lab_pin.sym} 4400.0 30.0 0 0 {name=l88 sig_type=std_logic lab=MOUT}
 T {six of 2.5 pf, c_c 15 pf} 4490 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 120 0 0 {name=Cc2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4400.0 90.0 0 0 {name=l85 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 4400.0 150.0 0 0 {name=l86 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 4400.0 90.0 0 0 {name=l89 sig_type=std_logic lab=DOUT}
+C {lab_pin.sym} 4400.0 150.0 0 0 {name=l90 sig_type=std_logic lab=MOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 240 0 0 {name=Cc3 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4400.0 210.0 0 0 {name=l87 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 4400.0 270.0 0 0 {name=l88 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 4400.0 210.0 0 0 {name=l91 sig_type=std_logic lab=DOUT}
+C {lab_pin.sym} 4400.0 270.0 0 0 {name=l92 sig_type=std_logic lab=MOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 360 0 0 {name=Cc4 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4400.0 330.0 0 0 {name=l89 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 4400.0 390.0 0 0 {name=l90 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 4400.0 330.0 0 0 {name=l93 sig_type=std_logic lab=DOUT}
+C {lab_pin.sym} 4400.0 390.0 0 0 {name=l94 sig_type=std_logic lab=MOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 480 0 0 {name=Cc5 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4400.0 450.0 0 0 {name=l91 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 4400.0 510.0 0 0 {name=l92 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 4400.0 450.0 0 0 {name=l95 sig_type=std_logic lab=DOUT}
+C {lab_pin.sym} 4400.0 510.0 0 0 {name=l96 sig_type=std_logic lab=MOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 600 0 0 {name=Cc6 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4400.0 570.0 0 0 {name=l93 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 4400.0 630.0 0 0 {name=l94 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 4400.0 570.0 0 0 {name=l97 sig_type=std_logic lab=DOUT}
+C {lab_pin.sym} 4400.0 630.0 0 0 {name=l98 sig_type=std_logic lab=MOUT}
 C {sky130_fd_pr/res_high_po.sym} 4400 720 0 0 {name=Rp W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 750.0 0 0 {name=l95 sig_type=std_logic lab=MOUT}
-C {lab_pin.sym} 4400.0 690.0 0 0 {name=l96 sig_type=std_logic lab=RP_M}
-C {lab_pin.sym} 4380.0 720.0 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 750.0 0 0 {name=l99 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 4400.0 690.0 0 0 {name=l100 sig_type=std_logic lab=RP_M}
+C {lab_pin.sym} 4380.0 720.0 0 0 {name=l101 sig_type=std_logic lab=VSS}
 T {120 kohm in all, damps the normal loop} 4490 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4400 840 0 0 {name=Rp_b W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 870.0 0 0 {name=l98 sig_type=std_logic lab=RP_M}
-C {lab_pin.sym} 4400.0 810.0 0 0 {name=l99 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 4380.0 840.0 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 870.0 0 0 {name=l102 sig_type=std_logic lab=RP_M}
+C {lab_pin.sym} 4400.0 810.0 0 0 {name=l103 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 4380.0 840.0 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {servo amplifier} 5060 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5100 0 0 0 {name=Moa L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l101 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 5080.0 0.0 0 0 {name=l102 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 5120.0 30.0 0 1 {name=l103 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 5120.0 0.0 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l105 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 5080.0 0.0 0 0 {name=l106 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 5120.0 30.0 0 1 {name=l107 sig_type=std_logic lab=OT}
+C {lab_pin.sym} 5120.0 0.0 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {low vt keeps the tail in saturation} 5190 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5100 120 0 0 {name=Mob L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 90.0 0 1 {name=l105 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 5080.0 120.0 0 0 {name=l106 sig_type=std_logic lab=MOUT}
-C {lab_pin.sym} 5120.0 150.0 0 1 {name=l107 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 5120.0 120.0 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 90.0 0 1 {name=l109 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 5080.0 120.0 0 0 {name=l110 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 5120.0 150.0 0 1 {name=l111 sig_type=std_logic lab=OT}
+C {lab_pin.sym} 5120.0 120.0 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 240 0 0 {name=Mla L=4 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 270.0 0 1 {name=l109 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 5080.0 240.0 0 0 {name=l110 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 5120.0 210.0 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 240.0 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 270.0 0 1 {name=l113 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 5080.0 240.0 0 0 {name=l114 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 5120.0 210.0 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 240.0 0 1 {name=l116 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 360 0 0 {name=Mlb L=4 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 390.0 0 1 {name=l113 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 5080.0 360.0 0 0 {name=l114 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 5120.0 330.0 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 360.0 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 390.0 0 1 {name=l117 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 5080.0 360.0 0 0 {name=l118 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 5120.0 330.0 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 360.0 0 1 {name=l120 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 480 0 0 {name=Mout_a L=4 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 510.0 0 1 {name=l117 sig_type=std_logic lab=VTRIM}
-C {lab_pin.sym} 5080.0 480.0 0 0 {name=l118 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 5120.0 450.0 0 1 {name=l119 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 480.0 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 510.0 0 1 {name=l121 sig_type=std_logic lab=VTRIM}
+C {lab_pin.sym} 5080.0 480.0 0 0 {name=l122 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 5120.0 450.0 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 480.0 0 1 {name=l124 sig_type=std_logic lab=VDD}
 T {output at half, slews fast in preset} 5190 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 600 0 0 {name=Mout_b L=4 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 630.0 0 1 {name=l121 sig_type=std_logic lab=VTRIM_N}
-C {lab_pin.sym} 5080.0 600.0 0 0 {name=l122 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 5120.0 570.0 0 1 {name=l123 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 600.0 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 630.0 0 1 {name=l125 sig_type=std_logic lab=VTRIM_N}
+C {lab_pin.sym} 5080.0 600.0 0 0 {name=l126 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 5120.0 570.0 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 600.0 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 720 0 0 {name=Mout_bd L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 690.0 0 1 {name=l125 sig_type=std_logic lab=VTRIM_N}
-C {lab_pin.sym} 5080.0 720.0 0 0 {name=l126 sig_type=std_logic lab=VTRIM_N}
-C {lab_pin.sym} 5120.0 750.0 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 720.0 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 690.0 0 1 {name=l129 sig_type=std_logic lab=VTRIM_N}
+C {lab_pin.sym} 5080.0 720.0 0 0 {name=l130 sig_type=std_logic lab=VTRIM_N}
+C {lab_pin.sym} 5120.0 750.0 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 720.0 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {small gate, little charge kicked at release} 5190 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 840 0 0 {name=Mout_bn L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 810.0 0 1 {name=l129 sig_type=std_logic lab=VTRIM}
-C {lab_pin.sym} 5080.0 840.0 0 0 {name=l130 sig_type=std_logic lab=VTRIM_N}
-C {lab_pin.sym} 5120.0 870.0 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 840.0 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 810.0 0 1 {name=l133 sig_type=std_logic lab=VTRIM}
+C {lab_pin.sym} 5080.0 840.0 0 0 {name=l134 sig_type=std_logic lab=VTRIM_N}
+C {lab_pin.sym} 5120.0 870.0 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 840.0 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 960 0 0 {name=Mot L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 930.0 0 1 {name=l133 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 5080.0 960.0 0 0 {name=l134 sig_type=std_logic lab=VTN}
-C {lab_pin.sym} 5120.0 990.0 0 1 {name=l135 sig_type=std_logic lab=OT_M}
-C {lab_pin.sym} 5120.0 960.0 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 930.0 0 1 {name=l137 sig_type=std_logic lab=OT}
+C {lab_pin.sym} 5080.0 960.0 0 0 {name=l138 sig_type=std_logic lab=VTN}
+C {lab_pin.sym} 5120.0 990.0 0 1 {name=l139 sig_type=std_logic lab=OT_M}
+C {lab_pin.sym} 5120.0 960.0 0 1 {name=l140 sig_type=std_logic lab=VSS}
 T {three in series, about 7 na} 5190 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 1080 0 0 {name=Mot_b L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 1050.0 0 1 {name=l137 sig_type=std_logic lab=OT_M}
-C {lab_pin.sym} 5080.0 1080.0 0 0 {name=l138 sig_type=std_logic lab=VTN}
-C {lab_pin.sym} 5120.0 1110.0 0 1 {name=l139 sig_type=std_logic lab=OT_N}
-C {lab_pin.sym} 5120.0 1080.0 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 1050.0 0 1 {name=l141 sig_type=std_logic lab=OT_M}
+C {lab_pin.sym} 5080.0 1080.0 0 0 {name=l142 sig_type=std_logic lab=VTN}
+C {lab_pin.sym} 5120.0 1110.0 0 1 {name=l143 sig_type=std_logic lab=OT_N}
+C {lab_pin.sym} 5120.0 1080.0 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 1200 0 0 {name=Mot_c L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 1170.0 0 1 {name=l141 sig_type=std_logic lab=OT_N}
-C {lab_pin.sym} 5080.0 1200.0 0 0 {name=l142 sig_type=std_logic lab=VTN}
-C {lab_pin.sym} 5120.0 1230.0 0 1 {name=l143 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 1200.0 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 1170.0 0 1 {name=l145 sig_type=std_logic lab=OT_N}
+C {lab_pin.sym} 5080.0 1200.0 0 0 {name=l146 sig_type=std_logic lab=VTN}
+C {lab_pin.sym} 5120.0 1230.0 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 1200.0 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 1320 0 0 {name=Mtb L=2 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 1290.0 0 1 {name=l145 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 5080.0 1320.0 0 0 {name=l146 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 5120.0 1350.0 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 1320.0 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 1290.0 0 1 {name=l149 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 5080.0 1320.0 0 0 {name=l150 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 5120.0 1350.0 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 1320.0 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {5 ua while pre is high} 5190 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 1440 0 0 {name=Mtb_sw L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 1410.0 0 1 {name=l149 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 5080.0 1440.0 0 0 {name=l150 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 5120.0 1470.0 0 1 {name=l151 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 5120.0 1440.0 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 1410.0 0 1 {name=l153 sig_type=std_logic lab=OT}
+C {lab_pin.sym} 5080.0 1440.0 0 0 {name=l154 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 5120.0 1470.0 0 1 {name=l155 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 5120.0 1440.0 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 5100 1560 0 0 {name=Rci W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5100.0 1590.0 0 0 {name=l153 sig_type=std_logic lab=VTRIM}
-C {lab_pin.sym} 5100.0 1530.0 0 0 {name=l154 sig_type=std_logic lab=CI}
-C {lab_pin.sym} 5080.0 1560.0 0 0 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5100.0 1590.0 0 0 {name=l157 sig_type=std_logic lab=VTRIM}
+C {lab_pin.sym} 5100.0 1530.0 0 0 {name=l158 sig_type=std_logic lab=CI}
+C {lab_pin.sym} 5080.0 1560.0 0 0 {name=l159 sig_type=std_logic lab=VSS}
 T {80 kohm, zero near 400 khz for the preset loop} 5190 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 1680 0 0 {name=Ci1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5100.0 1650.0 0 0 {name=l156 sig_type=std_logic lab=CI}
-C {lab_pin.sym} 5100.0 1710.0 0 0 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5100.0 1650.0 0 0 {name=l160 sig_type=std_logic lab=CI}
+C {lab_pin.sym} 5100.0 1710.0 0 0 {name=l161 sig_type=std_logic lab=VSS}
 T {integrator, slews 0.25 v/us in preset} 5190 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 1800 0 0 {name=Ci2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5100.0 1770.0 0 0 {name=l158 sig_type=std_logic lab=CI}
-C {lab_pin.sym} 5100.0 1830.0 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5100.0 1770.0 0 0 {name=l162 sig_type=std_logic lab=CI}
+C {lab_pin.sym} 5100.0 1830.0 0 0 {name=l163 sig_type=std_logic lab=VSS}
 T {precharge switch} 5760 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 0 0 0 {name=Mpre L=0.5 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l160 sig_type=std_logic lab=MOUT}
-C {lab_pin.sym} 5780.0 0.0 0 0 {name=l161 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 5820.0 30.0 0 1 {name=l162 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 5820.0 0.0 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l164 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 5780.0 0.0 0 0 {name=l165 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 5820.0 30.0 0 1 {name=l166 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 5820.0 0.0 0 1 {name=l167 sig_type=std_logic lab=VSS}
 T {about 4 kohm, so a servo offset leaves little current} 5890 -10 0 0 0.2 0.2 {}
 T {wire} 6460 -120 0 0 0.4 0.4 {}
 C {capa.sym} 6500 0 0 0 {name=Cw_in m=1 value=20f}
-C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l164 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 6500.0 30.0 0 0 {name=l165 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l168 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 6500.0 30.0 0 0 {name=l169 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 120 0 0 {name=Cw_x1 m=1 value=5f}
-C {lab_pin.sym} 6500.0 90.0 0 0 {name=l166 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 6500.0 150.0 0 0 {name=l167 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 90.0 0 0 {name=l170 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 6500.0 150.0 0 0 {name=l171 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 240 0 0 {name=Cw_x2 m=1 value=20f}
-C {lab_pin.sym} 6500.0 210.0 0 0 {name=l168 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 6500.0 270.0 0 0 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 210.0 0 0 {name=l172 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 6500.0 270.0 0 0 {name=l173 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 360 0 0 {name=Cw_mout m=1 value=30f}
-C {lab_pin.sym} 6500.0 330.0 0 0 {name=l170 sig_type=std_logic lab=MOUT}
-C {lab_pin.sym} 6500.0 390.0 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 330.0 0 0 {name=l174 sig_type=std_logic lab=MOUT}
+C {lab_pin.sym} 6500.0 390.0 0 0 {name=l175 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 480 0 0 {name=Cw_trim m=1 value=10f}
-C {lab_pin.sym} 6500.0 450.0 0 0 {name=l172 sig_type=std_logic lab=VTRIM}
-C {lab_pin.sym} 6500.0 510.0 0 0 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 450.0 0 0 {name=l176 sig_type=std_logic lab=VTRIM}
+C {lab_pin.sym} 6500.0 510.0 0 0 {name=l177 sig_type=std_logic lab=VSS}
