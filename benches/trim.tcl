@@ -5,47 +5,57 @@ set vdd [dict get $setup vdd]
 set target 0.5
 
 # 1 pe at 50 ns reaches INP after the cable's 150 ns
-set pulses {{1 50e-9}}
 set window {190e-9 320e-9}
+set termination [bench::termination $setup {{1 50e-9}} [lindex $window 1]]
 
-# front-end gain and code at the corner without mismatch
-set nominal [bench::session [bench::core_deck $setup [bench::nominal_header $setup] trim_nominal $pulses]]
-set nominal_rule [bench::rule $nominal $vdd]
+# code and front-end gain at the corner without mismatch
+set nominal_header [bench::nominal_header $setup]
+set session [bench::dc_session [bench::core_deck $setup $nominal_header trim_nominal_dc {} rest]]
+set nominal_rule [bench::rule_sweep $session $vdd]
+spice::close $session
 set nominal_code [dict get $nominal_rule code]
-bench::set_code $nominal $nominal_code $vdd
-set gain [bench::din_peak $nominal {*}$window]
-spice::close $nominal
+
+set session [bench::pulse_session [bench::core_deck $setup $nominal_header trim_nominal_pulse {} [list term $termination]]]
+bench::set_code $session $nominal_code $vdd
+set gain [bench::din_peak $session {*}$window]
+spice::close $session
 set gain_nominal [dict get $gain din_peak]
 
 # this sample: the search's code, then the current that trips node A there
-set sample [bench::session [bench::core_deck $setup [dict get $setup header] trim_sample $pulses]]
-set rule [bench::rule $sample $vdd]
+set session [bench::dc_session [bench::core_deck $setup [dict get $setup header] trim_sample_dc {} rest]]
+set rule [bench::rule_sweep $session $vdd]
 set code [dict get $rule code]
-set trimmed [bench::trip_current $sample $vdd $code]
-set steps [expr {[dict get $rule balance] + 0.5 - $code}]
-set untrimmed [bench::trip_current $sample $vdd $nominal_code \
-    [expr {$trimmed * ([dict get $rule balance] + 0.5 - $nominal_code) / $steps}]]
+set balance [dict get $rule balance]
+set trimmed [bench::trip_sweep $session $vdd $code [expr {0.5 * $target * $gain_nominal}] [expr {1.6 * $target * $gain_nominal}]]
+set untrimmed $trimmed
+if {$nominal_code != $code} {
+    set steps [expr {($balance + 0.5 - $nominal_code) / ($balance + 0.5 - $code)}]
+    set guess [expr {[dict get $trimmed current] * $steps}]
+    set untrimmed [bench::trip_sweep $session $vdd $nominal_code [expr {$guess - 0.12e-6}] [expr {$guess + 0.12e-6}]]
+}
+spice::close $session
+
+# own gain in a fresh session at the searched code
+set session [bench::pulse_session [bench::core_deck $setup [dict get $setup header] trim_sample_pulse {} [list term $termination]]]
+bench::set_code $session $code $vdd
+set own_gain [dict get [bench::din_peak $session {*}$window] din_peak]
+spice::close $session
 
 # matching and headroom at the trip point
-bench::set_code $sample $code $vdd
-bench::node_a_above $sample $trimmed
-set pm0 [spice::value $sample "$bench::pm0\[id\]"]
-set pm1 [spice::value $sample "$bench::pm1\[id\]"]
-set pm1_margin [expr {abs([spice::value $sample "$bench::pm1\[vds\]"]) - abs([spice::value $sample "$bench::pm1\[vdsat\]"])}]
-set cascode_margin [expr {abs([spice::value $sample "$bench::cascode\[vds\]"]) - abs([spice::value $sample "$bench::cascode\[vdsat\]"])}]
+set pm0 [dict get $trimmed "$bench::pm0\[id\]"]
+set pm1 [dict get $trimmed "$bench::pm1\[id\]"]
+set pm1_margin [expr {abs([dict get $trimmed "$bench::pm1\[vds\]"]) - abs([dict get $trimmed "$bench::pm1\[vdsat\]"])}]
+set cascode_margin [expr {abs([dict get $trimmed "$bench::cascode\[vds\]"]) - abs([dict get $trimmed "$bench::cascode\[vdsat\]"])}]
 
-spice::alter $sample iinject dc=0
-set own_gain [dict get [bench::din_peak $sample {*}$window] din_peak]
-spice::close $sample
-
-set threshold [expr {$trimmed / $gain_nominal}]
+set threshold [expr {[dict get $trimmed current] / $gain_nominal}]
 bench::report threshold_pe $threshold
 bench::report in_window [expr {abs($threshold / $target - 1) <= 0.05 ? 1 : 0}]
-bench::report untrimmed_pe [expr {$untrimmed / $gain_nominal}]
+bench::report untrimmed_pe [expr {[dict get $untrimmed current] / $gain_nominal}]
 bench::report front_end_gain_ua_per_pe [expr {$own_gain * 1e6}]
 bench::report nominal_gain_ua_per_pe [expr {$gain_nominal * 1e6}]
+bench::report gain_ratio [expr {$own_gain / $gain_nominal}]
 bench::report peak_1pe_mv [expr {[dict get $gain inp_peak] * 1e3}]
-bench::report balance [dict get $rule balance]
+bench::report balance $balance
 bench::report code $code
 bench::report nominal_code $nominal_code
 bench::report err [dict get $rule err]

@@ -39,17 +39,14 @@ proc bench::nominal_header {setup} {
     return $file
 }
 
-# channel_core with code, cal and pre from the bench, a current into DIN, and
-# the photomultiplier behind its cable; pulses is a list of {pe time}
-proc bench::core_deck {setup header name pulses} {
+# channel_core with code, cal and pre from the bench and a current into DIN.
+# input picks what drives INP: cable (the photomultiplier behind its cable, with
+# pulses as a list of {pe time}), rest (the termination alone, for dc work) or
+# a list of {time volts} pairs replayed at the termination.
+proc bench::core_deck {setup header name pulses {input cable}} {
     variable root
     variable cells
     set vdd [dict get $setup vdd]
-    set current 0
-    foreach pulse $pulses {
-        lassign $pulse pe time
-        append current " + pmt_pulse($pe, $time)"
-    }
     set file [file join [dict get $setup dir] $name.sp]
     set out [open $file w]
     puts $out "$name"
@@ -72,22 +69,53 @@ Vmid mid_s 0 {vmid_level}
 Rmid mid_s vmid 1k
 Cmid vmid 0 10p
 
-* code and calibration from the bench; preset held through every operating
-* point, so the mout servo settles fast, and released 20 ns into a transient
-Vcode0 code0 0 0
-Vcode1 code1 0 0
-Vcode2 code2 0 0
-Vcode3 code3 0 0
-Vcode4 code4 0 0
-Vcode5 code5 0 0
+* code as one value, so that a dc sweep steps through the codes
+Vcode code_value 0 0"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set weight [expr {1 << $bit}]
+        puts $out "Bcode$bit code$bit 0 V=$vdd*(floor((v(code_value)+0.5)/$weight)-2*floor((v(code_value)+0.5)/[expr {2 * $weight}]))"
+    }
+    puts $out "
+* calibration from the bench; preset held through every operating point, so
+* the mout servo settles fast, and released 20 ns into a transient
 Vcal cal 0 0
 Vpre pre 0 pwl(0 $vdd 20n $vdd 20.1n 0)
-
-* photomultiplier and dc current into DIN
-Bpmt anode 0 I=0$current
-xinput anode inp inn pmt_input
 Iinject 0 xdut.din 0
-
+"
+    switch -- [lindex $input 0] {
+        cable {
+            set current 0
+            foreach pulse $pulses {
+                lassign $pulse pe time
+                append current " + pmt_pulse($pe, $time)"
+            }
+            puts $out "* photomultiplier behind its cable"
+            puts $out "Bpmt anode 0 I=$current"
+            puts $out "xinput anode inp inn pmt_input"
+        }
+        rest - term {
+            # the cable is a short at dc and only slows a transient, so these
+            # decks keep pmt_input's termination, series resistors and pads alone
+            if {[lindex $input 0] eq "rest"} {
+                puts $out "Rterm term 0 50"
+            } else {
+                puts $out "* termination voltage of a pulse, recorded behind the cable"
+                puts $out "Vterm term 0 pwl("
+                foreach {time volts} [lindex $input 1] {
+                    puts $out "+ $time $volts"
+                }
+                puts $out "+ )"
+            }
+            puts $out "Rseries_p term inp 1k
+Cpad_p inp 0 0.5p
+Rseries_n inn 0 1k
+Cpad_n inn 0 0.5p"
+        }
+        default {
+            error "bench: input is cable, rest or term, not \"[lindex $input 0]\""
+        }
+    }
+    puts $out "
 * channel
 xdut inp inn code0 code1 code2 code3 code4 code5 pre cal vref vtgt vmid tot cmp vdd 0 channel_core
 xload tot 0 0 vdd vdd tot_buffered sky130_fd_sc_hd__buf_4
@@ -97,14 +125,63 @@ Cload tot 0 50f
     return $file
 }
 
+# the photomultiplier, cable and termination alone, for the voltage at the
+# termination that a term deck replays
+proc bench::pulse_deck {setup name pulses} {
+    variable root
+    set current 0
+    foreach pulse $pulses {
+        lassign $pulse pe time
+        append current " + pmt_pulse($pe, $time)"
+    }
+    set file [file join [dict get $setup dir] $name.sp]
+    set out [open $file w]
+    puts $out "$name"
+    puts $out ".include [file join $root benches/include/pmt.sp]"
+    puts $out "Bpmt anode 0 I=$current"
+    puts $out "xinput anode inp inn pmt_input"
+    puts $out ".end"
+    close $out
+    return $file
+}
+
+# Every point of a pwl is a breakpoint, so the recorded voltage is replayed on
+# a 0.5 ns grid from just before the pulse arrives.
+proc bench::termination {setup pulses stop} {
+    set session [spice::open [pulse_deck $setup termination $pulses]]
+    set file [file join [dict get $setup dir] termination.txt]
+    spice::send $session "tran 0.05n $stop 0 0.1n"
+    spice::send $session "wrdata $file v(xinput.term)"
+    spice::close $session
+    set data [measure::read_wrdata $file {term}]
+    set times [dict get $data time]
+    set volts [dict get $data term]
+    set peak [measure::max_abs $volts]
+    set start 0
+    foreach time $times level $volts {
+        if {abs($level) > 1e-6 * $peak} {
+            set start [expr {max($time - 1e-9, 0)}]
+            break
+        }
+    }
+    set points {0 0}
+    for {set time $start} {$time <= $stop} {set time [expr {$time + 0.5e-9}]} {
+        if {$time > 0} {
+            lappend points $time [measure::value_at $times $volts $time]
+        }
+    }
+    return $points
+}
+
 proc bench::session {deck} {
     spice::open $deck "optran 1 1 1 1u 100u 0"
 }
 
 proc bench::set_code {session code vdd} {
-    for {set bit 0} {$bit < 6} {incr bit} {
-        spice::alter $session vcode$bit dc=[expr {(($code >> $bit) & 1) * $vdd}]
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "bench: code is 0 to 63, not \"$code\""
     }
+    spice::alter $session vcode dc=$code
 }
 
 proc bench::set_mode {session cal vdd} {
@@ -169,6 +246,118 @@ proc bench::din_peak {session from to} {
     set least [expr {abs([spice::value $session least])}]
     set peak [expr {[spice::value $session inp_idle] - [spice::value $session inp_least]}]
     return [dict create din_peak [expr {$idle - $least}] inp_peak $peak]
+}
+
+# Newton and its gmin and source stepping fail on the channel core (a node
+# between two switches that are both off floats, and the self-biased references
+# also have a zero-current solution), so dc work takes every point as a
+# transient from the point before and the first one from power-up. 30 us covers
+# the references' start-up; the MOUT servo does not bear on these figures.
+proc bench::dc_session {deck} {
+    spice::open $deck "optran 0 0 0 1u 30u 0"
+}
+
+# a fresh session whose first transient starts from 100 us after power-up, so
+# that no earlier analysis can leave the MOUT servo in another state
+proc bench::pulse_session {deck} {
+    spice::open $deck "optran 0 0 0 1u 100u 0"
+}
+
+proc bench::Sweep {session sweep vectors} {
+    variable sweeps
+    spice::send $session "save [join $vectors]"
+    spice::send $session "dc $sweep"
+    set file [file join $::env(SIGNOFF_DIR) sweep_[incr sweeps(count)].txt]
+    spice::send $session "wrdata $file [join $vectors]"
+    set names [lmap vector $vectors {regsub -all {[^a-z0-9]+} [string tolower $vector] _}]
+    set data [measure::read_wrdata $file $names]
+    foreach vector $vectors name $names {
+        dict set data $vector [dict get $data $name]
+    }
+    dict set data sweep [dict get $data time]
+    return $data
+}
+
+proc bench::Running {data} {
+    foreach level [dict get $data v(xdut.xdac.xref.vr)] {
+        if {$level < 0.2} {
+            error "bench: the reference is not running in a dc sweep"
+        }
+    }
+}
+
+# A dc sweep over the half of the codes that holds the probed one; the rule's
+# first probe, 32, decides which half it needs.
+proc bench::Probe {session vdd code} {
+    variable table
+    if {![dict exists $table($session) $code]} {
+        set first [expr {$code < 32 ? 0 : 32}]
+        set data [Sweep $session "vcode $first [expr {$first + 31}] 1" {v(cmp) v(xdut.xdac.xref.vr)}]
+        Running $data
+        if {[llength [dict get $data v(cmp)]] != 32} {
+            error "bench: the code sweep gave [llength [dict get $data v(cmp)]] points, not 32"
+        }
+        foreach level [dict get $data v(cmp)] {
+            dict set table($session) $first [expr {$level > 0.5 * $vdd}]
+            incr first
+        }
+    }
+    dict get $table($session) $code
+}
+
+# The search's rule on dc sweeps of the codes, CAL high as in the search and no
+# current at DIN
+proc bench::rule_sweep {session vdd} {
+    variable ofs
+    variable table
+    set table($session) {}
+    set_mode $session 1 $vdd
+    spice::alter $session iinject dc=0
+    set result [measure::search_rule [list bench::Probe $session $vdd] $ofs]
+    set_mode $session 0 $vdd
+    return $result
+}
+
+# DC current into DIN that brings node A to VTGT at a code, CAL low, with the
+# disc's figures there. A sweep of 12 steps over the range brackets the
+# crossing, and a sweep in 20 nA steps over the bracket gives it; the full
+# range is swept when the first range misses.
+proc bench::trip_sweep {session vdd code low high} {
+    variable pm0
+    variable pm1
+    variable cascode
+    set_mode $session 0 $vdd
+    set_code $session $code $vdd
+    set vectors [list v(xdut.a) v(vtgt) v(xdut.xdac.xref.vr) "$pm0\[id\]" "$pm1\[id\]" \
+        "$pm1\[vds\]" "$pm1\[vdsat\]" "$cascode\[vds\]" "$cascode\[vdsat\]"]
+    set fine 20e-9
+    set low [expr {max($low, 0.05e-6)}]
+    set ranges [list $low $high [expr {($high - $low) / 12.0}] 0.1e-6 16e-6 0.25e-6]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        lassign [lrange $ranges 0 2] from to step
+        set data [Sweep $session "iinject $from $to $step" $vectors]
+        Running $data
+        set currents [dict get $data sweep]
+        set above [lmap a [dict get $data v(xdut.a)] target [dict get $data v(vtgt)] {expr {$a - $target}}]
+        if {[catch {measure::first_crossing $currents $above 0 either} current]} {
+            set ranges [lrange $ranges 3 end]
+            if {[llength $ranges] == 0} break
+            continue
+        }
+        if {$step <= 1.5 * $fine} {
+            set result [dict create current $current]
+            foreach vector [lrange $vectors 3 end] {
+                dict set result $vector [measure::value_at $currents [dict get $data $vector] $current]
+            }
+            return $result
+        }
+        set index [lsearch -bisect -real $currents $current]
+        set from [lindex $currents $index]
+        set to [lindex $currents [expr {min($index + 1, [llength $currents] - 1)}]]
+        set count [expr {max(1, round(($to - $from) / $fine))}]
+        set ranges [list $from $to [expr {($to - $from) / $count}]]
+    }
+    error "bench: node A does not cross VTGT at code $code between 0.1 and 16 uA"
 }
 
 proc bench::report {name value} {

@@ -3,7 +3,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export dac_linearity count_pulses pulse_widths first_crossing \
-        worst max_abs min_abs read_wrdata search_rule root
+        worst max_abs min_abs read_wrdata search_rule root value_at
     variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 }
 
@@ -111,6 +111,27 @@ proc measure::pulse_widths {times values threshold {from {}} {to {}}} {
         error "measure: the pulse that rises at $start never falls"
     }
     return $widths
+}
+
+# linear interpolation of values at x, in a scale that rises
+proc measure::value_at {scale values x} {
+    Waveform $scale $values
+    Numbers [list $x] x
+    if {$x < [lindex $scale 0] || $x > [lindex $scale end]} {
+        error "measure: $x lies outside [lindex $scale 0] to [lindex $scale end]"
+    }
+    set index [lsearch -bisect -real $scale $x]
+    if {$index == [llength $scale] - 1} {
+        return [lindex $values end]
+    }
+    set x0 [lindex $scale $index]
+    set x1 [lindex $scale $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    if {$x1 == $x0} {
+        return $v0
+    }
+    expr {$v0 + ($x - $x0) * ($v1 - $v0) / double($x1 - $x0)}
 }
 
 proc measure::max_abs {values} {

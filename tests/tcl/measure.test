@@ -372,4 +372,29 @@ test root-5 {a garbled answer fails} -body {
     measure::root {apply {x {return nan}}} 0 10 1e-9 40
 } -returnCodes error -match glob -result {*not a number*}
 
+# interpolation
+test value_at-1 {halfway between two samples of a rising line} {
+    near [measure::value_at {0 1 2 3} {0 10 20 30} 1.5] 15
+} 1
+
+test value_at-2 {a falling line, near its end} {
+    list [near [measure::value_at {0 2 4} {8 4 0} 3.5] 1] [near [measure::value_at {0 2 4} {8 4 0} 4] 0]
+} {1 1}
+
+test value_at-3 {the sample itself at a sample's time} {
+    near [measure::value_at {1e-6 2e-6 3e-6} {5 7 -1} 2e-6] 7
+} 1
+
+test value_at-4 {a point outside the scale fails} -body {
+    measure::value_at {0 1 2} {0 1 2} 2.5
+} -returnCodes error -match glob -result {*outside*}
+
+test value_at-5 {a garbled value fails} -body {
+    measure::value_at {0 1 2} {0 x 2} 0.5
+} -returnCodes error -match glob -result {*not a number*}
+
+test value_at-6 {lists of unequal length fail} -body {
+    measure::value_at {0 1 2} {0 1} 0.5
+} -returnCodes error -match glob -result {*times against*}
+
 cleanupTests
