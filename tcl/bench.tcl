@@ -42,8 +42,10 @@ proc bench::nominal_header {setup} {
 # channel_core with code, cal and pre from the bench and a current into DIN.
 # input picks what drives INP: cable (the photomultiplier behind its cable, with
 # pulses as a list of {pe time}), rest (the termination alone, for dc work) or
-# a list of {time volts} pairs replayed at the termination.
-proc bench::core_deck {setup header name pulses {input cable}} {
+# a list of {time volts} pairs replayed at the termination. extra holds more
+# lines for the bench, such as sources that pulses refer to. With a release
+# time, CAL is high as in the search and falls with PRE at that time.
+proc bench::core_deck {setup header name pulses {input cable} {extra {}} {release {}}} {
     variable root
     variable cells
     set vdd [dict get $setup vdd]
@@ -75,13 +77,20 @@ Vcode code_value 0 0"
         set weight [expr {1 << $bit}]
         puts $out "Bcode$bit code$bit 0 V=$vdd*(floor((v(code_value)+0.5)/$weight)-2*floor((v(code_value)+0.5)/[expr {2 * $weight}]))"
     }
-    puts $out "
+    if {$release eq ""} {
+        puts $out "
 * calibration from the bench; preset held through every operating point, so
 * the mout servo settles fast, and released 20 ns into a transient
 Vcal cal 0 0
-Vpre pre 0 pwl(0 $vdd 20n $vdd 20.1n 0)
-Iinject 0 xdut.din 0
-"
+Vpre pre 0 pwl(0 $vdd 20n $vdd 20.1n 0)"
+    } else {
+        set fall [expr {$release + 0.1e-9}]
+        puts $out "
+* calibration and preset released together, as at the end of the search
+Vcal cal 0 pwl(0 $vdd $release $vdd $fall 0)
+Vpre pre 0 pwl(0 $vdd $release $vdd $fall 0)"
+    }
+    puts $out "Iinject 0 xdut.din 0\n"
     switch -- [lindex $input 0] {
         cable {
             set current 0
@@ -93,19 +102,31 @@ Iinject 0 xdut.din 0
             puts $out "Bpmt anode 0 I=$current"
             puts $out "xinput anode inp inn pmt_input"
         }
-        rest - term {
-            # the cable is a short at dc and only slows a transient, so these
-            # decks keep pmt_input's termination, series resistors and pads alone
-            if {[lindex $input 0] eq "rest"} {
-                puts $out "Rterm term 0 50"
-            } else {
-                puts $out "* termination voltage of a pulse, recorded behind the cable"
-                puts $out "Vterm term 0 pwl("
-                foreach {time volts} [lindex $input 1] {
-                    puts $out "+ $time $volts"
-                }
-                puts $out "+ )"
+        rest {
+            # the cable is a short at dc, so the dc decks keep pmt_input's
+            # termination, series resistors and pads alone
+            puts $out "Rterm term 0 50"
+            puts $out "Rseries_p term inp 1k
+Cpad_p inp 0 0.5p
+Rseries_n inn 0 1k
+Cpad_n inn 0 0.5p"
+        }
+        term {
+            # The cable only slows a transient, so a pulse comes from the
+            # termination's recorded Thevenin voltage behind the 25 ohm of the
+            # terminated cable, scaled by a number of photoelectrons or a node.
+            lassign $input - points scale
+            if {$scale eq ""} {
+                set scale 1
             }
+            puts $out "* termination voltage of a pulse, recorded behind the cable"
+            puts $out "Vterm term_unit 0 pwl("
+            foreach {time volts} $points {
+                puts $out "+ $time $volts"
+            }
+            puts $out "+ )"
+            puts $out "Bterm term_source 0 V=v(term_unit)*$scale"
+            puts $out "Rsource term_source term 25"
             puts $out "Rseries_p term inp 1k
 Cpad_p inp 0 0.5p
 Rseries_n inn 0 1k
@@ -114,6 +135,9 @@ Cpad_n inn 0 0.5p"
         default {
             error "bench: input is cable, rest or term, not \"[lindex $input 0]\""
         }
+    }
+    if {$extra ne ""} {
+        puts $out "\n[join $extra \n]"
     }
     puts $out "
 * channel
@@ -145,17 +169,20 @@ proc bench::pulse_deck {setup name pulses} {
     return $file
 }
 
-# Every point of a pwl is a breakpoint, so the recorded voltage is replayed on
-# a 0.5 ns grid from just before the pulse arrives.
-proc bench::termination {setup pulses stop} {
-    set session [spice::open [pulse_deck $setup termination $pulses]]
-    set file [file join [dict get $setup dir] termination.txt]
+# The Thevenin voltage at the termination, behind 25 ohm, for the pulses: the
+# loaded voltage plus 25 ohm times the current into INP's series resistor. Every
+# point of a pwl is a breakpoint, so it is replayed on a 0.5 ns grid from just
+# before the first pulse arrives, and on a 1 ns grid from 100 ns later.
+proc bench::termination {setup pulses stop {name termination}} {
+    set session [spice::open [pulse_deck $setup $name $pulses]]
+    set file [file join [dict get $setup dir] $name.txt]
     spice::send $session "tran 0.05n $stop 0 0.1n"
-    spice::send $session "wrdata $file v(xinput.term)"
+    spice::send $session "let open = v(xinput.term) + 25 * (v(xinput.term) - v(inp)) / 1k"
+    spice::send $session "wrdata $file open"
     spice::close $session
-    set data [measure::read_wrdata $file {term}]
+    set data [measure::read_wrdata $file {open}]
     set times [dict get $data time]
-    set volts [dict get $data term]
+    set volts [dict get $data open]
     set peak [measure::max_abs $volts]
     set start 0
     foreach time $times level $volts {
@@ -164,11 +191,16 @@ proc bench::termination {setup pulses stop} {
             break
         }
     }
-    set points {0 0}
-    for {set time $start} {$time <= $stop} {set time [expr {$time + 0.5e-9}]} {
+    set grid {}
+    for {set time $start} {$time <= $stop} {set time [expr {$time + $step}]} {
         if {$time > 0} {
-            lappend points $time [measure::value_at $times $volts $time]
+            lappend grid $time
         }
+        set step [expr {$time < $start + 100e-9 ? 0.5e-9 : 1e-9}]
+    }
+    set points {0 0}
+    foreach time $grid level [measure::resample $times $volts $grid] {
+        lappend points $time $level
     }
     return $points
 }

@@ -3,7 +3,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export dac_linearity count_pulses pulse_widths first_crossing \
-        worst max_abs min_abs read_wrdata search_rule root value_at
+        worst max_abs min_abs read_wrdata search_rule root value_at resample
     variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 }
 
@@ -132,6 +132,41 @@ proc measure::value_at {scale values x} {
         return $v0
     }
     expr {$v0 + ($x - $x0) * ($v1 - $v0) / double($x1 - $x0)}
+}
+
+# values at every point of a rising grid inside the scale, in one pass
+proc measure::resample {scale values grid} {
+    Waveform $scale $values
+    Numbers $grid grid
+    if {[llength $grid] == 0} {
+        return {}
+    }
+    if {[lindex $grid 0] < [lindex $scale 0] || [lindex $grid end] > [lindex $scale end]} {
+        error "measure: the grid [lindex $grid 0] to [lindex $grid end] leaves the scale [lindex $scale 0] to [lindex $scale end]"
+    }
+    set result {}
+    set index 0
+    set last [expr {[llength $scale] - 1}]
+    set previous [lindex $grid 0]
+    foreach x $grid {
+        if {$x < $previous} {
+            error "measure: the grid runs backwards at $x"
+        }
+        set previous $x
+        while {$index < $last - 1 && [lindex $scale $index+1] < $x} {
+            incr index
+        }
+        set x0 [lindex $scale $index]
+        set x1 [lindex $scale $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        if {$x1 == $x0} {
+            lappend result $v0
+        } else {
+            lappend result [expr {$v0 + ($x - $x0) * ($v1 - $v0) / double($x1 - $x0)}]
+        }
+    }
+    return $result
 }
 
 proc measure::max_abs {values} {

@@ -397,4 +397,24 @@ test value_at-6 {lists of unequal length fail} -body {
     measure::value_at {0 1 2} {0 1} 0.5
 } -returnCodes error -match glob -result {*times against*}
 
+test resample-1 {a rising and falling ramp on a finer grid} {
+    near_list [measure::resample {0 2 4} {0 4 0} {0 0.5 1 2 3 3.5 4}] {0 1 2 4 2 1 0}
+} 1
+
+test resample-2 {a grid point on a sample takes the sample} {
+    near_list [measure::resample {0 1e-9 2e-9} {5 -3 7} {1e-9 2e-9}] {-3 7}
+} 1
+
+test resample-3 {a grid that leaves the scale fails} -body {
+    measure::resample {0 1 2} {0 1 2} {0.5 2.5}
+} -returnCodes error -match glob -result {*leaves the scale*}
+
+test resample-4 {a grid that runs backwards fails} -body {
+    measure::resample {0 1 2} {0 1 2} {1.5 0.5}
+} -returnCodes error -match glob -result {*backwards*}
+
+test resample-5 {a garbled grid point fails} -body {
+    measure::resample {0 1 2} {0 1 2} {0.5 y}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
