@@ -352,8 +352,8 @@ proc bench::rule_sweep {session vdd} {
 
 # DC current into DIN that brings node A to VTGT at a code, CAL low, with the
 # disc's figures there. A sweep of 12 steps over the range brackets the
-# crossing, and a sweep in 20 nA steps over the bracket gives it; the full
-# range is swept when the first range misses.
+# crossing, and a sweep in 20 nA steps over the bracket, one step wider on each
+# side, gives it; the full range is swept when the first range misses.
 proc bench::trip_sweep {session vdd code low high} {
     variable pm0
     variable pm1
@@ -384,8 +384,8 @@ proc bench::trip_sweep {session vdd code low high} {
             return $result
         }
         set index [lsearch -bisect -real $currents $current]
-        set from [lindex $currents $index]
-        set to [lindex $currents [expr {min($index + 1, [llength $currents] - 1)}]]
+        set from [expr {[lindex $currents $index] - $fine}]
+        set to [expr {[lindex $currents [expr {min($index + 1, [llength $currents] - 1)}]] + $fine}]
         set count [expr {max(1, round(($to - $from) / $fine))}]
         set ranges [list $from $to [expr {($to - $from) / $count}]]
     }
