@@ -26,6 +26,8 @@ set session [bench::dc_session [bench::core_deck $setup [dict get $setup header]
 set rule [bench::rule_sweep $session $vdd]
 set code [dict get $rule code]
 set balance [dict get $rule balance]
+
+# first range 0.25 to 0.8 pe; the untrimmed code's guess scales with the codes below the balance
 set trimmed [bench::trip_sweep $session $vdd $code [expr {0.5 * $target * $gain_nominal}] [expr {1.6 * $target * $gain_nominal}]]
 set untrimmed $trimmed
 if {$nominal_code != $code} {
