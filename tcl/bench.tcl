@@ -39,17 +39,16 @@ proc bench::nominal_header {setup} {
     return $file
 }
 
-# channel_core with code, cal and pre from the bench, a current into DIN, and
-# the photomultiplier behind its cable; pulses is a list of {pe time}
-proc bench::core_deck {setup header name pulses} {
+# channel_core with code, cal and pre from the bench and a current into DIN.
+# input picks what drives INP: cable (the photomultiplier behind its cable, with
+# pulses as a list of {pe time}), rest (the termination alone, for dc work) or
+# a list of {time volts} pairs replayed at the termination. extra holds more
+# lines for the bench, such as sources that pulses refer to. With a release
+# time, CAL is high as in the search and falls with PRE at that time.
+proc bench::core_deck {setup header name pulses {input cable} {extra {}} {release {}}} {
     variable root
     variable cells
     set vdd [dict get $setup vdd]
-    set current 0
-    foreach pulse $pulses {
-        lassign $pulse pe time
-        append current " + pmt_pulse($pe, $time)"
-    }
     set file [file join [dict get $setup dir] $name.sp]
     set out [open $file w]
     puts $out "$name"
@@ -72,22 +71,75 @@ Vmid mid_s 0 {vmid_level}
 Rmid mid_s vmid 1k
 Cmid vmid 0 10p
 
-* code and calibration from the bench; preset held through every operating
-* point, so the mout servo settles fast, and released 20 ns into a transient
-Vcode0 code0 0 0
-Vcode1 code1 0 0
-Vcode2 code2 0 0
-Vcode3 code3 0 0
-Vcode4 code4 0 0
-Vcode5 code5 0 0
+* code as one value, so that a dc sweep steps through the codes
+Vcode code_value 0 0"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set weight [expr {1 << $bit}]
+        puts $out "Bcode$bit code$bit 0 V=$vdd*(floor((v(code_value)+0.5)/$weight)-2*floor((v(code_value)+0.5)/[expr {2 * $weight}]))"
+    }
+    if {$release eq ""} {
+        puts $out "
+* calibration from the bench; preset held through every operating point, so
+* the mout servo settles fast, and released 20 ns into a transient
 Vcal cal 0 0
-Vpre pre 0 pwl(0 $vdd 20n $vdd 20.1n 0)
-
-* photomultiplier and dc current into DIN
-Bpmt anode 0 I=0$current
-xinput anode inp inn pmt_input
-Iinject 0 xdut.din 0
-
+Vpre pre 0 pwl(0 $vdd 20n $vdd 20.1n 0)"
+    } else {
+        set fall [expr {$release + 0.1e-9}]
+        puts $out "
+* calibration and preset released together, as at the end of the search
+Vcal cal 0 pwl(0 $vdd $release $vdd $fall 0)
+Vpre pre 0 pwl(0 $vdd $release $vdd $fall 0)"
+    }
+    puts $out "Iinject 0 xdut.din 0\n"
+    switch -- [lindex $input 0] {
+        cable {
+            set current 0
+            foreach pulse $pulses {
+                lassign $pulse pe time
+                append current " + pmt_pulse($pe, $time)"
+            }
+            puts $out "* photomultiplier behind its cable"
+            puts $out "Bpmt anode 0 I=$current"
+            puts $out "xinput anode inp inn pmt_input"
+        }
+        rest {
+            # the cable is a short at dc, so the dc decks keep pmt_input's
+            # termination, series resistors and pads alone
+            puts $out "Rterm term 0 50"
+            puts $out "Rseries_p term inp 1k
+Cpad_p inp 0 0.5p
+Rseries_n inn 0 1k
+Cpad_n inn 0 0.5p"
+        }
+        term {
+            # The cable only slows a transient, so a pulse comes from the
+            # termination's recorded Thevenin voltage behind the 25 ohm of the
+            # terminated cable, scaled by a number of photoelectrons or a node.
+            lassign $input - points scale
+            if {$scale eq ""} {
+                set scale 1
+            }
+            puts $out "* termination voltage of a pulse, recorded behind the cable"
+            puts $out "Vterm term_unit 0 pwl("
+            foreach {time volts} $points {
+                puts $out "+ $time $volts"
+            }
+            puts $out "+ )"
+            puts $out "Bterm term_source 0 V=v(term_unit)*$scale"
+            puts $out "Rsource term_source term 25"
+            puts $out "Rseries_p term inp 1k
+Cpad_p inp 0 0.5p
+Rseries_n inn 0 1k
+Cpad_n inn 0 0.5p"
+        }
+        default {
+            error "bench: input is cable, rest or term, not \"[lindex $input 0]\""
+        }
+    }
+    if {$extra ne ""} {
+        puts $out "\n[join $extra \n]"
+    }
+    puts $out "
 * channel
 xdut inp inn code0 code1 code2 code3 code4 code5 pre cal vref vtgt vmid tot cmp vdd 0 channel_core
 xload tot 0 0 vdd vdd tot_buffered sky130_fd_sc_hd__buf_4
@@ -97,14 +149,71 @@ Cload tot 0 50f
     return $file
 }
 
+# the photomultiplier, cable and termination alone, for the voltage at the
+# termination that a term deck replays
+proc bench::pulse_deck {setup name pulses} {
+    variable root
+    set current 0
+    foreach pulse $pulses {
+        lassign $pulse pe time
+        append current " + pmt_pulse($pe, $time)"
+    }
+    set file [file join [dict get $setup dir] $name.sp]
+    set out [open $file w]
+    puts $out "$name"
+    puts $out ".include [file join $root benches/include/pmt.sp]"
+    puts $out "Bpmt anode 0 I=$current"
+    puts $out "xinput anode inp inn pmt_input"
+    puts $out ".end"
+    close $out
+    return $file
+}
+
+# The Thevenin voltage at the termination, behind 25 ohm, for the pulses: the
+# loaded voltage plus 25 ohm times the current into INP's series resistor. Every
+# point of a pwl is a breakpoint, so it is replayed on a 0.5 ns grid from just
+# before the first pulse arrives, and on a 1 ns grid from 100 ns later.
+proc bench::termination {setup pulses stop {name termination}} {
+    set session [spice::open [pulse_deck $setup $name $pulses]]
+    set file [file join [dict get $setup dir] $name.txt]
+    spice::send $session "tran 0.05n $stop 0 0.1n"
+    spice::send $session "let open = v(xinput.term) + 25 * (v(xinput.term) - v(inp)) / 1k"
+    spice::send $session "wrdata $file open"
+    spice::close $session
+    set data [measure::read_wrdata $file {open}]
+    set times [dict get $data time]
+    set volts [dict get $data open]
+    set peak [measure::max_abs $volts]
+    set start 0
+    foreach time $times level $volts {
+        if {abs($level) > 1e-6 * $peak} {
+            set start [expr {max($time - 1e-9, 0)}]
+            break
+        }
+    }
+    set grid {}
+    for {set time $start} {$time <= $stop} {set time [expr {$time + $step}]} {
+        if {$time > 0} {
+            lappend grid $time
+        }
+        set step [expr {$time < $start + 100e-9 ? 0.5e-9 : 1e-9}]
+    }
+    set points {0 0}
+    foreach time $grid level [measure::resample $times $volts $grid] {
+        lappend points $time $level
+    }
+    return $points
+}
+
 proc bench::session {deck} {
     spice::open $deck "optran 1 1 1 1u 100u 0"
 }
 
 proc bench::set_code {session code vdd} {
-    for {set bit 0} {$bit < 6} {incr bit} {
-        spice::alter $session vcode$bit dc=[expr {(($code >> $bit) & 1) * $vdd}]
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "bench: code is 0 to 63, not \"$code\""
     }
+    spice::alter $session vcode dc=$code
 }
 
 proc bench::set_mode {session cal vdd} {
@@ -169,6 +278,118 @@ proc bench::din_peak {session from to} {
     set least [expr {abs([spice::value $session least])}]
     set peak [expr {[spice::value $session inp_idle] - [spice::value $session inp_least]}]
     return [dict create din_peak [expr {$idle - $least}] inp_peak $peak]
+}
+
+# Newton and its gmin and source stepping fail on the channel core (a node
+# between two switches that are both off floats, and the self-biased references
+# also have a zero-current solution), so dc work takes every point as a
+# transient from the point before and the first one from power-up. 30 us covers
+# the references' start-up; the MOUT servo does not bear on these figures.
+proc bench::dc_session {deck} {
+    spice::open $deck "optran 0 0 0 1u 30u 0"
+}
+
+# a fresh session whose first transient starts from 100 us after power-up, so
+# that no earlier analysis can leave the MOUT servo in another state
+proc bench::pulse_session {deck} {
+    spice::open $deck "optran 0 0 0 1u 100u 0"
+}
+
+proc bench::Sweep {session sweep vectors} {
+    variable sweeps
+    spice::send $session "save [join $vectors]"
+    spice::send $session "dc $sweep"
+    set file [file join $::env(SIGNOFF_DIR) sweep_[incr sweeps(count)].txt]
+    spice::send $session "wrdata $file [join $vectors]"
+    set names [lmap vector $vectors {regsub -all {[^a-z0-9]+} [string tolower $vector] _}]
+    set data [measure::read_wrdata $file $names]
+    foreach vector $vectors name $names {
+        dict set data $vector [dict get $data $name]
+    }
+    dict set data sweep [dict get $data time]
+    return $data
+}
+
+proc bench::Running {data} {
+    foreach level [dict get $data v(xdut.xdac.xref.vr)] {
+        if {$level < 0.2} {
+            error "bench: the reference is not running in a dc sweep"
+        }
+    }
+}
+
+# A dc sweep over the half of the codes that holds the probed one; the rule's
+# first probe, 32, decides which half it needs.
+proc bench::Probe {session vdd code} {
+    variable table
+    if {![dict exists $table($session) $code]} {
+        set first [expr {$code < 32 ? 0 : 32}]
+        set data [Sweep $session "vcode $first [expr {$first + 31}] 1" {v(cmp) v(xdut.xdac.xref.vr)}]
+        Running $data
+        if {[llength [dict get $data v(cmp)]] != 32} {
+            error "bench: the code sweep gave [llength [dict get $data v(cmp)]] points, not 32"
+        }
+        foreach level [dict get $data v(cmp)] {
+            dict set table($session) $first [expr {$level > 0.5 * $vdd}]
+            incr first
+        }
+    }
+    dict get $table($session) $code
+}
+
+# The search's rule on dc sweeps of the codes, CAL high as in the search and no
+# current at DIN
+proc bench::rule_sweep {session vdd} {
+    variable ofs
+    variable table
+    set table($session) {}
+    set_mode $session 1 $vdd
+    spice::alter $session iinject dc=0
+    set result [measure::search_rule [list bench::Probe $session $vdd] $ofs]
+    set_mode $session 0 $vdd
+    return $result
+}
+
+# DC current into DIN that brings node A to VTGT at a code, CAL low, with the
+# disc's figures there. A sweep of 12 steps over the range brackets the
+# crossing, and a sweep in 20 nA steps over the bracket, one step wider on each
+# side, gives it; the full range is swept when the first range misses.
+proc bench::trip_sweep {session vdd code low high} {
+    variable pm0
+    variable pm1
+    variable cascode
+    set_mode $session 0 $vdd
+    set_code $session $code $vdd
+    set vectors [list v(xdut.a) v(vtgt) v(xdut.xdac.xref.vr) "$pm0\[id\]" "$pm1\[id\]" \
+        "$pm1\[vds\]" "$pm1\[vdsat\]" "$cascode\[vds\]" "$cascode\[vdsat\]"]
+    set fine 20e-9
+    set low [expr {max($low, 0.05e-6)}]
+    set ranges [list $low $high [expr {($high - $low) / 12.0}] 0.1e-6 16e-6 0.25e-6]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        lassign [lrange $ranges 0 2] from to step
+        set data [Sweep $session "iinject $from $to $step" $vectors]
+        Running $data
+        set currents [dict get $data sweep]
+        set above [lmap a [dict get $data v(xdut.a)] target [dict get $data v(vtgt)] {expr {$a - $target}}]
+        if {[catch {measure::first_crossing $currents $above 0 either} current]} {
+            set ranges [lrange $ranges 3 end]
+            if {[llength $ranges] == 0} break
+            continue
+        }
+        if {$step <= 1.5 * $fine} {
+            set result [dict create current $current]
+            foreach vector [lrange $vectors 3 end] {
+                dict set result $vector [measure::value_at $currents [dict get $data $vector] $current]
+            }
+            return $result
+        }
+        set index [lsearch -bisect -real $currents $current]
+        set from [expr {[lindex $currents $index] - $fine}]
+        set to [expr {[lindex $currents [expr {min($index + 1, [llength $currents] - 1)}]] + $fine}]
+        set count [expr {max(1, round(($to - $from) / $fine))}]
+        set ranges [list $from $to [expr {($to - $from) / $count}]]
+    }
+    error "bench: node A does not cross VTGT at code $code between 0.1 and 16 uA"
 }
 
 proc bench::report {name value} {

@@ -372,4 +372,49 @@ test root-5 {a garbled answer fails} -body {
     measure::root {apply {x {return nan}}} 0 10 1e-9 40
 } -returnCodes error -match glob -result {*not a number*}
 
+# interpolation
+test value_at-1 {halfway between two samples of a rising line} {
+    near [measure::value_at {0 1 2 3} {0 10 20 30} 1.5] 15
+} 1
+
+test value_at-2 {a falling line, near its end} {
+    list [near [measure::value_at {0 2 4} {8 4 0} 3.5] 1] [near [measure::value_at {0 2 4} {8 4 0} 4] 0]
+} {1 1}
+
+test value_at-3 {the sample itself at a sample's time} {
+    near [measure::value_at {1e-6 2e-6 3e-6} {5 7 -1} 2e-6] 7
+} 1
+
+test value_at-4 {a point outside the scale fails} -body {
+    measure::value_at {0 1 2} {0 1 2} 2.5
+} -returnCodes error -match glob -result {*outside*}
+
+test value_at-5 {a garbled value fails} -body {
+    measure::value_at {0 1 2} {0 x 2} 0.5
+} -returnCodes error -match glob -result {*not a number*}
+
+test value_at-6 {lists of unequal length fail} -body {
+    measure::value_at {0 1 2} {0 1} 0.5
+} -returnCodes error -match glob -result {*times against*}
+
+test resample-1 {a rising and falling ramp on a finer grid} {
+    near_list [measure::resample {0 2 4} {0 4 0} {0 0.5 1 2 3 3.5 4}] {0 1 2 4 2 1 0}
+} 1
+
+test resample-2 {a grid point on a sample takes the sample} {
+    near_list [measure::resample {0 1e-9 2e-9} {5 -3 7} {1e-9 2e-9}] {-3 7}
+} 1
+
+test resample-3 {a grid that leaves the scale fails} -body {
+    measure::resample {0 1 2} {0 1 2} {0.5 2.5}
+} -returnCodes error -match glob -result {*leaves the scale*}
+
+test resample-4 {a grid that runs backwards fails} -body {
+    measure::resample {0 1 2} {0 1 2} {1.5 0.5}
+} -returnCodes error -match glob -result {*backwards*}
+
+test resample-5 {a garbled grid point fails} -body {
+    measure::resample {0 1 2} {0 1 2} {0.5 y}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
