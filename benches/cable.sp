@@ -1,5 +1,6 @@
 * cable loss, matched at both ends
 .include $ROOT/benches/include/pmt.sp
+.include $ROOT/benches/include/levels.sp
 
 Vsource src 0 dc 0 ac 2
 Rsource src A 50

@@ -105,11 +105,12 @@ Vpre pre 0 pwl(0 $vdd $release $vdd $fall 0)"
         rest {
             # the cable is a short at dc, so the dc decks keep pmt_input's
             # termination, series resistors and pads alone
-            puts $out "Rterm term 0 50"
+            puts $out "Rterm term bias 50"
             puts $out "Rseries_p term inp 1k
 Cpad_p inp 0 0.5p
-Rseries_n inn 0 1k
-Cpad_n inn 0 0.5p"
+Rseries_n inn bias 1k
+Cpad_n inn 0 0.5p
+xbias bias input_bias"
         }
         term {
             # The cable only slows a transient, so a pulse comes from the
@@ -125,12 +126,13 @@ Cpad_n inn 0 0.5p"
                 puts $out "+ $time $volts"
             }
             puts $out "+ )"
-            puts $out "Bterm term_source 0 V=v(term_unit)*$scale"
+            puts $out "Bterm term_source 0 V=v(bias)+v(term_unit)*$scale"
             puts $out "Rsource term_source term 25"
             puts $out "Rseries_p term inp 1k
 Cpad_p inp 0 0.5p
-Rseries_n inn 0 1k
-Cpad_n inn 0 0.5p"
+Rseries_n inn bias 1k
+Cpad_n inn 0 0.5p
+xbias bias input_bias"
         }
         default {
             error "bench: input is cable, rest or term, not \"[lindex $input 0]\""
@@ -162,6 +164,7 @@ proc bench::pulse_deck {setup name pulses} {
     set out [open $file w]
     puts $out "$name"
     puts $out ".include [file join $root benches/include/pmt.sp]"
+    puts $out ".include [file join $root benches/include/levels.sp]"
     puts $out "Bpmt anode 0 I=$current"
     puts $out "xinput anode inp inn pmt_input"
     puts $out ".end"
@@ -169,7 +172,8 @@ proc bench::pulse_deck {setup name pulses} {
     return $file
 }
 
-# The Thevenin voltage at the termination, behind 25 ohm, for the pulses: the
+# The Thevenin voltage at the termination above the input bias, behind 25 ohm,
+# for the pulses: the
 # loaded voltage plus 25 ohm times the current into INP's series resistor. Every
 # point of a pwl is a breakpoint, so it is replayed on a 0.5 ns grid from just
 # before the first pulse arrives, and on a 1 ns grid from 100 ns later.
@@ -177,7 +181,7 @@ proc bench::termination {setup pulses stop {name termination}} {
     set session [spice::open [pulse_deck $setup $name $pulses]]
     set file [file join [dict get $setup dir] $name.txt]
     spice::send $session "tran 0.05n $stop 0 0.1n"
-    spice::send $session "let open = v(xinput.term) + 25 * (v(xinput.term) - v(inp)) / 1k"
+    spice::send $session "let open = v(xinput.term) - v(xinput.bias) + 25 * (v(xinput.term) - v(inp)) / 1k"
     spice::send $session "wrdata $file open"
     spice::close $session
     set data [measure::read_wrdata $file {open}]

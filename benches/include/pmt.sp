@@ -57,6 +57,13 @@ X29 n28 n29 cable_block
 X30 n29 B cable_block
 .ends
 
+* input bias, so that the clamps hold the largest pulses above ground
+.subckt input_bias BIAS
+Vin_bias bias_source 0 {vin_bias_level}
+Rin_bias bias_source BIAS 10
+Cin_bias BIAS 0 100n
+.ends
+
 * anode capacitance, cable, off-chip termination and series resistors, pads
 .subckt pmt_input ANODE INP INN
 Canode ANODE 0 5p
@@ -66,9 +73,5 @@ Rseries_p TERM INP 1k
 Cpad_p INP 0 0.5p
 Rseries_n INN BIAS 1k
 Cpad_n INN 0 0.5p
-
-* input bias, so that the clamps hold the largest pulses above ground
-Vin_bias bias_source 0 {vin_bias_level}
-Rin_bias bias_source BIAS 10
-Cin_bias BIAS 0 100n
+Xbias BIAS input_bias
 .ends
