@@ -172,7 +172,7 @@ proc bench::pulse_deck {setup name pulses} {
     return $file
 }
 
-# The Thevenin voltage at the termination above the input bias, behind 25 ohm,
+# The Thevenin voltage at the termination above its rest level, behind 25 ohm,
 # for the pulses: the
 # loaded voltage plus 25 ohm times the current into INP's series resistor. Every
 # point of a pwl is a breakpoint, so it is replayed on a 0.5 ns grid from just
@@ -186,7 +186,8 @@ proc bench::termination {setup pulses stop {name termination}} {
     spice::close $session
     set data [measure::read_wrdata $file {open}]
     set times [dict get $data time]
-    set volts [dict get $data open]
+    set rest [lindex [dict get $data open] 0]
+    set volts [lmap level [dict get $data open] {expr {$level - $rest}}]
     set peak [measure::max_abs $volts]
     set start 0
     foreach time $times level $volts {
@@ -296,7 +297,7 @@ proc bench::dc_session {deck} {
 # a fresh session whose first transient starts from 100 us after power-up, so
 # that no earlier analysis can leave the MOUT servo in another state
 proc bench::pulse_session {deck} {
-    spice::open $deck "optran 0 0 0 1u 100u 0"
+    spice::open $deck "optran 0 0 0 20n 100u 0"
 }
 
 proc bench::Sweep {session sweep vectors} {
