@@ -25,19 +25,22 @@ build/logic/search.vvp: rtl/search.sv
 	iverilog -g2012 -o $@ $<
 
 # drawn blocks, from their Magic scripts
-layout: build/layout/dac_array.gds
+layout: build/layout/dac_array.gds build/layout/disc.gds
 
-build/layout/dac_array.gds: layout/dac_array.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/dac_array.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # layout picture for the documents
-png: doc/dac_array_layout.png
+png: doc/dac_array_layout.png doc/disc_layout.png
 
 doc/dac_array_layout.png: build/layout/dac_array.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 1200
+
+doc/disc_layout.png: build/layout/disc.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 1600
 
 # whole channel at one corner
 channel: all

@@ -198,16 +198,3 @@ C {lab_pin.sym} 5820.0 330.0 0 1 {name=l121 sig_type=std_logic lab=TOT}
 C {lab_pin.sym} 5780.0 360.0 0 0 {name=l122 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 5820.0 390.0 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5820.0 360.0 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {wire load} 6460 -120 0 0 0.4 0.4 {}
-C {capa.sym} 6500 0 0 0 {name=Cw_din m=1 value=20f}
-C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l125 sig_type=std_logic lab=DIN}
-C {lab_pin.sym} 6500.0 30.0 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {capa.sym} 6500 120 0 0 {name=Cw_a m=1 value=10f}
-C {lab_pin.sym} 6500.0 90.0 0 0 {name=l127 sig_type=std_logic lab=A}
-C {lab_pin.sym} 6500.0 150.0 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {capa.sym} 6500 240 0 0 {name=Cw_idac m=1 value=30f}
-C {lab_pin.sym} 6500.0 210.0 0 0 {name=l129 sig_type=std_logic lab=IDAC}
-C {lab_pin.sym} 6500.0 270.0 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {capa.sym} 6500 360 0 0 {name=Cw_tot m=1 value=5f}
-C {lab_pin.sym} 6500.0 330.0 0 0 {name=l131 sig_type=std_logic lab=TOT}
-C {lab_pin.sym} 6500.0 390.0 0 0 {name=l132 sig_type=std_logic lab=VSS}
