@@ -177,9 +177,21 @@ proc draw_row {row specs y_edge x_start gap} {
             dict set devices $name gate [list $gate $first $last $pad_outer $row]
         }
 
-        # strips
+        # strips: a diode's drain joins its gate bar, node A drops in metal3
+        # to the middle channel, and the rest run to the outer channel
         foreach net $strips sx $strip_x {
-            connect $channel $net $sx $strip_end
+            if {$net eq $gate && [llength $active] > 0} {
+                rect metal1 [expr {$sx - 0.115}] $strip_near [expr {$sx + 0.115}] $pad_outer
+                set fx [lindex $finger_x [lindex $active [expr {$sx < $first ? 0 : "end"}]]]
+                if {$sx > $first && $sx < $last} { set fx $sx }
+                rect metal1 $sx $pad_inner $fx $pad_outer
+            } elseif {$net eq "A"} {
+                set y [expr {$row eq "n" ? $strip_near - 0.4 : $strip_near + 0.4}]
+                via $sx $y 1 3
+                connect D $net $sx $y
+            } else {
+                connect $channel $net $sx $strip_end
+            }
         }
 
         # own well with its tap on the left
@@ -191,7 +203,14 @@ proc draw_row {row specs y_edge x_start gap} {
             rect mcon [expr {$tap_x - 0.085}] [expr {$diff_bottom + 0.1}] [expr {$tap_x + 0.085}] [expr {$diff_top - 0.1}]
             rect metal1 [expr {$tap_x - 0.115}] $diff_bottom [expr {$tap_x + 0.115}] $diff_top
             rect nwell [expr {$tap_x - 0.5}] [expr {$origin_y + $cy1}] [expr {$origin_x + $cx2}] [expr {$origin_y + $cy2}]
-            connect $channel $well $tap_x $strip_end
+            if {$well eq [lindex $strips 0]} {
+                # tap to the source beside it, at the far end of both
+                set sx [lindex $strip_x 0]
+                set y [expr {$row eq "n" ? $diff_bottom : $diff_top - 0.23}]
+                rect metal1 [expr {$tap_x - 0.115}] $y [expr {$sx + 0.115}] [expr {$y + 0.23}]
+            } else {
+                connect $channel $well $tap_x $strip_end
+            }
         }
         dict set devices $name extent [list $diff_left $diff_bottom $diff_right $diff_top [expr {$origin_x + $cx1}] [expr {$origin_x + $cx2}]]
         set x [expr {$origin_x + $cx2 + $gap}]
@@ -334,6 +353,15 @@ foreach terminal $terminals(M) {
     lassign $terminal net x y
     via $x $y 1 2
     lappend reach(M,$net) $x
+}
+set count 0
+foreach terminal $terminals(D) {
+    lassign $terminal net x y
+    set track [track_y M $net]
+    wire metal3 0.3 $x $y $x $track
+    via $x $track 2 3
+    lappend reach(M,$net) $x
+    set vertical(drop[incr count]) [list $x [expr {min($y, $track)}] [expr {max($y, $track)}]]
 }
 
 # metal3 lines join the tracks of a net across the channels
