@@ -12,9 +12,10 @@ spice::alter $session iinject dc=0
 set vtgt [spice::value $session v(vtgt)]
 
 set waves [file join [dict get $setup dir] delay.txt]
-spice::send $session "save v(inp) v(xdut.a) v(tot) $bench::pm0\[id\]"
+spice::send $session "save v(inp) v(xdut.a) v(tot) [bench::disc_vectors pm0 id]"
 spice::send $session "tran 0.02n 320n 0 0.1n"
-spice::send $session "wrdata $waves v(inp) v(xdut.a) v(tot) $bench::pm0\[id\]"
+spice::send $session "let pm0_id = [bench::disc_sum pm0 id]"
+spice::send $session "wrdata $waves v(inp) v(xdut.a) v(tot) pm0_id"
 spice::close $session
 
 set data [measure::read_wrdata $waves {inp a tot pm0}]

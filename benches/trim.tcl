@@ -29,10 +29,10 @@ set untrimmed [bench::trip_current $sample $vdd $nominal_code \
 # matching and headroom at the trip point
 bench::set_code $sample $code $vdd
 bench::node_a_above $sample $trimmed
-set pm0 [spice::value $sample "$bench::pm0\[id\]"]
-set pm1 [spice::value $sample "$bench::pm1\[id\]"]
-set pm1_margin [expr {abs([spice::value $sample "$bench::pm1\[vds\]"]) - abs([spice::value $sample "$bench::pm1\[vdsat\]"])}]
-set cascode_margin [expr {abs([spice::value $sample "$bench::cascode\[vds\]"]) - abs([spice::value $sample "$bench::cascode\[vdsat\]"])}]
+set pm0 [spice::value $sample [bench::disc_sum pm0 id]]
+set pm1 [spice::value $sample [bench::disc_sum pm1 id]]
+set pm1_margin [expr {abs([spice::value $sample [bench::disc_first pm1 vds]]) - abs([spice::value $sample [bench::disc_first pm1 vdsat]])}]
+set cascode_margin [expr {abs([spice::value $sample [bench::disc_first cascode vds]]) - abs([spice::value $sample [bench::disc_first cascode vdsat]])}]
 
 spice::alter $sample iinject dc=0
 set own_gain [dict get [bench::din_peak $sample {*}$window] din_peak]

@@ -8,9 +8,62 @@ namespace eval bench {
     variable root $::bench_root
     variable cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     variable ofs 25
-    variable pm0 @m.xdut.xdisc.xpm0.msky130_fd_pr__pfet_01v8
-    variable pm1 @m.xdut.xdisc.xpm1.msky130_fd_pr__pfet_01v8
-    variable cascode @m.xdut.xdisc.xmc0.msky130_fd_pr__nfet_01v8
+    variable disc_devices {
+        pm0 {sky130_fd_pr__pfet_01v8 din din vdd}
+        pm1 {sky130_fd_pr__pfet_01v8 a din vdd}
+        cascode {sky130_fd_pr__nfet_01v8 a vbc idac}
+    }
+}
+
+# Extraction renumbers the drawn discriminator's devices and splits them into
+# fingers, so a device is found by its model and nets, with drain and source
+# either way round; the result is a list of {probe sign}, sign -1 if swapped.
+proc bench::disc_device {name} {
+    variable disc_devices
+    lassign [dict get $disc_devices $name] model drain gate source
+    set in [open $::env(SIGNOFF_NETLIST)]
+    set text [string tolower [read $in]]
+    close $in
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lrange $words 0 1] eq {.subckt disc}} {
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {[lindex $words 0] eq ".ends"} break
+        lassign $words instance d g s body device
+        if {![string match x* $instance] || $device ne $model || $g ne $gate} continue
+        if {$d eq $drain && $s eq $source} {
+            lappend found [list @m.xdut.xdisc.$instance.m$model 1]
+        } elseif {$d eq $source && $s eq $drain} {
+            lappend found [list @m.xdut.xdisc.$instance.m$model -1]
+        }
+    }
+    if {$found eq ""} { error "bench: no $name ($model $drain $gate $source) in the discriminator" }
+    return $found
+}
+
+# vectors to save for a parameter of a discriminator device
+proc bench::disc_vectors {name parameter} {
+    lmap pair [disc_device $name] { string cat [lindex $pair 0] \[$parameter\] }
+}
+
+# a parameter summed over the fingers, as an ngspice expression
+proc bench::disc_sum {name parameter} {
+    set terms [lmap pair [disc_device $name] {
+        lassign $pair probe sign
+        string cat ($sign*$probe \[$parameter\])
+    }]
+    return "([join $terms +])"
+}
+
+# a parameter of the first finger
+proc bench::disc_first {name parameter} {
+    string cat [lindex [disc_device $name] 0 0] \[$parameter\]
 }
 
 proc bench::environment {} {
@@ -158,11 +211,11 @@ proc bench::trip_current {session vdd code {guess {}}} {
 
 # peak fall of PM0's current for the pulses of the deck
 proc bench::din_peak {session from to} {
-    variable pm0
-    spice::send $session "save v(inp) v(xdut.a) v(tot) $pm0\[id\]"
+    spice::send $session "save v(inp) v(xdut.a) v(tot) [disc_vectors pm0 id]"
     spice::send $session "tran 0.05n $to 0 0.2n"
-    spice::send $session "meas tran idle avg $pm0\[id\] from=[expr {$from - 20e-9}] to=$from"
-    spice::send $session "meas tran least min $pm0\[id\] from=$from to=$to"
+    spice::send $session "let pm0_id = [disc_sum pm0 id]"
+    spice::send $session "meas tran idle avg pm0_id from=[expr {$from - 20e-9}] to=$from"
+    spice::send $session "meas tran least min pm0_id from=$from to=$to"
     spice::send $session "meas tran inp_idle avg v(inp) from=[expr {$from - 20e-9}] to=$from"
     spice::send $session "meas tran inp_least min v(inp) from=$from to=$to"
     set idle [expr {abs([spice::value $session idle])}]
