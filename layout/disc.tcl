@@ -30,12 +30,12 @@ set nmos {
     DS1   nfet_01v8     7    4    1  VSS   {VSS VSS}
     MC0   nfet_01v8     4    0.5  1  VBC   {IDAC A}
     MD0   nfet_01v8_lvt 2    0.15 1  A     {DT DA}
-    MD1   nfet_01v8_lvt 2    0.15 1  VTGT  {DV DT}
+    MD1   nfet_01v8_lvt 2    0.15 1  VTGT  {DT DV}
     MDT   nfet_01v8     32   4    8  IBIAS {VSS DT VSS DT VSS DT VSS DT VSS}
     MDN0  nfet_01v8     0.5  0.15 1  DN    {VSS DN}
     MDN1  nfet_01v8     1    0.15 1  DN    {VSS S2}
     MD8   nfet_01v8     0.84 0.15 1  S2    {VSS S3}
-    MD9   nfet_01v8     0.84 0.15 1  CAL   {S3 VSS}
+    MD9   nfet_01v8     0.84 0.15 1  CAL   {VSS S3}
     MD11  nfet_01v8     1    0.15 1  S3    {VSS S4}
     MD13  nfet_01v8     4    0.15 1  S4    {VSS TOT}
 }
@@ -51,7 +51,7 @@ set pmos {
     MD7   pfet_01v8     3    0.15 1  CAL   {S3X S3}
     MD10  pfet_01v8     2    0.15 1  S3    {VDD S4}
     MD12A pfet_01v8     4    0.15 1  S4    {VDD TOT}
-    MD12B pfet_01v8     4    0.15 1  S4    {TOT VDD}
+    MD12B pfet_01v8     4    0.15 1  S4    {VDD TOT}
     MB1   pfet_01v8     8    2    2  PB    {VDD PB VDD}
     MC3   pfet_01v8     8    2    2  PB    {VDD VBC VDD}
 }
@@ -62,6 +62,10 @@ set pmos {
 set dummy_fingers(PM) {0 9}
 set dummy_fingers(DS0) {0}
 set dummy_fingers(DS1) {0}
+
+# Node A and the driver's nets leave their drains in metal3 for the middle
+# channel, where their gates are, so that none of them crosses a row.
+set inner_nets {A DA DV S2 DN S3 S4 TOT}
 
 set track_pitch 0.6
 set track_width 0.2
@@ -99,7 +103,7 @@ proc connect {channel net x y} {
 
 # rows: place the devices left to right; a row is NMOS (gates up) or PMOS
 proc draw_row {row specs y_edge x_start gap} {
-    global ms1_width dummy_fingers devices
+    global ms1_width dummy_fingers devices inner_nets
     set x $x_start
     foreach spec [split [string trim $specs] \n] {
         lassign [string trim $spec] name device width length fingers gate strips well
@@ -185,7 +189,7 @@ proc draw_row {row specs y_edge x_start gap} {
                 set fx [lindex $finger_x [lindex $active [expr {$sx < $first ? 0 : "end"}]]]
                 if {$sx > $first && $sx < $last} { set fx $sx }
                 rect metal1 $sx $pad_inner $fx $pad_outer
-            } elseif {$net eq "A"} {
+            } elseif {[lsearch -exact $inner_nets $net] >= 0} {
                 set y [expr {$row eq "n" ? $strip_near - 0.4 : $strip_near + 0.4}]
                 via $sx $y 1 3
                 connect D $net $sx $y
@@ -212,6 +216,7 @@ proc draw_row {row specs y_edge x_start gap} {
                 connect $channel $well $tap_x $strip_end
             }
         }
+        dict set devices $name strips $strip_x
         dict set devices $name extent [list $diff_left $diff_bottom $diff_right $diff_top [expr {$origin_x + $cx1}] [expr {$origin_x + $cx2}]]
         set x [expr {$origin_x + $cx2 + $gap}]
     }
@@ -232,21 +237,28 @@ set middle_nets {}
 foreach net [lsort -unique $n_gates] {
     if {$net ne "VSS" && [lsearch -exact $p_gates $net] < 0} { lappend middle_nets $net }
 }
-foreach net [lsort -unique $n_gates] {
-    if {[lsearch -exact $p_gates $net] >= 0} { lappend middle_nets $net }
+foreach net [lsort -unique [concat $n_gates $inner_nets]] {
+    if {[lsearch -exact $middle_nets $net] < 0 && [lsearch -exact $p_gates $net] >= 0 || \
+            [lsearch -exact $n_gates $net] < 0 && [lsearch -exact $p_gates $net] < 0} {
+        lappend middle_nets $net
+    }
 }
 foreach net [lsort -unique $p_gates] {
-    if {[lsearch -exact $n_gates $net] < 0} { lappend middle_nets $net }
+    if {[lsearch -exact $n_gates $net] < 0 && [lsearch -exact $middle_nets $net] < 0} { lappend middle_nets $net }
 }
 set middle_first 1.4
 set middle_last [expr {$middle_first + ([llength $middle_nets] - 1) * $track_pitch}]
 set p_edge [expr {$middle_last + 1.6}]
 
-# PMOS row: the mirror over the cascode MC0, so that node A stays short, and
-# the two clamp devices in wells of their own to its left
+# PMOS row: the mirror over the cascode MC0, with PM1's right drain strip
+# straight above MC0's drain so that node A drops on one line, and the two
+# clamp devices in wells of their own to its left
 set p_specs [split [string trim $pmos] \n]
-lassign [dict get $devices MC0 extent] x1 y1 x2 y2
-set main_left [expr {($x1 + $x2) / 2.0 - 8.0}]
+set geometry [extents [device_cell 7 1.25 device pfet_01v8 nf 10 topc 0 botc 1]]
+lassign [dict get $geometry cell] cx1 cy1 cx2 cy2
+lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
+set strip_offset [expr {$dx1 - $cx1 + 0.145 + 6 * ($dx2 - $dx1 - 0.29) / 10.0}]
+set main_left [expr {[lindex [dict get $devices MC0 strips] 1] - $strip_offset}]
 set own_right [draw_row p [join [lrange $p_specs 0 1] \n] $p_edge [expr {$main_left - 11.0}] 1.6]
 if {$own_right > $main_left - 1.6} { error "clamp wells reach the main well" }
 set p_right [draw_row p [join [lrange $p_specs 2 end] \n] $p_edge $main_left 0.6]
@@ -358,10 +370,18 @@ set count 0
 foreach terminal $terminals(D) {
     lassign $terminal net x y
     set track [track_y M $net]
+    foreach line [array names vertical] {
+        lassign $vertical($line) other_x other_low other_high
+        if {abs($other_x - $x) < 0.8 && $other_low < max($y, $track) + 0.5 && min($y, $track) < $other_high + 0.5} {
+            if {abs($other_x - $x) > 0.001 || [lindex $vertical($line) 3] ne $net} {
+                error "metal3 drop of $net at $x meets another"
+            }
+        }
+    }
     wire metal3 0.3 $x $y $x $track
     via $x $track 2 3
     lappend reach(M,$net) $x
-    set vertical(drop[incr count]) [list $x [expr {min($y, $track)}] [expr {max($y, $track)}]]
+    set vertical(drop[incr count]) [list $x [expr {min($y, $track)}] [expr {max($y, $track)}] $net]
 }
 
 # metal3 lines join the tracks of a net across the channels

@@ -17,7 +17,8 @@ namespace eval bench {
 
 # Extraction renumbers the drawn discriminator's devices and splits them into
 # fingers, so a device is found by its model and nets, with drain and source
-# either way round; the result is a list of {probe sign}, sign -1 if swapped.
+# either way round. The model reports the same current for a finger drawn
+# the other way round, so the fingers simply add.
 proc bench::disc_device {name} {
     variable disc_devices
     lassign [dict get $disc_devices $name] model drain gate source
@@ -37,10 +38,8 @@ proc bench::disc_device {name} {
         if {[lindex $words 0] eq ".ends"} break
         lassign $words instance d g s body device
         if {![string match x* $instance] || $device ne $model || $g ne $gate} continue
-        if {$d eq $drain && $s eq $source} {
-            lappend found [list @m.xdut.xdisc.$instance.m$model 1]
-        } elseif {$d eq $source && $s eq $drain} {
-            lappend found [list @m.xdut.xdisc.$instance.m$model -1]
+        if {[lsort [list $d $s]] eq [lsort [list $drain $source]]} {
+            lappend found @m.xdut.xdisc.$instance.m$model
         }
     }
     if {$found eq ""} { error "bench: no $name ($model $drain $gate $source) in the discriminator" }
@@ -49,21 +48,17 @@ proc bench::disc_device {name} {
 
 # vectors to save for a parameter of a discriminator device
 proc bench::disc_vectors {name parameter} {
-    lmap pair [disc_device $name] { string cat [lindex $pair 0] \[$parameter\] }
+    lmap probe [disc_device $name] { string cat $probe \[$parameter\] }
 }
 
 # a parameter summed over the fingers, as an ngspice expression
 proc bench::disc_sum {name parameter} {
-    set terms [lmap pair [disc_device $name] {
-        lassign $pair probe sign
-        string cat ($sign*$probe \[$parameter\])
-    }]
-    return "([join $terms +])"
+    return "([join [disc_vectors $name $parameter] +])"
 }
 
 # a parameter of the first finger
 proc bench::disc_first {name parameter} {
-    string cat [lindex [disc_device $name] 0 0] \[$parameter\]
+    string cat [lindex [disc_device $name] 0] \[$parameter\]
 }
 
 proc bench::environment {} {
