@@ -44,13 +44,13 @@ set nmos {
     MC0   nfet_01v8     4    0.5  1  VBC   {IDAC A}
     MD0   nfet_01v8_lvt 2    0.15 1  A     {DT DA}
     MD1   nfet_01v8_lvt 2    0.15 1  VTGT  {DT DV}
-    MDT   nfet_01v8     32   4    8  IBIAS {VSS DT VSS DT VSS DT VSS DT VSS}
     MDN0  nfet_01v8     0.5  0.15 1  DN    {VSS DN}
     MDN1  nfet_01v8     1    0.15 1  DN    {VSS S2}
     MD8   nfet_01v8     0.84 0.15 1  S2    {VSS S3}
     MD9   nfet_01v8     0.84 0.15 1  CAL   {VSS S3}
     MD11  nfet_01v8     1    0.15 1  S3    {VSS S4}
     MD13  nfet_01v8     4    0.15 1  S4    {VSS TOT}
+    MDT   nfet_01v8     32   4    8  IBIAS {VSS DT VSS DT VSS DT VSS DT VSS}
 }
 set nmos [subst $nmos]
 set pmos {
@@ -205,7 +205,6 @@ proc draw_row {row specs y_edge x_start gap} {
                 rect metal1 $sx $pad_inner $fx $pad_outer
             } elseif {[lsearch -exact $inner_nets $net] >= 0} {
                 set y [expr {$row eq "n" ? $strip_near - 0.4 : $strip_near + 0.4}]
-                via $sx $y 1 3
                 connect D $net $sx $y
             } else {
                 connect $channel $net $sx $strip_end
@@ -306,10 +305,17 @@ dict for {name device} $devices {
         set low [expr {$track - 0.16}]
         set high $pad
     }
+    # a single finger may move its stub up to 0.6 um aside along the pad row
     set found {}
-    set steps [expr {max(1, int(($last - $first) / 0.25))}]
-    for {set k 0} {$k <= $steps && $found eq ""} {incr k} {
-        set x [expr {$first + ($last - $first) * $k / double($steps)}]
+    if {$last == $first} {
+        set candidates [lmap k {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} { expr {$first + 0.1 * $k} }]
+    } else {
+        set steps [expr {max(1, int(($last - $first) / 0.25))}]
+        set candidates {}
+        for {set k 0} {$k <= $steps} {incr k} { lappend candidates [expr {$first + ($last - $first) * $k / double($steps)}] }
+    }
+    foreach x $candidates {
+        if {$found ne ""} break
         set clear 1
         foreach stub $gate_stubs {
             lassign $stub other_x other_low other_high
@@ -319,7 +325,11 @@ dict for {name device} $devices {
     }
     if {$found eq ""} { error "no room for the gate stub of $name" }
     lappend gate_stubs [list $found $low $high]
-    wire metal1 $stub_width $found $low $found $high
+    wire metal1 $stub_width $found $pad $found $track
+    if {$found != $first && $last == $first} {
+        set edge [expr {$row eq "n" ? $pad - 0.23 : $pad + 0.23}]
+        rect metal1 $first $edge $found $pad
+    }
     connect M $net $found $track
 }
 
@@ -381,21 +391,43 @@ foreach terminal $terminals(M) {
     lappend reach(M,$net) $x
 }
 set count 0
+# metal3 drops to the middle channel; one that would meet another drop moves
+# aside along a short metal2 jog inside its row
+set jogs {}
 foreach terminal $terminals(D) {
     lassign $terminal net x y
     set track [track_y M $net]
-    foreach line [array names vertical] {
-        lassign $vertical($line) other_x other_low other_high
-        if {abs($other_x - $x) < 0.8 && $other_low < max($y, $track) + 0.5 && min($y, $track) < $other_high + 0.5} {
-            if {abs($other_x - $x) > 0.001 || [lindex $vertical($line) 3] ne $net} {
-                error "metal3 drop of $net at $x meets another"
+    set low [expr {min($y, $track)}]
+    set high [expr {max($y, $track)}]
+    set found {}
+    foreach shift {0 0.8 -0.8 1.6 -1.6 2.4 -2.4 3.2 -3.2} {
+        set jx [expr {$x + $shift}]
+        set clear 1
+        foreach line [array names vertical] {
+            lassign $vertical($line) other_x other_low other_high other_net
+            if {abs($other_x - $jx) < 0.8 && $other_low < $high + 0.5 && $low < $other_high + 0.5} {
+                if {abs($other_x - $jx) > 0.001 || $other_net ne $net} { set clear 0 }
             }
         }
+        foreach jog $jogs {
+            lassign $jog other_y other_a other_b other_net
+            if {$other_net ne $net && abs($other_y - $y) < 0.7 && \
+                    min($x, $jx) < $other_b + 0.6 && $other_a < max($x, $jx) + 0.6} { set clear 0 }
+        }
+        if {$clear} {
+            set found $jx
+            break
+        }
     }
-    wire metal3 0.3 $x $y $x $track
-    via $x $track 2 3
-    lappend reach(M,$net) $x
-    set vertical(drop[incr count]) [list $x [expr {min($y, $track)}] [expr {max($y, $track)}] $net]
+    if {$found eq ""} { error "no room for the metal3 drop of $net at $x" }
+    via $x $y 1 2
+    if {$found != $x} { wire metal2 0.32 $x $y $found $y }
+    via $found $y 2 3
+    wire metal3 0.3 $found $y $found $track
+    via $found $track 2 3
+    lappend reach(M,$net) $found
+    lappend jogs [list $y [expr {min($x, $found)}] [expr {max($x, $found)}] $net]
+    set vertical(drop[incr count]) [list $found $low $high $net]
 }
 
 # metal3 lines join the tracks of a net across the channels
