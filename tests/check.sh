@@ -21,6 +21,8 @@ step signoff make signoff
 cat build/log/signoff.log
 step dac_array signoff run signoff/dac_array.toml
 cat build/log/dac_array.log
+step disc signoff run signoff/disc.toml
+cat build/log/disc.log
 
 echo "open items (signoff/pending):"
 cat signoff/pending
