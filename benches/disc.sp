@@ -20,7 +20,7 @@ XDUT DIN IDAC A VTGT CAL TOT IBIAS VDD 0 disc
 
 .control
 * DIN swept down from VDD, PM0's current rises
-dc vnode $&sweep_top 0.3 -0.002
+dc vnode $&sweep_top 0 -0.002
 let pm0_ua = -1e6*i(vpm0)
 let pm1_ua = -1e6*i(vpm1)
 
