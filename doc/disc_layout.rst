@@ -25,20 +25,20 @@ a net's tracks across the channels.
 
 NMOS row, left to right:
 
-================== ================================================================
-Devices            Notes
-================== ================================================================
-MB0, MB2, MR1      bias diode, PMOS bias sink, clamp replica sink
-MC2, MC1           cascode bias stack
-D, MS1, MS0, MS1, D the sinks with a dummy finger at each end (gate, source and drain
-                   on VSS); MS1 is split in two halves of 7 fingers on either side
-                   of MS0, so both have their centroid at the same x
-MC0                node A cascode, straight under PM1's drain
-MD0, MD1, MDN0,    driver pair and its NMOS half, under the PMOS half
-MDN1, MD8, MD9,
-MD11, MD13
-MDT                driver tail
-================== ================================================================
+======================= ==========================================================
+Devices                 Notes
+======================= ==========================================================
+MB0, MB2, MR1           bias diode, PMOS bias sink, clamp replica sink
+MC2, MC1                cascode bias stack
+D, MS1, MS0, MS1, D     the sinks, with a dummy finger (gate, source and drain on
+                        VSS) at each end; MS1 is split in two halves of 7 fingers
+                        on either side of MS0, so both have their centroid at the
+                        same x
+MC0                     node A cascode, straight under PM1's right drain strip
+MD0, MD1, MDN0, MDN1,   driver pair and its NMOS half, under the PMOS half
+MD8, MD9, MD11, MD13
+MDT                     driver tail
+======================= ==========================================================
 
 PMOS row, left to right: MR0 and MR2, each in a well of its own (VTGT and A)
 with its own tap, then the main well with the mirror, the driver's PMOS half
@@ -94,7 +94,7 @@ Pins
 ===== ============ ===================================================
 Pin   Layer        Place
 ===== ============ ===================================================
-DIN   metal3       middle channel, over the MS0 end of its track
+DIN   metal3       middle channel, left end of its track
 A     metal3       middle channel, left end of its track (MR2)
 VTGT  metal3       middle channel, left end of its track
 CAL   metal2       middle channel, left end of its track
@@ -130,4 +130,43 @@ DT     10.9 fF   none
 Of DIN's 42 fF, 12 fF couple to IBIAS and come from MS0's own drain strips
 beside its gates and gate bar.
 
-RUN_RESULTS
+``signoff run signoff/disc.toml -j 2`` on revision 53974fd passed DRC (no
+error in the kit's KLayout deck or in Magic's full rules), LVS (31 devices and
+9 ports match) and the C-only extraction, and ended SIGNOFF FAIL because the bench of the row mirror_ratio
+swept DIN only down to 0.3 V, where PM0 does not yet carry 60 uA at ss_cold.
+The sweep now runs down to 0 V, and ``signoff run signoff/disc.toml --only
+spec -j 2`` passed the row at all three corners. The whole run has not been
+repeated since. Antenna and density rules were not run.
+
+The own row, mirror_ratio, holds IBIAS at ground so that only PM0 and PM1
+conduct, ties DIN and A to one swept voltage through two ammeters, and reads
+the error of PM1's current against PM0's where PM0 carries 60 uA. It catches a
+wrong drain assignment in the interleaved mirror. On the extracted netlist the
+error is 0.00008% at tt, 0.0035% at ss_cold and 0.0003% at ff_hot, against a
+limit of 0.25% (``signoff sim signoff/disc.toml disc --corner CORNER``).
+
+The delay bench (benches/delay.tcl) was run on the extracted discriminator and
+DAC array with the schematic netlists of the other blocks, and on the
+schematic alone (``--schematic``), by ``signoff sim signoff/channel.toml delay
+--corner CORNER -j 2``, all on the drawing of revision 45ae208, which has not
+changed since. The extracted runs' cells.spice begins with "disc, extracted by
+Magic". The schematic has no wire loads since the drawing, so
+one more tt run put back the four estimated loads.
+
+======= ================== ======== ======== ========= ========= ====
+Corner  Netlist            delay_ns front_ns node_a_ns driver_ns code
+======= ================== ======== ======== ========= ========= ====
+tt      extracted          5.37     3.01     1.33      1.03      17
+tt      schematic          4.33     2.99     0.89      0.44      11
+tt      schematic, Cw_*    4.59     3.01     1.14      0.44      11
+ss_cold extracted          6.57     3.15     1.43      1.99      10
+ss_cold schematic          5.18     3.13     1.06      1.00      2
+ff_hot  extracted          5.24     3.21     1.27      0.76      22
+ff_hot  schematic          4.26     3.16     0.81      0.29      19
+======= ================== ======== ======== ========= ========= ====
+
+The drawing adds 1.0 to 1.4 ns, between a quarter and a half of it at node A
+and the rest in the driver, whose small devices (W 0.5 um to 4 um) now drive 4 to 11 fF
+of wiring on each node. The limit of 5 ns is missed at all three corners on
+the extracted netlist. The search's balance code also moves up by 3 to 8
+codes, which has not been traced to the discriminator or the DAC array.
