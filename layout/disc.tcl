@@ -13,6 +13,13 @@ set ms1_width 98
 # 10 um 1.6% more), which would move the search's balance code.
 set ms0_fingers 20
 
+# The kit's model gives a device of several fingers the current of single
+# fingers about 6 um wide, whatever its finger width, while extraction gives
+# one device a finger. The sinks on IBIAS therefore keep fingers of 5.3 to
+# 7 um: MB0 in three fingers (5.34, 5.33 and 5.33 um, as the generator keeps
+# widths on a 10 nm grid), MDT in six and MB2 in one, so that their currents
+# against MS0 and MS1 stay near the schematic's.
+
 # strips of a finger row: source and drain alternate
 proc alternate {first second fingers} {
     set strips {}
@@ -31,8 +38,9 @@ proc alternate {first second fingers} {
 # name, device, total width, length, fingers, gate, strips from left to right,
 # and for a PMOS in a well of its own the net of that well
 set nmos {
-    MB0   nfet_01v8     16   4    4  IBIAS {VSS IBIAS VSS IBIAS VSS}
-    MB2   nfet_01v8     8    4    2  IBIAS {VSS PB VSS}
+    MB0A  nfet_01v8     10.66 4   2  IBIAS {VSS IBIAS VSS}
+    MB0B  nfet_01v8     5.34 4    1  IBIAS {VSS IBIAS}
+    MB2   nfet_01v8     8    4    1  IBIAS {VSS PB}
     MR1   nfet_01v8     2    8    1  IBIAS {VSS VCL}
     MC2   nfet_01v8     16   1    4  VBX   {VSS VBX VSS VBX VSS}
     MC1   nfet_01v8     4    0.5  1  VBC   {VBX VBC}
@@ -50,7 +58,8 @@ set nmos {
     MD9   nfet_01v8     0.84 0.15 1  CAL   {VSS S3}
     MD11  nfet_01v8     1    0.15 1  S3    {VSS S4}
     MD13  nfet_01v8     4    0.15 1  S4    {VSS TOT}
-    MDT   nfet_01v8     32   4    8  IBIAS {VSS DT VSS DT VSS DT VSS DT VSS}
+    MDTA  nfet_01v8     21.32 4   4  IBIAS {VSS DT VSS DT VSS}
+    MDTB  nfet_01v8     10.68 4   2  IBIAS {VSS DT VSS}
 }
 set nmos [subst $nmos]
 set pmos {
