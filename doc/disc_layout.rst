@@ -28,7 +28,8 @@ NMOS row, left to right:
 ======================= ==========================================================
 Devices                 Notes
 ======================= ==========================================================
-MB0, MB2, MR1           bias diode, PMOS bias sink, clamp replica sink
+MB0 (two cells), MB2,   bias diode, PMOS bias sink, clamp replica sink
+MR1
 MC2, MC1                cascode bias stack
 D, MS1, MS0, MS1, D     the sinks, with a dummy finger (gate, source and drain on
                         VSS) at each end; MS1 is split in two halves of 7 fingers
@@ -37,7 +38,7 @@ D, MS1, MS0, MS1, D     the sinks, with a dummy finger (gate, source and drain o
 MC0                     node A cascode, straight under PM1's right drain strip
 MD0, MD1, MDN0, MDN1,   driver pair and its NMOS half, under the PMOS half
 MD8, MD9, MD11, MD13
-MDT                     driver tail
+MDT (two cells)         driver tail
 ======================= ==========================================================
 
 PMOS row, left to right: MR0 and MR2, each in a well of its own (VTGT and A)
@@ -60,13 +61,20 @@ total are unchanged:
 ======= ========================= ==========================================
 Device  Schematic                 Drawn
 ======= ========================= ==========================================
-MS0     W 120, nf 24              20 fingers of 6 um (see
-                                  doc/failures/disc_ms0_fingers.rst)
+MS0     W 120, nf 24              20 fingers of 6 um
 MS1     W 98, nf 14               two devices of 7 fingers of 7 um
+MB0     W 16, nf 4                fingers of 5.34, 5.33 and 5.33 um
+MB2     W 8, nf 2                 one finger of 8 um
+MDT     W 32, nf 8                six fingers of 5.33 to 5.34 um
 PM0     W 28, nf 4                4 fingers of 7 um, shared with PM1
 PM1     W 28, nf 4                4 fingers of 7 um, shared with PM0
 MD12    W 8, nf 2                 two devices of W 4 um, nf 1
 ======= ========================= ==========================================
+
+The sinks on IBIAS have fingers of 5.3 to 8 um because extraction gives every
+finger as a device of its own, and the kit's model gives a device of several
+narrow fingers more current than as many single fingers
+(doc/failures/disc_finger_widths.rst).
 
 The width of MS1 is one parameter (``ms1_width``) at the top of the script,
 drawn as 14 fingers of equal width. The finger count of MS0 is another
@@ -108,65 +116,71 @@ VSS   metal1       VSS bar
 Results
 -------
 
-The cell measures 254.3 um by 38.2 um (9714 um², the GDS bounding box).
+The cell measures 238.9 um by 39.2 um (9366 um², the GDS bounding box).
 
 Wiring capacitance of the ports and of the driver's nodes, summed over every
 capacitor on the net, from the C-only extraction of
-``signoff extract signoff/disc.toml disc`` on the drawing of this revision:
+``signoff extract signoff/disc.toml disc`` on revision 60b2e6c:
 
 ====== ========= ========================
 Net    Wiring    Estimate in the schematic
 ====== ========= ========================
 A      12.6 fF   10 fF
-DIN    42.1 fF   20 fF
-IDAC   31.2 fF   30 fF
+DIN    43.0 fF   20 fF
+IDAC   32.1 fF   30 fF
 TOT    7.7 fF    5 fF
 S2     7.4 fF    none
 S3     8.4 fF    none
 S4     8.4 fF    none
-DT     10.9 fF   none
+DT     9.8 fF    none
 ====== ========= ========================
 
-Of DIN's 42 fF, 12 fF couple to IBIAS and come from MS0's own drain strips
-beside its gates and gate bar.
+About 5 fF of node A's wiring is to VSS, part of it the well of MR2, which is
+tied to A. Of DIN's 43 fF, 12 fF couple to IBIAS and come from MS0's own drain
+strips beside its gates and gate bar. The whole extraction holds 379 fF of
+wiring capacitance (disc.wiring_fF).
 
-``signoff run signoff/disc.toml -j 2`` on revision 53974fd passed DRC (no
-error in the kit's KLayout deck or in Magic's full rules), LVS (31 devices and
-9 ports match) and the C-only extraction, and ended SIGNOFF FAIL because the bench of the row mirror_ratio
-swept DIN only down to 0.3 V, where PM0 does not yet carry 60 uA at ss_cold.
-The sweep now runs down to 0 V, and ``signoff run signoff/disc.toml --only
-spec -j 2`` passed the row at all three corners. The whole run has not been
-repeated since. Antenna and density rules were not run.
+``signoff run signoff/disc.toml -j 2`` on revision 53974fd passed DRC, LVS and
+the C-only extraction, and ended SIGNOFF FAIL because the bench of the row
+mirror_ratio swept DIN only down to 0.3 V, where PM0 does not yet carry 60 uA
+at ss_cold. The sweep now runs down to 0 V, and the sinks on IBIAS were redrawn
+after that run. On revision 60b2e6c, ``signoff run signoff/disc.toml --only
+drc,lvs,pex,spec -j 2`` passed all four: no error in the kit's KLayout deck or
+in Magic's full rules, 31 devices and 9 ports matched, the extraction was
+made, and the row held at all three corners. The whole run has not been
+repeated on that revision. Antenna and density rules were not run.
 
 The own row, mirror_ratio, holds IBIAS at ground so that only PM0 and PM1
 conduct, ties DIN and A to one swept voltage through two ammeters, and reads
 the error of PM1's current against PM0's where PM0 carries 60 uA. It catches a
 wrong drain assignment in the interleaved mirror. On the extracted netlist the
-error is 0.00008% at tt, 0.0035% at ss_cold and 0.0003% at ff_hot, against a
-limit of 0.25% (``signoff sim signoff/disc.toml disc --corner CORNER``).
+error is 0.00003% at tt, 0.0016% at ss_cold and 0.0003% at ff_hot, against a
+limit of 0.25% (``signoff sim signoff/disc.toml disc --corner CORNER`` on
+revision 60b2e6c).
 
 The delay bench (benches/delay.tcl) was run on the extracted discriminator and
 DAC array with the schematic netlists of the other blocks, and on the
 schematic alone (``--schematic``), by ``signoff sim signoff/channel.toml delay
---corner CORNER -j 2``, all on the drawing of revision 45ae208, which has not
-changed since. The extracted runs' cells.spice begins with "disc, extracted by
-Magic". The schematic has no wire loads since the drawing, so
-one more tt run put back the four estimated loads.
+--corner CORNER``. The extracted runs are on revision 60b2e6c, and their
+cells.spice begins with "disc, extracted by Magic". The schematic has no wire
+loads since the drawing, so one more tt run put back the four estimated
+loads.
 
 ======= ================== ======== ======== ========= ========= ====
 Corner  Netlist            delay_ns front_ns node_a_ns driver_ns code
 ======= ================== ======== ======== ========= ========= ====
-tt      extracted          5.37     3.01     1.33      1.03      17
+tt      extracted          5.41     3.03     1.35      1.03      15
 tt      schematic          4.33     2.99     0.89      0.44      11
 tt      schematic, Cw_*    4.59     3.01     1.14      0.44      11
-ss_cold extracted          6.57     3.15     1.43      1.99      10
+ss_cold extracted          6.60     3.15     1.46      1.99      8
 ss_cold schematic          5.18     3.13     1.06      1.00      2
-ff_hot  extracted          5.24     3.21     1.27      0.76      22
+ff_hot  extracted          5.28     3.23     1.29      0.76      20
 ff_hot  schematic          4.26     3.16     0.81      0.29      19
 ======= ================== ======== ======== ========= ========= ====
 
 The drawing adds 1.0 to 1.4 ns, between a quarter and a half of it at node A
-and the rest in the driver, whose small devices (W 0.5 um to 4 um) now drive 4 to 11 fF
-of wiring on each node. The limit of 5 ns is missed at all three corners on
-the extracted netlist. The search's balance code also moves up by 3 to 8
-codes, which has not been traced to the discriminator or the DAC array.
+and the rest in the driver, whose small devices (W 0.5 um to 4 um) now drive
+4 to 10 fF of wiring on each node. The limit of 5 ns is missed at all three
+corners on the extracted netlist, and at ss_cold on the schematic too. The
+search's balance code moves up by 1 to 6 codes on the extracted netlist, which
+has not been traced in full.
