@@ -257,7 +257,7 @@ foreach spec [split [string trim $nmos] \n] { lappend n_gates [lindex $spec 5] }
 foreach spec [split [string trim $pmos] \n] { lappend p_gates [lindex $spec 5] }
 set middle_nets {}
 foreach net [lsort -unique $n_gates] {
-    if {$net ne "VSS" && [lsearch -exact $p_gates $net] < 0} { lappend middle_nets $net }
+    if {$net ni {VSS A} && [lsearch -exact $p_gates $net] < 0} { lappend middle_nets $net }
 }
 foreach net [lsort -unique [concat $n_gates $inner_nets]] {
     if {[lsearch -exact $middle_nets $net] < 0 && [lsearch -exact $p_gates $net] >= 0 || \
@@ -268,6 +268,10 @@ foreach net [lsort -unique [concat $n_gates $inner_nets]] {
 foreach net [lsort -unique $p_gates] {
     if {[lsearch -exact $n_gates $net] < 0 && [lsearch -exact $middle_nets $net] < 0} { lappend middle_nets $net }
 }
+
+# node A on the top track, next to the mirror: its two drains and the clamp's
+# drop are short, and only MC0's drop and MD0's gate cross the channel
+lappend middle_nets A
 set middle_first 1.4
 set middle_last [expr {$middle_first + ([llength $middle_nets] - 1) * $track_pitch}]
 set p_edge [expr {$middle_last + 1.6}]
