@@ -259,12 +259,9 @@ set middle_nets {}
 foreach net [lsort -unique $n_gates] {
     if {$net ni {VSS A} && [lsearch -exact $p_gates $net] < 0} { lappend middle_nets $net }
 }
-foreach net [lsort -unique [concat $n_gates $inner_nets]] {
-    if {[lsearch -exact $middle_nets $net] < 0 && [lsearch -exact $p_gates $net] >= 0 || \
-            [lsearch -exact $n_gates $net] < 0 && [lsearch -exact $p_gates $net] < 0} {
-        lappend middle_nets $net
-    }
-}
+# the driver's nets in an order that keeps successive stages off
+# neighbouring tracks, and CAL next to DIN
+lappend middle_nets S2 DV S4 DA S3 TOT CAL
 foreach net [lsort -unique $p_gates] {
     if {[lsearch -exact $n_gates $net] < 0 && [lsearch -exact $middle_nets $net] < 0} { lappend middle_nets $net }
 }
