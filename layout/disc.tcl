@@ -7,18 +7,15 @@ start_cell disc
 # base sink MS1: total width, drawn as two halves of seven fingers
 set ms1_width 98
 
-# DIN sink MS0: 120 um in 20 fingers of 6 um. Each finger is extracted as a
-# device of its own, and 20 of 6 um carry within 0.5% of the schematic's
-# W 120 nf 24 at the operating point (24 of 5 um carry 2.3% less, 12 of
-# 10 um 1.6% more), which would move the search's balance code.
+# DIN sink MS0: 120 um in 20 fingers of 6 um
 set ms0_fingers 20
 
-# The kit's model gives a device of several fingers the current of single
-# fingers about 6 um wide, whatever its finger width, while extraction gives
-# one device a finger. The sinks on IBIAS therefore keep fingers of 5.3 to
-# 7 um: MB0 in three fingers (5.34, 5.33 and 5.33 um, as the generator keeps
-# widths on a 10 nm grid), MDT in six and MB2 in one, so that their currents
-# against MS0 and MS1 stay near the schematic's.
+# Extraction gives one device a finger, and the kit's model gives a device of
+# several narrow fingers the current of single fingers about 6 um wide. The
+# sinks on IBIAS therefore have fingers of 5.3 to 8 um, so that their currents
+# against MB0 stay near the schematic's: 20 of 6 um carry within 0.5% of
+# W 120 nf 24 (24 of 5 um carry 2.3% less). MB0 has three fingers of 5.34, 5.33
+# and 5.33 um, as the generator keeps widths on a 10 nm grid.
 
 # strips of a finger row: source and drain alternate
 proc alternate {first second fingers} {
@@ -117,7 +114,7 @@ proc extents {cell} {
     return $result
 }
 
-# connections: stubs(channel) holds {net x y_from y_to}, gates the gate stubs
+# terminals {net x y} by channel: B lower, M middle, T upper, D metal3 drops
 array set terminals {}
 proc connect {channel net x y} {
     global terminals
@@ -204,8 +201,8 @@ proc draw_row {row specs y_edge x_start gap} {
             dict set devices $name gate [list $gate $first $last $pad_outer $row]
         }
 
-        # strips: a diode's drain joins its gate bar, node A drops in metal3
-        # to the middle channel, and the rest run to the outer channel
+        # strips: a diode's drain joins its gate bar, the inner nets drop in
+        # metal3 to the middle channel, and the rest run to the outer channel
         foreach net $strips sx $strip_x {
             if {$net eq $gate && [llength $active] > 0} {
                 rect metal1 [expr {$sx - 0.115}] $strip_near [expr {$sx + 0.115}] $pad_outer
@@ -290,7 +287,6 @@ set p_right [draw_row p [join [lrange $p_specs 2 end] \n] $p_edge $main_left 0.6
 set n_left 1e9
 set n_bottom 1e9
 set p_top -1e9
-set main_top -1e9
 dict for {name device} $devices {
     lassign [dict get $device extent] x1 y1 x2 y2 c1 c2
     if {$y2 <= 0} {
@@ -346,16 +342,15 @@ dict for {name device} $devices {
 # lower channel under the NMOS row, VSS bar at its foot
 set lower_nets {}
 foreach terminal $terminals(B) { lappend lower_nets [lindex $terminal 0] }
-set lower_nets [lsort -unique $lower_nets]
-set lower_nets [concat A DIN [lsearch -all -inline -not -regexp $lower_nets {^(A|DIN|VSS)$}]]
+set lower_nets [lsearch -all -inline -not -exact [lsort -unique $lower_nets] VSS]
+set lower_nets [concat DIN [lsearch -all -inline -not -exact $lower_nets DIN]]
 set lower_first [expr {$n_bottom - 0.6}]
 set vss_y [expr {$lower_first - [llength $lower_nets] * $track_pitch - 0.5}]
 
 # upper channel over the PMOS row, VDD bar at its head
 set upper_nets {}
 foreach terminal $terminals(T) { lappend upper_nets [lindex $terminal 0] }
-set upper_nets [lsort -unique $upper_nets]
-set upper_nets [concat A DIN [lsearch -all -inline -not -regexp $upper_nets {^(A|DIN|VDD)$}]]
+set upper_nets [lsearch -all -inline -not -exact [lsort -unique $upper_nets] VDD]
 set upper_first [expr {$p_top + 0.6}]
 set vdd_y [expr {$upper_first + [llength $upper_nets] * $track_pitch + 0.5}]
 
@@ -400,9 +395,9 @@ foreach terminal $terminals(M) {
     via $x $y 1 2
     lappend reach(M,$net) $x
 }
-set count 0
 # metal3 drops to the middle channel; one that would meet another drop moves
 # aside along a short metal2 jog inside its row
+set count 0
 set jogs {}
 foreach terminal $terminals(D) {
     lassign $terminal net x y
