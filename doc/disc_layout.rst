@@ -87,8 +87,10 @@ Node A and the driver's nets (DA, DV, S2, DN, S3, S4, TOT) leave their drains
 in metal3 straight to the middle channel, where their gates are, so that none
 of them crosses a row. A metal3 drop that would meet another moves aside
 along a short metal2 jog inside its row. A diode's drain joins its own gate
-bar. Node A has a single metal2 track in the middle channel, about 16 um long,
-joined by the drops of PM1, MR2 and MC0 and by MD0's gate stub. DIN runs on a
+bar. Node A has a single metal2 track, the top one of the middle channel next
+to the mirror, about 16 um long, joined by the drops of PM1, MR2 and MC0 and by
+MD0's gate stub. The driver's tracks are ordered so that no two successive
+stages lie on neighbouring tracks. DIN runs on a
 track under MS0's drains and on one in the middle channel to the mirror's gate
 bar, with one metal3 line between them.
 
@@ -116,35 +118,35 @@ VSS   metal1       VSS bar
 Results
 -------
 
-The cell measures 238.9 um by 39.2 um (9366 um², the GDS bounding box).
+The cell measures 238.9 um by 37.4 um (8936 um², the GDS bounding box).
 
 Wiring capacitance of the ports and of the driver's nodes, summed over every
 capacitor on the net, from the C-only extraction of
-``signoff extract signoff/disc.toml disc`` on revision 60b2e6c:
+``signoff extract signoff/disc.toml disc`` on revision 47b227d:
 
 ====== ========= ========================
 Net    Wiring    Estimate in the schematic
 ====== ========= ========================
-A      12.6 fF   10 fF
-DIN    43.0 fF   20 fF
-IDAC   32.1 fF   30 fF
-TOT    7.7 fF    5 fF
-S2     7.4 fF    none
-S3     8.4 fF    none
-S4     8.4 fF    none
-DT     9.8 fF    none
+A      12.1 fF   10 fF
+DIN    42.6 fF   20 fF
+IDAC   31.6 fF   30 fF
+TOT    7.6 fF    5 fF
+S2     7.1 fF    none
+S3     8.0 fF    none
+S4     7.6 fF    none
+DT     9.6 fF    none
 ====== ========= ========================
 
 About 5 fF of node A's wiring is to VSS, part of it the well of MR2, which is
 tied to A. Of DIN's 43 fF, 12 fF couple to IBIAS and come from MS0's own drain
-strips beside its gates and gate bar. The whole extraction holds 379 fF of
+strips beside its gates and gate bar. The whole extraction holds 368 fF of
 wiring capacitance (disc.wiring_fF).
 
 ``signoff run signoff/disc.toml -j 2`` on revision 53974fd passed DRC, LVS and
 the C-only extraction, and ended SIGNOFF FAIL because the bench of the row
 mirror_ratio swept DIN only down to 0.3 V, where PM0 does not yet carry 60 uA
 at ss_cold. The sweep now runs down to 0 V, and the sinks on IBIAS were redrawn
-after that run. On revision 60b2e6c, ``signoff run signoff/disc.toml --only
+after that run. On revision 47b227d, ``signoff run signoff/disc.toml --only
 drc,lvs,pex,spec -j 2`` passed all four: no error in the kit's KLayout deck or
 in Magic's full rules, 31 devices and 9 ports matched, the extraction was
 made, and the row held at all three corners. The whole run has not been
@@ -156,12 +158,12 @@ the error of PM1's current against PM0's where PM0 carries 60 uA. It catches a
 wrong drain assignment in the interleaved mirror. On the extracted netlist the
 error is 0.00003% at tt, 0.0016% at ss_cold and 0.0003% at ff_hot, against a
 limit of 0.25% (``signoff sim signoff/disc.toml disc --corner CORNER`` on
-revision 60b2e6c).
+revision 47b227d).
 
 The delay bench (benches/delay.tcl) was run on the extracted discriminator and
 DAC array with the schematic netlists of the other blocks, and on the
 schematic alone (``--schematic``), by ``signoff sim signoff/channel.toml delay
---corner CORNER``. The extracted runs are on revision 60b2e6c, and their
+--corner CORNER``. The extracted runs are on revision 47b227d, and their
 cells.spice begins with "disc, extracted by Magic". The schematic has no wire
 loads since the drawing, so one more tt run put back the four estimated
 loads.
@@ -169,16 +171,16 @@ loads.
 ======= ================== ======== ======== ========= ========= ====
 Corner  Netlist            delay_ns front_ns node_a_ns driver_ns code
 ======= ================== ======== ======== ========= ========= ====
-tt      extracted          5.41     3.03     1.35      1.03      15
+tt      extracted          5.33     3.03     1.34      0.96      15
 tt      schematic          4.33     2.99     0.89      0.44      11
 tt      schematic, Cw_*    4.59     3.01     1.14      0.44      11
-ss_cold extracted          6.60     3.15     1.46      1.99      8
+ss_cold extracted          6.52     3.15     1.45      1.92      8
 ss_cold schematic          5.18     3.13     1.06      1.00      2
-ff_hot  extracted          5.28     3.23     1.29      0.76      20
+ff_hot  extracted          5.17     3.23     1.27      0.67      20
 ff_hot  schematic          4.26     3.16     0.81      0.29      19
 ======= ================== ======== ======== ========= ========= ====
 
-The drawing adds 1.0 to 1.4 ns, between a quarter and a half of it at node A
+The drawing adds 0.9 to 1.3 ns, between a quarter and a half of it at node A
 and the rest in the driver, whose small devices (W 0.5 um to 4 um) now drive
 4 to 10 fF of wiring on each node. The limit of 5 ns is missed at all three
 corners on the extracted netlist, and at ss_cold on the schematic too. The
