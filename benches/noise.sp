@@ -86,8 +86,6 @@ let share = 100*(onoise_total.m.xdut.xmirror.xmsk.msky130_fd_pr__nfet_01v8^2 + o
 echo "noise_share_mirror_sink_pct = $&share"
 let share = 100*(onoise_total.m.xdut.xmirror.xmtrim.msky130_fd_pr__nfet_01v8^2 + onoise_total_r.xdut.xmirror.xrtrim.rbody^2 + onoise_total_r.xdut.xmirror.xrtrim.rhead^2 + onoise_total.m.xdut.xmirror.xmoa.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xmirror.xmob.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xmirror.xmla.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xmirror.xmlb.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xmirror.xmout_a.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xmirror.xmout_bn.msky130_fd_pr__nfet_01v8^2)/onoise_total^2
 echo "noise_share_servo_pct = $&share"
-let share = 100*(onoise_total.m.xdut.xdisc.xpm0.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xdisc.xms0.msky130_fd_pr__nfet_01v8^2)/onoise_total^2
-echo "noise_share_pm0_din_sink_pct = $&share"
 
 * calibration: cal and pre high, node a brought near vtgt by stepping the code
 alter vcal dc = $&vdd_level

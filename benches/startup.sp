@@ -46,14 +46,14 @@ foreach pass 1 2
     set ramp = fast
     alterparam tramp = 1u
     reset
-    save v(xdut.xdac.xref.vr) @m.xdut.xgm.xmcg.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmirror.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xmbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdisc.xmb0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmirror.xmtrim.msky130_fd_pr__nfet_01v8[id]
+    save v(xdut.xdac.xref.vr) @m.xdut.xgm.xmcg.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmirror.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xmbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xref.xmodc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirror.xmtrim.msky130_fd_pr__nfet_01v8[id]
     tran 10n 41u 0 20n uic
     let tr = 1u
   else
     set ramp = slow
     alterparam tramp = 1m
     reset
-    save v(xdut.xdac.xref.vr) @m.xdut.xgm.xmcg.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmirror.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xmbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdisc.xmb0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmirror.xmtrim.msky130_fd_pr__nfet_01v8[id]
+    save v(xdut.xdac.xref.vr) @m.xdut.xgm.xmcg.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmirror.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xmbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xref.xmodc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirror.xmtrim.msky130_fd_pr__nfet_01v8[id]
     tran 1u 1.04m 0 200n uic
     let tr = 1m
   end
@@ -61,7 +61,9 @@ foreach pass 1 2
   let constant_gm = @m.xdut.xgm.xmcg.msky130_fd_pr__nfet_01v8[id]
   let mirror_bias = @m.xdut.xmirror.xmref.msky130_fd_pr__nfet_01v8[id]
   let gm_bias = @m.xdut.xgm.xmbn.msky130_fd_pr__nfet_01v8[id]
-  let disc_bias = @m.xdut.xdisc.xmb0.msky130_fd_pr__nfet_01v8[id]
+  * The discriminator's bias is read at its source in dac_ref, since extraction
+  * renumbers the devices of the drawn discriminator.
+  let disc_bias = @m.xdut.xdac.xref.xmodc.msky130_fd_pr__pfet_01v8_lvt[id]
   let servo = @m.xdut.xmirror.xmtrim.msky130_fd_pr__nfet_01v8[id]
   let last = length(time) - 1
   set k = 1
