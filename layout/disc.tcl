@@ -451,32 +451,7 @@ foreach net [lsort -unique [concat $lower_nets $middle_nets $upper_nets VSS VDD]
     set ys [lmap channel $channels {track_y $channel $net}]
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-
-    # the place that adds the least track: a point of every channel's span if
-    # they overlap, else the middle of the gap between them
-    set spans {}
-    set ends {}
-    foreach channel $channels {
-        if {[info exists reach($channel,$net)]} {
-            set span [list [tcl::mathfunc::min {*}$reach($channel,$net)] [tcl::mathfunc::max {*}$reach($channel,$net)]]
-            lappend spans $span
-            lappend ends {*}$span
-        }
-    }
-    set best {}
-    foreach end [lsort -real -unique $ends] {
-        set added 0
-        foreach span $spans {
-            lassign $span a b
-            set added [expr {$added + max(0, $a - $end) + max(0, $end - $b)}]
-        }
-        if {$best eq "" || $added < [lindex $best 0] - 1e-6} {
-            set best [list $added $end $end]
-        } elseif {abs($added - [lindex $best 0]) < 1e-6} {
-            lset best 2 $end
-        }
-    }
-    set mean [expr {([lindex $best 1] + [lindex $best 2]) / 2.0}]
+    set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set found {}
     for {set k 0} {$k < 200 && $found eq ""} {incr k} {
         set x [expr {$mean + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.8}]
