@@ -146,8 +146,9 @@ wiring capacitance (disc.wiring_fF).
 the C-only extraction, and ended SIGNOFF FAIL because the bench of the row
 mirror_ratio swept DIN only down to 0.3 V, where PM0 does not yet carry 60 uA
 at ss_cold. The sweep now runs down to 0 V, and the sinks on IBIAS were redrawn
-after that run. On revision 47b227d, ``signoff run signoff/disc.toml --only
-drc,lvs,pex,spec -j 2`` passed all four: no error in the kit's KLayout deck or
+after that run. The drawing has not changed since revision 47b227d. On
+revision a50173e, ``signoff run signoff/disc.toml --only drc,lvs,pex,spec -j 2``
+passed all four: no error in the kit's KLayout deck or
 in Magic's full rules, 31 devices and 9 ports matched, the extraction was
 made, and the row held at all three corners. The whole run has not been
 repeated on that revision. Antenna and density rules were not run.
