@@ -25,11 +25,12 @@ set monotonic 1
 set previous 0
 foreach pe $sizes {
     spice::alter $session vsize dc=$pe
-    spice::send $session "save v(tot) v(inp) v(term) $bench::pm0\[id\]"
+    spice::send $session "save v(tot) v(inp) v(term) [bench::disc_vectors pm0 id]"
     spice::send $session "tran 0.1n $stop 0 2n"
     spice::send $session "let clamp = (v(term) - v(inp)) / 1k"
     set waves [file join [dict get $setup dir] tot_${pe}pe.txt]
-    spice::send $session "wrdata $waves v(tot) v(inp) clamp $bench::pm0\[id\]"
+    spice::send $session "let pm0_id = [bench::disc_sum pm0 id]"
+    spice::send $session "wrdata $waves v(tot) v(inp) clamp pm0_id"
     set data [measure::read_wrdata $waves {tot inp clamp din}]
     set times [dict get $data time]
     set tot [dict get $data tot]

@@ -44,10 +44,10 @@ set own_gain [dict get [bench::din_peak $session {*}$window] din_peak]
 spice::close $session
 
 # matching and headroom at the trip point
-set pm0 [dict get $trimmed "$bench::pm0\[id\]"]
-set pm1 [dict get $trimmed "$bench::pm1\[id\]"]
-set pm1_margin [expr {abs([dict get $trimmed "$bench::pm1\[vds\]"]) - abs([dict get $trimmed "$bench::pm1\[vdsat\]"])}]
-set cascode_margin [expr {abs([dict get $trimmed "$bench::cascode\[vds\]"]) - abs([dict get $trimmed "$bench::cascode\[vdsat\]"])}]
+set pm0 [dict get $trimmed pm0_id]
+set pm1 [dict get $trimmed pm1_id]
+set pm1_margin [expr {abs([dict get $trimmed pm1_vds]) - abs([dict get $trimmed pm1_vdsat])}]
+set cascode_margin [expr {abs([dict get $trimmed cascode_vds]) - abs([dict get $trimmed cascode_vdsat])}]
 
 set threshold [expr {[dict get $trimmed current] / $gain_nominal}]
 bench::report threshold_pe $threshold

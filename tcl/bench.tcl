@@ -8,9 +8,57 @@ namespace eval bench {
     variable root $::bench_root
     variable cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     variable ofs 25
-    variable pm0 @m.xdut.xdisc.xpm0.msky130_fd_pr__pfet_01v8
-    variable pm1 @m.xdut.xdisc.xpm1.msky130_fd_pr__pfet_01v8
-    variable cascode @m.xdut.xdisc.xmc0.msky130_fd_pr__nfet_01v8
+    variable disc_devices {
+        pm0 {sky130_fd_pr__pfet_01v8 din din vdd}
+        pm1 {sky130_fd_pr__pfet_01v8 a din vdd}
+        cascode {sky130_fd_pr__nfet_01v8 a vbc idac}
+    }
+}
+
+# Extraction renumbers the drawn discriminator's devices and splits them into
+# fingers, so a device is found by its model and nets, with drain and source
+# either way round. The model reports the same current for a finger drawn
+# the other way round, so the fingers simply add.
+proc bench::disc_device {name} {
+    variable disc_devices
+    lassign [dict get $disc_devices $name] model drain gate source
+    set in [open $::env(SIGNOFF_NETLIST)]
+    set text [string tolower [read $in]]
+    close $in
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lrange $words 0 1] eq {.subckt disc}} {
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {[lindex $words 0] eq ".ends"} break
+        lassign $words instance d g s body device
+        if {![string match x* $instance] || $device ne $model || $g ne $gate} continue
+        if {[lsort [list $d $s]] eq [lsort [list $drain $source]]} {
+            lappend found @m.xdut.xdisc.$instance.m$model
+        }
+    }
+    if {$found eq ""} { error "bench: no $name ($model $drain $gate $source) in the discriminator" }
+    return $found
+}
+
+# vectors to save for a parameter of a discriminator device
+proc bench::disc_vectors {name parameter} {
+    lmap probe [disc_device $name] { string cat $probe \[$parameter\] }
+}
+
+# a parameter summed over the fingers, as an ngspice expression
+proc bench::disc_sum {name parameter} {
+    return "([join [disc_vectors $name $parameter] +])"
+}
+
+# a parameter of the first finger
+proc bench::disc_first {name parameter} {
+    string cat [lindex [disc_device $name] 0] \[$parameter\]
 }
 
 proc bench::environment {} {
@@ -272,11 +320,11 @@ proc bench::trip_current {session vdd code {guess {}}} {
 
 # peak fall of PM0's current for the pulses of the deck
 proc bench::din_peak {session from to} {
-    variable pm0
-    spice::send $session "save v(inp) v(xdut.a) v(tot) $pm0\[id\]"
+    spice::send $session "save v(inp) v(xdut.a) v(tot) [disc_vectors pm0 id]"
     spice::send $session "tran 0.05n $to 0 0.2n"
-    spice::send $session "meas tran idle avg $pm0\[id\] from=[expr {$from - 20e-9}] to=$from"
-    spice::send $session "meas tran least min $pm0\[id\] from=$from to=$to"
+    spice::send $session "let pm0_id = [disc_sum pm0 id]"
+    spice::send $session "meas tran idle avg pm0_id from=[expr {$from - 20e-9}] to=$from"
+    spice::send $session "meas tran least min pm0_id from=$from to=$to"
     spice::send $session "meas tran inp_idle avg v(inp) from=[expr {$from - 20e-9}] to=$from"
     spice::send $session "meas tran inp_least min v(inp) from=$from to=$to"
     set idle [expr {abs([spice::value $session idle])}]
@@ -360,13 +408,12 @@ proc bench::rule_sweep {session vdd} {
 # crossing, and a sweep in 20 nA steps over the bracket, one step wider on each
 # side, gives it; the full range is swept when the first range misses.
 proc bench::trip_sweep {session vdd code low high} {
-    variable pm0
-    variable pm1
-    variable cascode
     set_mode $session 0 $vdd
     set_code $session $code $vdd
-    set vectors [list v(xdut.a) v(vtgt) v(xdut.xdac.xref.vr) "$pm0\[id\]" "$pm1\[id\]" \
-        "$pm1\[vds\]" "$pm1\[vdsat\]" "$cascode\[vds\]" "$cascode\[vdsat\]"]
+    set pm0 [disc_vectors pm0 id]
+    set pm1 [disc_vectors pm1 id]
+    set margins [list [disc_first pm1 vds] [disc_first pm1 vdsat] [disc_first cascode vds] [disc_first cascode vdsat]]
+    set vectors [list v(xdut.a) v(vtgt) v(xdut.xdac.xref.vr) {*}$pm0 {*}$pm1 {*}$margins]
     set fine 20e-9
     set low [expr {max($low, 0.05e-6)}]
     set ranges [list $low $high [expr {($high - $low) / 12.0}] 0.1e-6 16e-6 0.25e-6]
@@ -383,8 +430,15 @@ proc bench::trip_sweep {session vdd code low high} {
         }
         if {$step <= 1.5 * $fine} {
             set result [dict create current $current]
-            foreach vector [lrange $vectors 3 end] {
-                dict set result $vector [measure::value_at $currents [dict get $data $vector] $current]
+            foreach name {pm0 pm1} {
+                set sum 0
+                foreach vector [set $name] {
+                    set sum [expr {$sum + [measure::value_at $currents [dict get $data $vector] $current]}]
+                }
+                dict set result ${name}_id $sum
+            }
+            foreach name {pm1_vds pm1_vdsat cascode_vds cascode_vdsat} vector $margins {
+                dict set result $name [measure::value_at $currents [dict get $data $vector] $current]
             }
             return $result
         }
