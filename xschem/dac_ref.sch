@@ -397,6 +397,7 @@ C {sky130_fd_pr/res_high_po.sym} 4400 0 0 0 {name=RG1 W=1.41 L=4.4 model=res_hig
 C {lab_pin.sym} 4400.0 30.0 0 0 {name=l278 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4400.0 -30.0 0 0 {name=l279 sig_type=std_logic lab=rg1}
 C {lab_pin.sym} 4380.0 0.0 0 0 {name=l280 sig_type=std_logic lab=VSS}
+T {twelve units} 4490 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4400 120 0 0 {name=RG2 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4400.0 150.0 0 0 {name=l281 sig_type=std_logic lab=rg1}
 C {lab_pin.sym} 4400.0 90.0 0 0 {name=l282 sig_type=std_logic lab=rg2}
@@ -476,7 +477,7 @@ C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l333 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 5080.0 0.0 0 0 {name=l334 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 5120.0 30.0 0 1 {name=l335 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5120.0 0.0 0 1 {name=l336 sig_type=std_logic lab=VSS}
-T {trims ICGM to 20 uA at tt} 5190 -10 0 0 0.2 0.2 {}
+T {ICGM 1.875 times the cell current, 17 uA at tt} 5190 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 120 0 0 {name=MGPC L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5120.0 150.0 0 1 {name=l337 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 5080.0 120.0 0 0 {name=l338 sig_type=std_logic lab=VPC}
@@ -499,13 +500,13 @@ C {lab_pin.sym} 5120.0 510.0 0 1 {name=l349 sig_type=std_logic lab=ICGM}
 C {lab_pin.sym} 5080.0 480.0 0 0 {name=l350 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 5120.0 450.0 0 1 {name=l351 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 5120.0 480.0 0 1 {name=l352 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 600 0 0 {name=MOM L=8 W=64 nf=1 mult=1 ad=18.56 pd=128.6 as=18.56 ps=128.6 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 600 0 0 {name=MOM L=8 W=76.8 nf=1 mult=1 ad=22.27 pd=154.2 as=22.27 ps=154.2 nrd=0.003776 nrs=0.003776 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5120.0 630.0 0 1 {name=l353 sig_type=std_logic lab=PGM}
 C {lab_pin.sym} 5080.0 600.0 0 0 {name=l354 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 5120.0 570.0 0 1 {name=l355 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5120.0 600.0 0 1 {name=l356 sig_type=std_logic lab=VDD}
-T {four units, twice the diode} 5190 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 720 0 0 {name=MOMC L=0.5 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {4.8 units, ibmir 20 ua at tt for the mirror's bias} 5190 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 720 0 0 {name=MOMC L=0.5 W=38.4 nf=1 mult=1 ad=11.14 pd=77.38 as=11.14 ps=77.38 nrd=0.007552 nrs=0.007552 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5120.0 750.0 0 1 {name=l357 sig_type=std_logic lab=IBMIR}
 C {lab_pin.sym} 5080.0 720.0 0 0 {name=l358 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 5120.0 690.0 0 1 {name=l359 sig_type=std_logic lab=PGM}

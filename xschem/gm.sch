@@ -187,7 +187,7 @@ C {lab_pin.sym} 4420.0 30.0 0 1 {name=l115 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 4380.0 0.0 0 0 {name=l116 sig_type=std_logic lab=TG}
 C {lab_pin.sym} 4420.0 -30.0 0 1 {name=l117 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 0.0 0 1 {name=l118 sig_type=std_logic lab=VDD}
-T {240 ua at 0.2 v saturation} 4490 -10 0 0 0.2 0.2 {}
+T {12 icgm units, 200 ua at tt} 4490 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 120 0 0 {name=Mt1c L=0.5 W=120 nf=12 mult=1 ad=17.4 pd=123.5 as=20.3 ps=144.1 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4420.0 150.0 0 1 {name=l119 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 4380.0 120.0 0 0 {name=l120 sig_type=std_logic lab=VBP}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 4420.0 270.0 0 1 {name=l123 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 4380.0 240.0 0 0 {name=l124 sig_type=std_logic lab=TG}
 C {lab_pin.sym} 4420.0 210.0 0 1 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 240.0 0 1 {name=l126 sig_type=std_logic lab=VDD}
-T {240 ua at 0.2 v saturation} 4490 230 0 0 0.2 0.2 {}
+T {12 icgm units, 200 ua at tt} 4490 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 360 0 0 {name=Mt2c L=0.5 W=120 nf=12 mult=1 ad=17.4 pd=123.5 as=20.3 ps=144.1 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4420.0 390.0 0 1 {name=l127 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 4380.0 360.0 0 0 {name=l128 sig_type=std_logic lab=VBP}
@@ -223,7 +223,7 @@ C {sky130_fd_pr/res_high_po.sym} 5100 240 0 0 {name=Rda W=1.41 L=4.4 model=res_h
 C {lab_pin.sym} 5100.0 270.0 0 0 {name=l139 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 5100.0 210.0 0 0 {name=l140 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 5080.0 240.0 0 0 {name=l141 sig_type=std_logic lab=VSS}
-T {two unit segments in parallel, gm 0.7 ma/v} 5190 230 0 0 0.2 0.2 {}
+T {two unit segments in parallel, gm 0.67 ma/v at tt} 5190 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5100 360 0 0 {name=Rdb W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5100.0 390.0 0 0 {name=l142 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 5100.0 330.0 0 0 {name=l143 sig_type=std_logic lab=S2}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l145 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 5780.0 0.0 0 0 {name=l146 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 5820.0 30.0 0 1 {name=l147 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 5820.0 0.0 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {240 ua, l 4 for flicker} 5890 -10 0 0 0.2 0.2 {}
+T {12 icgm units, l 4 for flicker} 5890 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5800 120 0 0 {name=Rs1a W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5800.0 150.0 0 0 {name=l149 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 5800.0 90.0 0 0 {name=l150 sig_type=std_logic lab=VSS}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 5820.0 330.0 0 1 {name=l155 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 5780.0 360.0 0 0 {name=l156 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 5820.0 390.0 0 1 {name=l157 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 5820.0 360.0 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {240 ua, l 4 for flicker} 5890 350 0 0 0.2 0.2 {}
+T {12 icgm units, l 4 for flicker} 5890 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5800 480 0 0 {name=Rs2a W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5800.0 510.0 0 0 {name=l159 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 5800.0 450.0 0 0 {name=l160 sig_type=std_logic lab=VSS}
@@ -257,12 +257,12 @@ C {sky130_fd_pr/res_high_po.sym} 5800 600 0 0 {name=Rs2b W=1.41 L=4.4 model=res_
 C {lab_pin.sym} 5800.0 630.0 0 0 {name=l162 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 5800.0 570.0 0 0 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5780.0 600.0 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 720 0 0 {name=Msf1 L=4 W=12 nf=2 mult=1 ad=1.74 pd=12.58 as=3.48 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 720 0 0 {name=Msf1 L=4 W=16 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5820.0 690.0 0 1 {name=l165 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 5780.0 720.0 0 0 {name=l166 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 5820.0 750.0 0 1 {name=l167 sig_type=std_logic lab=NF1}
 C {lab_pin.sym} 5820.0 720.0 0 1 {name=l168 sig_type=std_logic lab=VSS}
-T {three quarters of a sink unit, below the mirror's fixed sink} 5890 710 0 0 0.2 0.2 {}
+T {fold current, one sink unit} 5890 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5800 840 0 0 {name=Rsf1a W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5800.0 870.0 0 0 {name=l169 sig_type=std_logic lab=NF1}
 C {lab_pin.sym} 5800.0 810.0 0 0 {name=l170 sig_type=std_logic lab=NF1_1}
@@ -285,107 +285,91 @@ C {lab_pin.sym} 5800.0 1290.0 0 0 {name=l182 sig_type=std_logic lab=NF1_5}
 C {lab_pin.sym} 5780.0 1320.0 0 0 {name=l183 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 5800 1440 0 0 {name=Rsf1f W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5800.0 1470.0 0 0 {name=l184 sig_type=std_logic lab=NF1_5}
-C {lab_pin.sym} 5800.0 1410.0 0 0 {name=l185 sig_type=std_logic lab=NF1_6}
+C {lab_pin.sym} 5800.0 1410.0 0 0 {name=l185 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5780.0 1440.0 0 0 {name=l186 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5800 1560 0 0 {name=Rsf1g W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800.0 1590.0 0 0 {name=l187 sig_type=std_logic lab=NF1_6}
-C {lab_pin.sym} 5800.0 1530.0 0 0 {name=l188 sig_type=std_logic lab=NF1_7}
-C {lab_pin.sym} 5780.0 1560.0 0 0 {name=l189 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5800 1680 0 0 {name=Rsf1h W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800.0 1710.0 0 0 {name=l190 sig_type=std_logic lab=NF1_7}
-C {lab_pin.sym} 5800.0 1650.0 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5780.0 1680.0 0 0 {name=l192 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 1800 0 0 {name=Msf2 L=4 W=12 nf=2 mult=1 ad=1.74 pd=12.58 as=3.48 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 1770.0 0 1 {name=l193 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 5780.0 1800.0 0 0 {name=l194 sig_type=std_logic lab=SG}
-C {lab_pin.sym} 5820.0 1830.0 0 1 {name=l195 sig_type=std_logic lab=NF2}
-C {lab_pin.sym} 5820.0 1800.0 0 1 {name=l196 sig_type=std_logic lab=VSS}
-T {three quarters of a sink unit, below the mirror's fixed sink} 5890 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5800 1920 0 0 {name=Rsf2a W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800.0 1950.0 0 0 {name=l197 sig_type=std_logic lab=NF2}
-C {lab_pin.sym} 5800.0 1890.0 0 0 {name=l198 sig_type=std_logic lab=NF2_1}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 1560 0 0 {name=Msf2 L=4 W=16 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820.0 1530.0 0 1 {name=l187 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 5780.0 1560.0 0 0 {name=l188 sig_type=std_logic lab=SG}
+C {lab_pin.sym} 5820.0 1590.0 0 1 {name=l189 sig_type=std_logic lab=NF2}
+C {lab_pin.sym} 5820.0 1560.0 0 1 {name=l190 sig_type=std_logic lab=VSS}
+T {fold current, one sink unit} 5890 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5800 1680 0 0 {name=Rsf2a W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5800.0 1710.0 0 0 {name=l191 sig_type=std_logic lab=NF2}
+C {lab_pin.sym} 5800.0 1650.0 0 0 {name=l192 sig_type=std_logic lab=NF2_1}
+C {lab_pin.sym} 5780.0 1680.0 0 0 {name=l193 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 5800 1800 0 0 {name=Rsf2b W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5800.0 1830.0 0 0 {name=l194 sig_type=std_logic lab=NF2_1}
+C {lab_pin.sym} 5800.0 1770.0 0 0 {name=l195 sig_type=std_logic lab=NF2_2}
+C {lab_pin.sym} 5780.0 1800.0 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 5800 1920 0 0 {name=Rsf2c W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5800.0 1950.0 0 0 {name=l197 sig_type=std_logic lab=NF2_2}
+C {lab_pin.sym} 5800.0 1890.0 0 0 {name=l198 sig_type=std_logic lab=NF2_3}
 C {lab_pin.sym} 5780.0 1920.0 0 0 {name=l199 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5800 2040 0 0 {name=Rsf2b W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800.0 2070.0 0 0 {name=l200 sig_type=std_logic lab=NF2_1}
-C {lab_pin.sym} 5800.0 2010.0 0 0 {name=l201 sig_type=std_logic lab=NF2_2}
+C {sky130_fd_pr/res_high_po.sym} 5800 2040 0 0 {name=Rsf2d W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5800.0 2070.0 0 0 {name=l200 sig_type=std_logic lab=NF2_3}
+C {lab_pin.sym} 5800.0 2010.0 0 0 {name=l201 sig_type=std_logic lab=NF2_4}
 C {lab_pin.sym} 5780.0 2040.0 0 0 {name=l202 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5800 2160 0 0 {name=Rsf2c W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800.0 2190.0 0 0 {name=l203 sig_type=std_logic lab=NF2_2}
-C {lab_pin.sym} 5800.0 2130.0 0 0 {name=l204 sig_type=std_logic lab=NF2_3}
+C {sky130_fd_pr/res_high_po.sym} 5800 2160 0 0 {name=Rsf2e W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5800.0 2190.0 0 0 {name=l203 sig_type=std_logic lab=NF2_4}
+C {lab_pin.sym} 5800.0 2130.0 0 0 {name=l204 sig_type=std_logic lab=NF2_5}
 C {lab_pin.sym} 5780.0 2160.0 0 0 {name=l205 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5800 2280 0 0 {name=Rsf2d W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800.0 2310.0 0 0 {name=l206 sig_type=std_logic lab=NF2_3}
-C {lab_pin.sym} 5800.0 2250.0 0 0 {name=l207 sig_type=std_logic lab=NF2_4}
+C {sky130_fd_pr/res_high_po.sym} 5800 2280 0 0 {name=Rsf2f W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5800.0 2310.0 0 0 {name=l206 sig_type=std_logic lab=NF2_5}
+C {lab_pin.sym} 5800.0 2250.0 0 0 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5780.0 2280.0 0 0 {name=l208 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5800 2400 0 0 {name=Rsf2e W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800.0 2430.0 0 0 {name=l209 sig_type=std_logic lab=NF2_4}
-C {lab_pin.sym} 5800.0 2370.0 0 0 {name=l210 sig_type=std_logic lab=NF2_5}
-C {lab_pin.sym} 5780.0 2400.0 0 0 {name=l211 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5800 2520 0 0 {name=Rsf2f W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800.0 2550.0 0 0 {name=l212 sig_type=std_logic lab=NF2_5}
-C {lab_pin.sym} 5800.0 2490.0 0 0 {name=l213 sig_type=std_logic lab=NF2_6}
-C {lab_pin.sym} 5780.0 2520.0 0 0 {name=l214 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5800 2640 0 0 {name=Rsf2g W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800.0 2670.0 0 0 {name=l215 sig_type=std_logic lab=NF2_6}
-C {lab_pin.sym} 5800.0 2610.0 0 0 {name=l216 sig_type=std_logic lab=NF2_7}
-C {lab_pin.sym} 5780.0 2640.0 0 0 {name=l217 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5800 2760 0 0 {name=Rsf2h W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800.0 2790.0 0 0 {name=l218 sig_type=std_logic lab=NF2_7}
-C {lab_pin.sym} 5800.0 2730.0 0 0 {name=l219 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5780.0 2760.0 0 0 {name=l220 sig_type=std_logic lab=VSS}
 T {output cascode and its dummy, gain-boosted} 6460 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6500 0 0 0 {name=Mc1 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6520.0 -30.0 0 1 {name=l221 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6480.0 0.0 0 0 {name=l222 sig_type=std_logic lab=BST1}
-C {lab_pin.sym} 6520.0 30.0 0 1 {name=l223 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 6520.0 0.0 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6520.0 -30.0 0 1 {name=l209 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6480.0 0.0 0 0 {name=l210 sig_type=std_logic lab=BST1}
+C {lab_pin.sym} 6520.0 30.0 0 1 {name=l211 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 6520.0 0.0 0 1 {name=l212 sig_type=std_logic lab=VSS}
 T {matches the output cascode} 6590 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6500 120 0 0 {name=Mc2 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6520.0 90.0 0 1 {name=l225 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 6480.0 120.0 0 0 {name=l226 sig_type=std_logic lab=BST2}
-C {lab_pin.sym} 6520.0 150.0 0 1 {name=l227 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 6520.0 120.0 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6520.0 90.0 0 1 {name=l213 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 6480.0 120.0 0 0 {name=l214 sig_type=std_logic lab=BST2}
+C {lab_pin.sym} 6520.0 150.0 0 1 {name=l215 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 6520.0 120.0 0 1 {name=l216 sig_type=std_logic lab=VSS}
 T {weak inversion at the fold current} 6590 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6500 240 0 0 {name=Ma1 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 6520.0 210.0 0 1 {name=l229 sig_type=std_logic lab=BST1}
-C {lab_pin.sym} 6480.0 240.0 0 0 {name=l230 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 6520.0 270.0 0 1 {name=l231 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6520.0 240.0 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6520.0 210.0 0 1 {name=l217 sig_type=std_logic lab=BST1}
+C {lab_pin.sym} 6480.0 240.0 0 0 {name=l218 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 6520.0 270.0 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6520.0 240.0 0 1 {name=l220 sig_type=std_logic lab=VSS}
 T {holds f1 like f2} 6590 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6500 360 0 0 {name=Ma2 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 6520.0 330.0 0 1 {name=l233 sig_type=std_logic lab=BST2}
-C {lab_pin.sym} 6480.0 360.0 0 0 {name=l234 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 6520.0 390.0 0 1 {name=l235 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 6520.0 360.0 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6520.0 330.0 0 1 {name=l221 sig_type=std_logic lab=BST2}
+C {lab_pin.sym} 6480.0 360.0 0 0 {name=l222 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 6520.0 390.0 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6520.0 360.0 0 1 {name=l224 sig_type=std_logic lab=VSS}
 T {sets the fold near 0.5 v} 6590 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6500 480 0 0 {name=Mal1 L=4 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 6520.0 510.0 0 1 {name=l237 sig_type=std_logic lab=BST1}
-C {lab_pin.sym} 6480.0 480.0 0 0 {name=l238 sig_type=std_logic lab=TG}
-C {lab_pin.sym} 6520.0 450.0 0 1 {name=l239 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6520.0 480.0 0 1 {name=l240 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6520.0 510.0 0 1 {name=l225 sig_type=std_logic lab=BST1}
+C {lab_pin.sym} 6480.0 480.0 0 0 {name=l226 sig_type=std_logic lab=TG}
+C {lab_pin.sym} 6520.0 450.0 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6520.0 480.0 0 1 {name=l228 sig_type=std_logic lab=VDD}
 T {tail unit, 10 ua at low vsd} 6590 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6500 600 0 0 {name=Mal2 L=4 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 6520.0 630.0 0 1 {name=l241 sig_type=std_logic lab=BST2}
-C {lab_pin.sym} 6480.0 600.0 0 0 {name=l242 sig_type=std_logic lab=TG}
-C {lab_pin.sym} 6520.0 570.0 0 1 {name=l243 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 6520.0 600.0 0 1 {name=l244 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6520.0 630.0 0 1 {name=l229 sig_type=std_logic lab=BST2}
+C {lab_pin.sym} 6480.0 600.0 0 0 {name=l230 sig_type=std_logic lab=TG}
+C {lab_pin.sym} 6520.0 570.0 0 1 {name=l231 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6520.0 600.0 0 1 {name=l232 sig_type=std_logic lab=VDD}
 T {tail unit, 10 ua at low vsd} 6590 590 0 0 0.2 0.2 {}
 T {wire} 7160 -120 0 0 0.4 0.4 {}
 C {capa.sym} 7200 0 0 0 {name=Cw_s1 m=1 value=20f}
-C {lab_pin.sym} 7200.0 -30.0 0 0 {name=l245 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 7200.0 30.0 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7200.0 -30.0 0 0 {name=l233 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 7200.0 30.0 0 0 {name=l234 sig_type=std_logic lab=VSS}
 C {capa.sym} 7200 120 0 0 {name=Cw_s2 m=1 value=20f}
-C {lab_pin.sym} 7200.0 90.0 0 0 {name=l247 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 7200.0 150.0 0 0 {name=l248 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7200.0 90.0 0 0 {name=l235 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 7200.0 150.0 0 0 {name=l236 sig_type=std_logic lab=VSS}
 C {capa.sym} 7200 240 0 0 {name=Cw_f1 m=1 value=15f}
-C {lab_pin.sym} 7200.0 210.0 0 0 {name=l249 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 7200.0 270.0 0 0 {name=l250 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7200.0 210.0 0 0 {name=l237 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 7200.0 270.0 0 0 {name=l238 sig_type=std_logic lab=VSS}
 C {capa.sym} 7200 360 0 0 {name=Cw_f2 m=1 value=15f}
-C {lab_pin.sym} 7200.0 330.0 0 0 {name=l251 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 7200.0 390.0 0 0 {name=l252 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7200.0 330.0 0 0 {name=l239 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 7200.0 390.0 0 0 {name=l240 sig_type=std_logic lab=VSS}
 C {capa.sym} 7200 480 0 0 {name=Cw_bst2 m=1 value=5f}
-C {lab_pin.sym} 7200.0 450.0 0 0 {name=l253 sig_type=std_logic lab=BST2}
-C {lab_pin.sym} 7200.0 510.0 0 0 {name=l254 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7200.0 450.0 0 0 {name=l241 sig_type=std_logic lab=BST2}
+C {lab_pin.sym} 7200.0 510.0 0 0 {name=l242 sig_type=std_logic lab=VSS}
 C {capa.sym} 7200 600 0 0 {name=Cw_out m=1 value=10f}
-C {lab_pin.sym} 7200.0 570.0 0 0 {name=l255 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 7200.0 630.0 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7200.0 570.0 0 0 {name=l243 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7200.0 630.0 0 0 {name=l244 sig_type=std_logic lab=VSS}
