@@ -502,10 +502,10 @@ C {lab_pin.sym} 5120.0 450.0 0 1 {name=l351 sig_type=std_logic lab=PGC}
 C {lab_pin.sym} 5120.0 480.0 0 1 {name=l352 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 600 0 0 {name=MOM L=8 W=76.8 nf=1 mult=1 ad=22.27 pd=154.2 as=22.27 ps=154.2 nrd=0.003776 nrs=0.003776 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5120.0 630.0 0 1 {name=l353 sig_type=std_logic lab=PGM}
-C {lab_pin.sym} 5080.0 600.0 0 0 {name=l354 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 5080.0 600.0 0 0 {name=l354 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 5120.0 570.0 0 1 {name=l355 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5120.0 600.0 0 1 {name=l356 sig_type=std_logic lab=VDD}
-T {4.8 units, ibmir 20 ua at tt for the mirror's bias} 5190 590 0 0 0.2 0.2 {}
+T {4.8 reference units, so the mirror's sink follows the fold current} 5190 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 720 0 0 {name=MOMC L=0.5 W=38.4 nf=1 mult=1 ad=11.14 pd=77.38 as=11.14 ps=77.38 nrd=0.007552 nrs=0.007552 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5120.0 750.0 0 1 {name=l357 sig_type=std_logic lab=IBMIR}
 C {lab_pin.sym} 5080.0 720.0 0 0 {name=l358 sig_type=std_logic lab=VPC}

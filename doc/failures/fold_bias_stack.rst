@@ -8,6 +8,6 @@ the fold nodes at 0.92 V, above the pair's sources (0.97 V less the pair's
 saturation voltage), and the pair ran in triode with a DC Gm of about
 0.05 mA/V.
 
-Fix: the fold current is a separate sink unit on the gate of the fold sinks
-(see threshold_tracking), and the fold nodes are set by the gain-boosted
-cascodes instead (see fold_node_gm_loss).
+Fix: the fold current has its own branch, a copy of the VBP diode (IBIAS)
+into a degenerated NMOS diode, and the fold nodes are set by the
+gain-boosted cascodes instead (see fold_node_gm_loss).

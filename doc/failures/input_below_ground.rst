@@ -15,7 +15,7 @@ and INN's resistor), and the clamp is an NMOS source follower from VDD
 (W 300 um, L 0.15 um) whose gate is held by a diode-connected replica of one
 three-hundredth of its width at 20 uA, so the clamp reaches 6 mA with its
 source at VSS in every corner. At rest its gate is about 0.5 V below that
-point; it leaks 0.004 uA at ss_cold and 0.4 uA at ff_hot. INN has the same
+point; it leaks 0.004 uA at ss_cold and 0.38 uA at ff_hot. INN has the same
 clamp, so the leak and the pad load match.
 
 The 0.5 V bias raises the pair's sources by 0.5 V, which regular-Vt PMOS in the
@@ -23,6 +23,6 @@ pair could not afford at ss_cold (1.62 V). The pair and the constant-gm cell
 are now low-Vt PMOS (see threshold_tracking).
 
 The frontend bench (schematic, ``signoff sim signoff/channel.toml frontend
---corner ss_cold`` and ``ff_hot``) gives INP between 0.029 V and 0.499 V at
-ss_cold and between 0.081 V and 0.500 V at ff_hot during the 4000 PE pulse,
-with 5.93 and 5.98 mA through the clamp.
+--corner tt,ss_cold,ff_hot``) gives a least INP of 0.046, 0.030 and 0.083 V
+during the 4000 PE pulse, with 5.95, 5.93 and 5.98 mA through the clamp; INP
+never rises above its 0.5 V rest.
