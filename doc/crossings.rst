@@ -1,0 +1,55 @@
+Crossings
+=========
+
+The signed-off corners pair slow devices with cold, low supply and high
+resistance, and fast devices with hot, high supply and low resistance. The
+crossings configuration (``signoff/crossings.toml``, which includes the
+channel configuration) adds five corners in which those pairings are broken,
+and ``make crossings`` runs the frontend bench and the trim bench without
+mismatch at each of them. They are not part of CI and gate nothing.
+
+========================= ======= ========= ===== ========== ==========
+Corner                    Process VDD, V    T, C  Resistors  Capacitors
+========================= ======= ========= ===== ========== ==========
+ss_cold_rc_typical        ss      1.62      -20   typical    typical
+ff_hot_low_vdd            ff      1.62      85    low        low
+ss_cold_high_vdd          ss      1.98      -20   high       high
+ff_hot_rc_high            ff      1.98      85    high       high
+ss_cold_rc_low            ss      1.62      -20   low        low
+========================= ======= ========= ===== ========== ==========
+
+Results
+-------
+
+One run of ``make crossings`` on the schematic netlists at revision 54fced6
+with VREF 0.342 V. The threshold is the trim bench's nominal threshold, which
+lies within half an LSB (2%) of the 25-code value; the window is 0.475 to
+0.525 PE.
+
+========================= ========= ========== ========= ======== ========
+Corner                    Threshold Gain,      Balance / Least    Clamp at
+                          PE        uA per PE  code      INP at   4000 PE,
+                                                         4000 PE, mA
+                                                         V
+========================= ========= ========== ========= ======== ========
+ss_cold_rc_typical        0.514     11.9       39 / 14   0.039    5.94
+ff_hot_low_vdd            0.813     8.29       41 / 16   0.065    5.97
+ss_cold_high_vdd          0.436     12.3       44 / 19   0.043    5.94
+ff_hot_rc_high            0.501     10.1       45 / 20   0.061    5.96
+ss_cold_rc_low            0.548     13.4       38 / 13   0.049    5.95
+========================= ========= ========== ========= ======== ========
+
+Three crossings miss the window:
+
+- ff_hot_low_vdd, 0.813 PE: the mirror's output cascode leaves saturation
+  (margin -140 mV in the frontend bench) and its input device has 1 mV left,
+  so the front-end gain falls to 8.3 uA/PE. Every device of the gm block keeps
+  at least 99 mV.
+- ss_cold_high_vdd, 0.436 PE: the balance moves from 39-40 codes at ss_cold to
+  44 codes, and the gain rises to 12.3 uA/PE.
+- ss_cold_rc_low, 0.548 PE: with low resistors at slow devices the LSB rises
+  with 1/R while the constant-gm cell, cold and slow, holds gm R low, so the
+  gain rises less than the LSB.
+
+INP stays between 0.039 V and its 0.5 V rest at every crossing during the
+4000 PE pulse.
