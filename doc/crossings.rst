@@ -45,11 +45,11 @@ Three crossings miss the window:
   (margin -140 mV in the frontend bench) and its input device has 1 mV left,
   so the front-end gain falls to 8.3 uA/PE. Every device of the gm block keeps
   at least 99 mV.
-- ss_cold_high_vdd, 0.436 PE: the balance moves from 39-40 codes at ss_cold to
-  44 codes, and the gain rises to 12.3 uA/PE.
-- ss_cold_rc_low, 0.548 PE: with low resistors at slow devices the LSB rises
-  with 1/R while the constant-gm cell, cold and slow, holds gm R low, so the
-  gain rises less than the LSB.
+- ss_cold_high_vdd, 0.436 PE: the balance moves from 39 or 40 codes at
+  ss_cold to 44 codes, and the gain rises to 12.3 uA/PE. The cause has not
+  been traced.
+- ss_cold_rc_low, 0.548 PE: the gain rises to 13.4 uA/PE, less than the LSB,
+  which follows 1/R. The cause has not been traced.
 
 INP stays between 0.039 V and its 0.5 V rest at every crossing during the
 4000 PE pulse.

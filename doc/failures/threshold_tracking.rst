@@ -13,9 +13,9 @@ held. A DC run of the first cut showed gm R_D of the pair at 1.83, 1.89 and
 
 - at the fold node, whose swing against the pair's output resistance took 13%
   of Gm at ss_cold and 22% at ff_hot (see fold_node_gm_loss);
-- in the mirror, whose input current came from the constant-gm cell and
-  spread with it, so that at ff_hot its input device ran out of headroom
-  (see mirror_bias_spread);
+- in the mirror, whose output at the 1 PE peak is 18.4 times its input at
+  ss_cold and 16.6 times at ff_hot, and whose input device has about 10 mV
+  of headroom at ff_hot (see mirror_bias_spread);
 - in the DAC and discriminator, whose trip current at 25 codes rises 4% more
   than VREF/R_REF from ss_cold to ff_hot.
 
@@ -31,7 +31,7 @@ The pair follows the cell within 1% (gm R_D over the cell's gm R is 0.928,
 to 12%: gm R_D of the pair is 1.36, 1.50 and 1.54. That drift raises Gm
 towards ff_hot, and the output current of the gm block at the 1 PE peak rises
 1.29 times from ss_cold to ff_hot against 1.25 times for 1/R_D, which offsets
-the DAC's 4%.
+part of the losses in the mirror and the DAC.
 
 The search rounds the balance to the nearest code, so a nominal figure lies
 anywhere within half an LSB (2%) of the 25-code value, and the 40-seed mean
