@@ -18,7 +18,7 @@ C {lab_pin.sym} 220.0 -30.0 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180.0 0.0 0 0 {name=l2 sig_type=std_logic lab=CLG}
 C {lab_pin.sym} 220.0 30.0 0 1 {name=l3 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 220.0 0.0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {source follower, 6 ma with inp at ground} 290 -10 0 0 0.2 0.2 {}
+T {source follower, 300 times the replica} 290 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 120 0 0 {name=Mclamp_ph L=0.15 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220.0 150.0 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180.0 120.0 0 0 {name=l6 sig_type=std_logic lab=VDD}
@@ -43,13 +43,13 @@ C {lab_pin.sym} 920.0 30.0 0 1 {name=l17 sig_type=std_logic lab=CLG}
 C {lab_pin.sym} 880.0 0.0 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920.0 -30.0 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920.0 0.0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {two vbp units, 20 ua} 990 -10 0 0 0.2 0.2 {}
+T {two vbp units, 17 ua at tt} 990 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 120 0 0 {name=Mclamp_r L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920.0 90.0 0 1 {name=l21 sig_type=std_logic lab=CLG}
 C {lab_pin.sym} 880.0 120.0 0 0 {name=l22 sig_type=std_logic lab=CLG}
 C {lab_pin.sym} 920.0 150.0 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920.0 120.0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {clamp density at 6 ma} 990 110 0 0 0.2 0.2 {}
+T {the clamp's density near 6 ma} 990 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=Mclamp_c L=10 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920.0 210.0 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880.0 240.0 0 0 {name=l26 sig_type=std_logic lab=CLG}
@@ -371,13 +371,13 @@ C {lab_pin.sym} 7220.0 510.0 0 1 {name=l240 sig_type=std_logic lab=BST1}
 C {lab_pin.sym} 7180.0 480.0 0 0 {name=l241 sig_type=std_logic lab=TG}
 C {lab_pin.sym} 7220.0 450.0 0 1 {name=l242 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 7220.0 480.0 0 1 {name=l243 sig_type=std_logic lab=VDD}
-T {tail unit, 10 ua at low vsd} 7290 470 0 0 0.2 0.2 {}
+T {tail unit, 8 ua at tt at low vsd} 7290 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 7200 600 0 0 {name=Mal2 L=4 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7220.0 630.0 0 1 {name=l244 sig_type=std_logic lab=BST2}
 C {lab_pin.sym} 7180.0 600.0 0 0 {name=l245 sig_type=std_logic lab=TG}
 C {lab_pin.sym} 7220.0 570.0 0 1 {name=l246 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 7220.0 600.0 0 1 {name=l247 sig_type=std_logic lab=VDD}
-T {tail unit, 10 ua at low vsd} 7290 590 0 0 0.2 0.2 {}
+T {tail unit, 8 ua at tt at low vsd} 7290 590 0 0 0.2 0.2 {}
 T {wire} 7860 -120 0 0 0.4 0.4 {}
 C {capa.sym} 7900 0 0 0 {name=Cw_s1 m=1 value=20f}
 C {lab_pin.sym} 7900.0 -30.0 0 0 {name=l248 sig_type=std_logic lab=S1}

@@ -12,7 +12,8 @@ Cause: between 1 uA and 6 mA the clamp device (W 300 um, L 0.15 um) needs
 sweep at Vds 1.5 V), so a clamp that takes 6 mA at 0 V must rest at least
 that far below its gate to leak under 1 uA.
 
-Fix: the replica runs at the clamp's density at 6 mA (1/300, 20 uA) and the
+Fix: the replica runs near the clamp's density at 6 mA (1/300, about 17 uA
+at tt) and the
 input rests at 0.5 V. The leak is 0.004 uA at ss_cold, 0.04 uA at tt and
 0.38 uA at ff_hot, and the 1 PE peak at INP is 1.56 mV at ss_cold and tt and
 1.54 mV at ff_hot.

@@ -16,7 +16,7 @@ same 1/gm with 0.46 pF at F2 gave a pole of about 1.4 ns in the delay.
 
 Fix: the output cascode and its dummy are gain-boosted. A low-Vt NMOS
 (W 8 um, L 0.5 um) senses each fold node and drives its cascode gate, loaded
-by a 10 uA copy of a tail unit, so the fold node sits at about 0.5 V and its
+by a copy of a tail unit (8 uA at tt), so the fold node sits at about 0.5 V and its
 impedance falls by the booster's gain. The output current at the 1 PE peak
 now rises from ss_cold to ff_hot by 1.29 times (0.86 to 1.11 uA), close to
 the 1.25 times of 1/R_D.

@@ -13,8 +13,8 @@ would then conduct at rest. The input therefore rests at a bench bias
 (VIN_BIAS, 0.5 V from a source with 10 ohm and 100 nF, behind the termination
 and INN's resistor), and the clamp is an NMOS source follower from VDD
 (W 300 um, L 0.15 um) whose gate is held by a diode-connected replica of one
-three-hundredth of its width at 20 uA, so the clamp reaches 6 mA with its
-source at VSS in every corner. At rest its gate is about 0.5 V below that
+three-hundredth of its width at about 17 uA (tt), so the clamp carries
+about 6 mA with its source near VSS in every corner. At rest its gate is about 0.5 V below that
 point; it leaks 0.004 uA at ss_cold and 0.38 uA at ff_hot. INN has the same
 clamp, so the leak and the pad load match.
 
