@@ -15,4 +15,4 @@ and ff_hot, against 1.8 times for the first cut's longer regular-Vt cell.
 Fix: the cell's resistor has 12 segments, so the tails carry about 200 uA at
 tt (130 uA at ss_cold, 310 uA at ff_hot), and the booster loads, which set
 the headroom of the fold nodes, are tail copies. Every device of the gm block
-keeps at least 74 mV of saturation margin at ff_hot (frontend bench).
+keeps at least 73 mV of saturation margin at ff_hot (frontend bench).
