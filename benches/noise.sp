@@ -130,43 +130,47 @@ end
 op
 let volts_per_lsb = $a_low - v(xdut.a)
 set volts_per_lsb = $&volts_per_lsb
-let i_high = @m.xdut.xdisc.xmc0.msky130_fd_pr__nfet_01v8[id]
-set i_high = $&i_high
 noise v(xdut.a) iac dec 20 10k 500meg 1
 let node_a_noise_lsb = onoise_total/$volts_per_lsb
 echo "node_a_code = $code"
 echo "node_a_volts_per_lsb = $volts_per_lsb"
 echo "node_a_noise_lsb = $&node_a_noise_lsb"
 * the comparator decides on its first stage, whose 0.2 pF sets the band; node a
-* is brought to the balance by a dc current so that the stage is linear
-set k = 0
-foreach weight 1 2 4 8 16 32
-  let level = (floor($code/$weight) - 2*floor($code/(2*$weight))) * $&vdd_level
-  set level = $&level
-  alter vcode$k dc = $level
-  let next = $k + 1
-  set k = $&next
-end
-op
-let lsb_amps = abs($i_high - @m.xdut.xdisc.xmc0.msky130_fd_pr__nfet_01v8[id])
-set lsb_amps = $&lsb_amps
-let bound = -2*$lsb_amps
-set bound_low = $&bound
-set bound_high = $lsb_amps
-set step = 0
-while $step < 24
-  let middle = ($bound_low + $bound_high)/2
-  set middle = $&middle
-  alter ibalance dc = $middle
-  op
-  if v(xdut.xcalcmp.d2) lt v(xdut.xcalcmp.d1)
-    set bound_high = $middle
-  else
-    set bound_low = $middle
+* is brought to the balance by a dc current so that the stage is linear, one
+* code up first, so that the two balance currents give the lsb
+foreach offset 1 0
+  let trial = $code + $offset
+  set trial = $&trial
+  set k = 0
+  foreach weight 1 2 4 8 16 32
+    let level = (floor($trial/$weight) - 2*floor($trial/(2*$weight))) * $&vdd_level
+    set level = $&level
+    alter vcode$k dc = $level
+    let next = $k + 1
+    set k = $&next
   end
-  let next = $step + 1
-  set step = $&next
+  set bound_low = -1.5e-6
+  set bound_high = 1.5e-6
+  set step = 0
+  while $step < 24
+    let middle = ($bound_low + $bound_high)/2
+    set middle = $&middle
+    alter ibalance dc = $middle
+    op
+    if v(xdut.xcalcmp.d2) lt v(xdut.xcalcmp.d1)
+      set bound_high = $middle
+    else
+      set bound_low = $middle
+    end
+    let next = $step + 1
+    set step = $&next
+  end
+  if $offset = 1
+    set balance_next = $middle
+  end
 end
+let lsb_amps = $balance_next - $middle
+set lsb_amps = $&lsb_amps
 let offset_mv = 1000*(v(xdut.xcalcmp.d2) - v(xdut.xcalcmp.d1))
 echo "cal_stage_offset_mv = $&offset_mv"
 alter ibalance ac = 1

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] draw.tcl]
 start_cell disc
 
 # base sink MS1: total width, drawn as two halves of seven fingers
-set ms1_width 98
+set ms1_width 88.4
 
 # DIN sink MS0: 120 um in 20 fingers of 6 um
 set ms0_fingers 20
@@ -60,7 +60,7 @@ set nmos {
 }
 set nmos [subst $nmos]
 set pmos {
-    MR0   pfet_01v8_lvt 2    0.5  1  VCL   {VTGT VCL} VTGT
+    MR0   pfet_01v8_lvt 1    0.5  1  VCL   {VTGT VCL} VTGT
     MR2   pfet_01v8_lvt 4    0.5  1  VCL   {A VSS} A
     PM    pfet_01v8     70   1.25 10 DIN   {VDD VDD DIN VDD A VDD A VDD DIN VDD VDD}
     MD2   pfet_01v8     1    0.15 1  DA    {VDD DA}

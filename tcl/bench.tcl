@@ -345,7 +345,7 @@ proc bench::dc_session {deck} {
 # a fresh session whose first transient starts from 100 us after power-up, so
 # that no earlier analysis can leave the MOUT servo in another state
 proc bench::pulse_session {deck} {
-    spice::open $deck "optran 0 0 0 20n 100u 0"
+    spice::open $deck "optran 0 0 0 50n 100u 0"
 }
 
 proc bench::Sweep {session sweep vectors} {

@@ -41,12 +41,12 @@ C {lab_pin.sym} 920.0 30.0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920.0 0.0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {7.5x input, 60 uA for the din pole} 990 -10 0 0 0.2 0.2 {}
 T {base sink i_0} 1560 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1 L=4 W=93.8 nf=14 mult=1 ad=13.6 pd=97.86 as=15.54 ps=111.8 nrd=0.003092 nrs=0.003092 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1 L=4 W=88.4 nf=14 mult=1 ad=12.82 pd=92.46 as=14.65 ps=105.7 nrd=0.003281 nrs=0.003281 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620.0 -30.0 0 1 {name=l17 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 1580.0 0.0 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1620.0 30.0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620.0 0.0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {balance codes 36 to 51 over the corners} 1690 -10 0 0 0.2 0.2 {}
+T {balance near mid-range over the corners} 1690 -10 0 0 0.2 0.2 {}
 T {pm0:pm1} 2260 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=PM0 L=1.25 W=28 nf=4 mult=1 ad=4.06 pd=29.16 as=6.09 ps=43.74 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320.0 30.0 0 1 {name=l21 sig_type=std_logic lab=DIN}
