@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] draw.tcl]
 start_cell disc
 
 # base sink MS1: total width, drawn as two halves of seven fingers
-set ms1_width 96
+set ms1_width 91.5
 
 # DIN sink MS0: 120 um in 20 fingers of 6 um
 set ms0_fingers 20

@@ -41,7 +41,7 @@ C {lab_pin.sym} 920.0 30.0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920.0 0.0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {7.5x input, 60 uA for the din pole} 990 -10 0 0 0.2 0.2 {}
 T {base sink i_0} 1560 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1 L=4 W=96 nf=14 mult=1 ad=13.92 pd=100.1 as=15.91 ps=114.4 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MS1 L=4 W=91.5 nf=14 mult=1 ad=13.27 pd=95.56 as=15.16 ps=109.2 nrd=0.003169 nrs=0.003169 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620.0 -30.0 0 1 {name=l17 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 1580.0 0.0 0 0 {name=l18 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1620.0 30.0 0 1 {name=l19 sig_type=std_logic lab=VSS}
