@@ -21,50 +21,33 @@ PMT -> 30 m cable -> 50 ohm -> 1 kohm -> INP --+-- gm ------ OUT --> mirror 1:20
 
 ## Results
 
-The table is the one that `signoff run signoff/channel.toml` wrote (build/signoff/channel/spec/table.md)
-through `.ci/run` in a clean clone of revision ff02fd9; the circuits and benches are the same here, but for an
-optional pulse during the search in the channel deck, which is off by default. Every figure is from the
-schematic netlists of the leaf cells (no block is drawn yet, so "extracted" in a row's wording is not yet met),
-at the corners of the locked limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and
-ff_hot (1.98 V, 85 C, low R and C). That run ended SIGNOFF FAIL because threshold_trimmed was not yet listed as pending and because three
-cable figures were asked for as goals of a bench that no row runs; the row is now listed and the goals are
-removed, and the corrected revision has not been run whole yet. Rows that are not met, and the
-parts not built yet (Verilog-A model, logic flow, layouts, planted faults), stand in `signoff/pending`.
+Figures from the whole `.ci/run` of revision 85aeda1 in a clean clone (`signoff run signoff/channel.toml`,
+build/signoff/channel/spec/table.md). The discriminator and the DAC unit array are drawn in Magic
+(layout/), pass DRC and LVS in `signoff/disc.toml` and `signoff/dac_array.toml` (both SIGNOFF PASS in that
+run), and are simulated extracted in every channel bench; the other blocks are schematics. The channel
+configuration ended SIGNOFF FAIL in that run only because five rows were not yet on the pending list; they are
+listed now, so the next run is expected to end SIGNOFF OPEN. The whole run took about 75 minutes on 8 cores.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Threshold after trim within 5% of 0.5 PE (25 codes), at least 39 of 40 seeds, extracted | at least 0.975 | 0.95 | share of seeds | ss_cold, mean of 40 samples | 0.95 | 0.95 | missed on the schematic |
-| Threshold after trim, worst seed | at least 0.475, at most 0.525 | 0.52816 | PE | ss_cold sample 34 | 0.49133 | 0.52816 | missed on the schematic (stretch) |
-| Threshold spread before trim (sigma/mean) | no limit | 0.081235 |  | ss_cold, sigma/mean of 40 samples | 0.081235 | 0.081235 | measured on the schematic (stretch) |
-| Front-end gain spread (sigma/mean) | no limit | 0.1276 |  | ss_cold, sigma/mean of 40 samples | 0.1276 | 0.1276 | measured on the schematic (stretch) |
-| DAC monotonic in every seed, extracted | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| DAC \|DNL\| in every seed, extracted | at most 0.5 | 0.12244 | LSB | ss_cold sample 37 | 0.025642 | 0.12244 | met on the schematic |
-| DAC \|INL\| (end-point) in every seed, extracted | at most 0.25 | 0.13798 | LSB | ss_cold sample 38 | 0.028675 | 0.13798 | met on the schematic |
-| Calibration time, whole channel, typical | at most 128 | 114 | clock cycles | tt | 114 | 114 | met on the schematic |
-| Output pulses for a 1 PE pulse after calibration, typical | at least 1, at most 1 | 1 | pulses | tt | 1 | 1 | met on the schematic |
-| Output pulses for a 0.3 PE pulse after calibration, typical | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| Calibration time, whole channel | at most 128 | 114 | clock cycles | tt | 114 | 114 | met on the schematic |
-| Output pulses for a 1 PE pulse after calibration | at least 1, at most 1 | 1 | pulses | tt | 1 | 1 | met on the schematic |
-| Output pulses for a 0.3 PE pulse after calibration | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| Supply power after calibration | at most 2.5 | 2.2441 | mW | tt | 2.2441 | 2.2441 | met on the schematic |
-| TOT width rises monotonically from 1 to 4000 PE, one output pulse each | at least 1 | 0 |  | ff_hot | 0 | 1 | missed on the schematic |
-| Input crossing threshold to driver output at mid-swing, 1 PE, extracted | at most 5 | 8.0016 | ns | ff_hot | 6.4164 | 8.0016 | missed on the schematic |
-| Input-referred noise, 10 kHz to 500 MHz, .noise estimate | at most 10 | 6.7156 | % of 1 PE peak | ff_hot | 6.5078 | 6.7156 | met on the schematic |
-| Model threshold against the transistors' threshold | at most 3 |  | % |  |  |  | not measured |
-| Least phase margin of the channel's feedback amplifiers | at least 60 | 56.69 | deg | ss_cold | 56.69 | 67.508 | missed on the schematic |
-| Self-checking logic bench around the model | at most 0 | 0 | failed checks | tt | 0 | 0 | met |
-| Checks that the logic bench made | at least 1 | 7683 | checks | tt | 7683 | 7683 | met |
-| Unknown outputs after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Routed logic, detailed-route DRC | at most 0 |  | violations |  |  |  | not measured |
-| Routed logic, antenna check | at most 0 |  | violations |  |  |  | not measured |
-| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Bias start-up from 0 V, supply ramps of 1 us and 1 ms, to within 1% of final | at most 20 | 14.092 | us | ss_cold | 12.342 | 14.092 | met on the schematic |
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| Threshold after trim, seeds within 5% of 0.5 PE, ss_cold | 40 of 40 (0.487 to 0.521 PE, mean 0.504) | 39 of 40 | met, extracted disc and DAC |
+| DAC monotonic, DNL, INL, 40 seeds, three corners | met | 0.5 / 0.25 LSB | met, extracted array |
+| Calibration cycles, 1 PE fires, 0.3 PE quiet, ERR low | 114, 1, 0, 0 at every corner | 128 | met |
+| Power at tt | 2.37 mW | 2.5 mW | met |
+| Delay, 1 PE | 4.57 tt, 5.71 ss_cold, 4.66 ff_hot ns | 5 ns | missed at ss_cold (pending) |
+| Input noise | 10.69 tt, 9.80 ss_cold, 10.61 ff_hot % | 10% | missed (pending) |
+| Node A noise in calcmp's band, CAL high | 0.06 to 0.07 LSB rms | 0.25 (own row) | met |
+| Least phase margin | 74.0 deg (ff_hot) | 60 deg | met |
+| Bias start-up | 12.7 us (ss_cold) | 20 us | met |
+| INP at 4000 PE | 0.033 V above VSS at least | within the rails (own rows) | met |
+| TOT one pulse each, widths rising | second pulse from the cable's reflection at 200 PE and more | | missed (pending) |
+| Overload recovery | 1.5 us | 1 us (own row) | missed (pending) |
+| PRE release, ss_cold, 10 seeds | no false pulse, one pulse at 1 PE | own rows | met |
+| Logic bench, reset test | 0 failures, 7683 checks, 0 unknown | | met |
+| Model agreement, flow rows | not built | | pending |
 
-The whole run took about 63 minutes on 8 cores, of which the 40-seed trim bench took 41; the aim of
-30 minutes is not met yet.
+Planted faults caught in that run: the seven-unit MSB cell (dac_dnl), calcmp's inputs swapped
+(calibration_in_range) and a DAC unit drawn as a dummy (LVS). `signoff/pending` holds what is still open.
 
 ## Set-up and use
 
