@@ -221,10 +221,10 @@ proc bench::pulse_deck {setup name pulses} {
 }
 
 # The Thevenin voltage at the termination above its rest level, behind 25 ohm,
-# for the pulses: the
-# loaded voltage plus 25 ohm times the current into INP's series resistor. Every
-# point of a pwl is a breakpoint, so it is replayed on a 0.5 ns grid from just
-# before the first pulse arrives, and on a 1 ns grid from 100 ns later.
+# for the pulses: the loaded voltage plus 25 ohm times the current into INP's
+# series resistor. Every point of a pwl is a breakpoint, so it is replayed on a
+# 0.5 ns grid from just before the first pulse arrives, and on a 1 ns grid from
+# 100 ns later.
 proc bench::termination {setup pulses stop {name termination}} {
     set session [spice::open [pulse_deck $setup $name $pulses]]
     set file [file join [dict get $setup dir] $name.txt]
