@@ -17,6 +17,7 @@ module search (
   logic [3:0] count;
   logic [5:0] trial;
   logic [5:0] kept;
+  logic       hold;
   logic [6:0] difference;
 
   // start after reset
@@ -35,7 +36,8 @@ module search (
   assign kept = cmp_sync[1] ? code : code & ~trial;
   assign difference = {1'b0, kept} - {1'b0, ofs};
 
-  // settling, successive approximation, offset
+  // settling, successive approximation, offset, then eight clocks with the
+  // final code and pre released while cal still masks tot
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count <= 4'd0;
@@ -45,11 +47,18 @@ module search (
       cal   <= 1'b0;
       done  <= 1'b0;
       err   <= 1'b0;
+      hold  <= 1'b0;
     end else if (armed && !cal && !done) begin
       cal <= 1'b1;
     end else if (cal) begin
       count <= count + 4'd1;
-      if (count == 4'd15) begin
+      if (hold) begin
+        if (count == 4'd7) begin
+          hold <= 1'b0;
+          cal  <= 1'b0;
+          done <= 1'b1;
+        end
+      end else if (count == 4'd15) begin
         if (trial == 6'd0) begin
           trial <= 6'b100000;
           code  <= 6'b100000;
@@ -58,8 +67,8 @@ module search (
           code  <= difference[6] ? 6'd0 : difference[5:0];
           err   <= difference[6] || kept == 6'd63;
           pre   <= 1'b0;
-          cal   <= 1'b0;
-          done  <= 1'b1;
+          hold  <= 1'b1;
+          count <= 4'd0;
         end else begin
           trial <= trial >> 1;
           code  <= kept | (trial >> 1);

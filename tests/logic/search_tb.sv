@@ -4,9 +4,10 @@ module search_tb;
 
   localparam realtime Period = 50ns;
   localparam real LsbUa = 0.28;
-  localparam int DoneLimit = 115;
+  localparam int DoneLimit = 123;
   localparam int SettleClocks = 16;
   localparam int BitClocks = 16;
+  localparam int HoldClocks = 8;
 
   // Node A answers a code change only after this delay, two clocks short of
   // the 16 that a bit gets, so a search that decides early reads a stale cmp.
@@ -49,7 +50,7 @@ module search_tb;
   // one calibration from reset to the idle state after done
   task automatic calibrate(input real balance_lsb, input int offset, input int expected_balance,
                            input realtime release_phase);
-    int expected_code, edge_count, cal_edge, msb_edge, done_edge, last_change;
+    int expected_code, edge_count, cal_edge, msb_edge, done_edge, last_change, pre_edge;
     bit expected_err, order_ok, spacing_ok, idle_ok;
     logic [5:0] previous_code, final_code;
     logic final_err;
@@ -73,6 +74,7 @@ module search_tb;
     cal_edge = 0;
     msb_edge = 0;
     done_edge = 0;
+    pre_edge = 0;
     last_change = 0;
     order_ok = 1'b1;
     spacing_ok = 1'b1;
@@ -82,13 +84,16 @@ module search_tb;
       #1;
       if (cal_edge == 0 && cal === 1'b1) cal_edge = edge_count;
       if (done === 1'b1) done_edge = edge_count;
+      if (pre_edge == 0 && pre === 1'b0) pre_edge = edge_count;
       if (code !== previous_code && done !== 1'b1) begin
         if (msb_edge == 0) msb_edge = edge_count;
         else if (edge_count - last_change != BitClocks) spacing_ok = 1'b0;
         last_change = edge_count;
       end
       previous_code = code;
-      if (done !== 1'b1 && pre !== 1'b1) order_ok = 1'b0;
+      if (pre_edge == 0 && pre !== 1'b1) order_ok = 1'b0;
+      if (pre_edge != 0 && pre !== 1'b0) order_ok = 1'b0;
+      if (pre_edge != 0 && edge_count > pre_edge && code !== previous_code) order_ok = 1'b0;
       if (cal_edge != 0 && done !== 1'b1 && cal !== 1'b1) order_ok = 1'b0;
       if (done === 1'b1 && (cal !== 1'b0 || pre !== 1'b0)) order_ok = 1'b0;
     end
@@ -97,9 +102,12 @@ module search_tb;
     check(order_ok, $sformatf("%s: pre and cal out of sequence", label));
     check(msb_edge - cal_edge == SettleClocks,
           $sformatf("%s: msb set %0d clocks after cal", label, msb_edge - cal_edge));
-    check(spacing_ok && done_edge - msb_edge == 6 * BitClocks,
-          $sformatf("%s: bits not 16 clocks apart, done %0d clocks after the msb", label,
-                    done_edge - msb_edge));
+    check(spacing_ok && pre_edge - msb_edge == 6 * BitClocks,
+          $sformatf("%s: bits not 16 clocks apart, final code %0d clocks after the msb", label,
+                    pre_edge - msb_edge));
+    check(done_edge - pre_edge == HoldClocks,
+          $sformatf("%s: done %0d clocks after pre fell, not %0d", label, done_edge - pre_edge,
+                    HoldClocks));
     check(done_edge >= 1 && done_edge <= DoneLimit,
           $sformatf("%s: done at clock %0d", label, done_edge));
     check(code === expected_code[5:0],
