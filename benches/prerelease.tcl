@@ -4,8 +4,8 @@ set setup [bench::environment]
 set vdd [dict get $setup vdd]
 set half [expr {0.5 * $vdd}]
 
-# CAL and PRE fall at release, then 3 us of nothing, then 1 pe, which reaches
-# INP after the cable's 150 ns
+# PRE falls at release and CAL 400 ns later, then nothing until 3 us, then
+# 1 pe, which reaches INP after the cable's 150 ns
 set release 0.2e-6
 set pulse [expr {$release + 3e-6}]
 set arrival [expr {$pulse + 150e-9}]

@@ -92,7 +92,8 @@ proc bench::nominal_header {setup} {
 # pulses as a list of {pe time}), rest (the termination alone, for dc work) or
 # a list of {time volts} pairs replayed at the termination. extra holds more
 # lines for the bench, such as sources that pulses refer to. With a release
-# time, CAL is high as in the search and falls with PRE at that time.
+# time, CAL is high as in the search, PRE falls at that time and CAL eight
+# clocks (400 ns) later, as the search logic releases them.
 proc bench::core_deck {setup header name pulses {input cable} {extra {}} {release {}}} {
     variable root
     variable cells
@@ -133,12 +134,13 @@ Vcal cal 0 0
 Vpre pre 0 pwl(0 $vdd 20n $vdd 20.1n 0)"
     } else {
         set fall [expr {$release + 0.1e-9}]
+        set unmask [expr {$release + 400e-9}]
         puts $out "
-* calibration and preset released together, as at the end of the search
-Vcal cal 0 pwl(0 $vdd $release $vdd $fall 0)
+* preset released, then calibration, as at the end of the search
+Vcal cal 0 pwl(0 $vdd $unmask $vdd [expr {$unmask + 0.1e-9}] 0)
 Vpre pre 0 pwl(0 $vdd $release $vdd $fall 0)"
     }
-    puts $out "Iinject 0 xdut.din 0\n"
+    puts $out "Iinject 0 xdut.din 0\nIramp 0 xdut.din pwl(0 0 1 0)\n"
     switch -- [lindex $input 0] {
         cable {
             set current 0
@@ -403,50 +405,87 @@ proc bench::rule_sweep {session vdd} {
     return $result
 }
 
+# A slow ramp of the current into DIN in a transient, PRE held so that the
+# MOUT servo stays put. Each dc point of the core needs ngspice's transient
+# fallback (the servo integrator behind the preset switch has no well-defined
+# dc state), and near the trip point one such fallback ran for more than
+# 10 minutes, so the trip is found on a ramp instead. Node A lags the ramp by
+# some 35 ns, so a second ramp of 0.4 uA over 10 us around the first crossing
+# brings the error to about 1 nA.
+proc bench::Ramp {session vdd from to vectors} {
+    variable sweeps
+    set settle 0.2e-6
+    set duration 10e-6
+    set stop [expr {$settle + $duration}]
+    spice::send $session "alter @vpre\[pwl\] = \[ 0 $vdd 1 $vdd \]"
+    spice::send $session "alter @iramp\[pwl\] = \[ 0 $from $settle $from $stop $to \]"
+    spice::send $session "save [join $vectors]"
+    spice::send $session "tran 5n $stop 0 5n"
+    set file [file join $::env(SIGNOFF_DIR) ramp_[incr sweeps(count)].txt]
+    spice::send $session "wrdata $file [join $vectors]"
+    spice::send $session "alter @iramp\[pwl\] = \[ 0 0 1 0 \]"
+    set names [lmap vector $vectors {regsub -all {[^a-z0-9]+} [string tolower $vector] _}]
+    set data [measure::read_wrdata $file $names]
+    foreach vector $vectors name $names {
+        dict set data $vector [dict get $data $name]
+    }
+    set currents {}
+    set keep {}
+    set index 0
+    foreach time [dict get $data time] {
+        if {$time >= $settle} {
+            lappend currents [expr {$from + ($to - $from) * ($time - $settle) / $duration}]
+            lappend keep $index
+        }
+        incr index
+    }
+    foreach vector $vectors {
+        set values [dict get $data $vector]
+        dict set data $vector [lmap index $keep {lindex $values $index}]
+    }
+    dict set data sweep $currents
+    return $data
+}
+
 # DC current into DIN that brings node A to VTGT at a code, CAL low, with the
-# disc's figures there. A sweep of 12 steps over the range brackets the
-# crossing, and a sweep in 20 nA steps over the bracket, one step wider on each
-# side, gives it; the full range is swept when the first range misses.
+# disc's figures there. A ramp over the range, or over 0.1 to 16 uA when the
+# range misses, finds the crossing, and a slow ramp from 0.3 uA below it to
+# 0.1 uA above it gives it.
 proc bench::trip_sweep {session vdd code low high} {
     set_mode $session 0 $vdd
     set_code $session $code $vdd
+    spice::alter $session iinject dc=0
     set pm0 [disc_vectors pm0 id]
     set pm1 [disc_vectors pm1 id]
     set margins [list [disc_first pm1 vds] [disc_first pm1 vdsat] [disc_first cascode vds] [disc_first cascode vdsat]]
     set vectors [list v(xdut.a) v(vtgt) v(xdut.xdac.xref.vr) {*}$pm0 {*}$pm1 {*}$margins]
-    set fine 20e-9
     set low [expr {max($low, 0.05e-6)}]
-    set ranges [list $low $high [expr {($high - $low) / 12.0}] 0.1e-6 16e-6 0.25e-6]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        lassign [lrange $ranges 0 2] from to step
-        set data [Sweep $session "iinject $from $to $step" $vectors]
+    set ranges [list $low $high 0.1e-6 16e-6]
+    for {set pass 0} {$pass < 3 && [llength $ranges] > 0} {incr pass} {
+        set ranges [lassign $ranges from to]
+        set data [Ramp $session $vdd $from $to $vectors]
         Running $data
         set currents [dict get $data sweep]
         set above [lmap a [dict get $data v(xdut.a)] target [dict get $data v(vtgt)] {expr {$a - $target}}]
         if {[catch {measure::first_crossing $currents $above 0 either} current]} {
-            set ranges [lrange $ranges 3 end]
-            if {[llength $ranges] == 0} break
             continue
         }
-        if {$step <= 1.5 * $fine} {
-            set result [dict create current $current]
-            foreach name {pm0 pm1} {
-                set sum 0
-                foreach vector [set $name] {
-                    set sum [expr {$sum + [measure::value_at $currents [dict get $data $vector] $current]}]
-                }
-                dict set result ${name}_id $sum
-            }
-            foreach name {pm1_vds pm1_vdsat cascode_vds cascode_vdsat} vector $margins {
-                dict set result $name [measure::value_at $currents [dict get $data $vector] $current]
-            }
-            return $result
+        if {$to - $from > 0.5e-6} {
+            set ranges [list [expr {max($current - 0.3e-6, 0.05e-6)}] [expr {$current + 0.1e-6}]]
+            continue
         }
-        set index [lsearch -bisect -real $currents $current]
-        set from [expr {[lindex $currents $index] - $fine}]
-        set to [expr {[lindex $currents [expr {min($index + 1, [llength $currents] - 1)}]] + $fine}]
-        set count [expr {max(1, round(($to - $from) / $fine))}]
-        set ranges [list $from $to [expr {($to - $from) / $count}]]
+        set result [dict create current $current]
+        foreach name {pm0 pm1} {
+            set sum 0
+            foreach vector [set $name] {
+                set sum [expr {$sum + [measure::value_at $currents [dict get $data $vector] $current]}]
+            }
+            dict set result ${name}_id $sum
+        }
+        foreach name {pm1_vds pm1_vdsat cascode_vds cascode_vdsat} vector $margins {
+            dict set result $name [measure::value_at $currents [dict get $data $vector] $current]
+        }
+        return $result
     }
     error "bench: node A does not cross VTGT at code $code between 0.1 and 16 uA"
 }
