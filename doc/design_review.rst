@@ -79,3 +79,95 @@ schematic (no block is drawn yet) and names the run that made it; "tt" means
      - None; stated in the datasheet.
      - TOT bench: 5.72 mA through the INP clamp at 4000 PE, tt.
 
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification gave five more cases. Each
+was taken to the shortest bench that shows it, and each that held is now a row
+of the channel's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Case
+     - Outcome
+     - Fix
+     - Test or run
+   * - 1
+     - PRE hides the mirror's offset from the servo, so releasing it kicks DIN and gives a false TOT or a missed 1 PE pulse.
+     - fixed
+     - PRE switch of about 4 kohm, so the servo sees and nulls the mirror's offset while PRE is high. The search releases PRE eight clocks before CAL, so TOT stays masked while the servo takes over.
+     - PRE-release bench, ss_cold, 10 seeds with mismatch: no false pulse and exactly one pulse for 1 PE in every seed (rows quiet_after_preset and fires_after_preset).
+   * - 2
+     - The cable's tail stretches the widest TOT, so a coupling sized for 200 ns cuts it short and widths stop rising.
+     - still open (listed)
+     - C_C is 15 pF with the servo at 1 to 2 us. Widths rise to 4000 PE, but from 500 PE the cable's reflection, 300 ns after the pulse, gives a second short pulse, and a 1 PE pulse is seen again only 1.5 us after a 4000 PE pulse.
+     - TOT bench, every pulse from rest (rows tot_monotonic and overload_recovery, both on the pending list).
+   * - 3
+     - The folding sinks follow VREF/R_REF while the tails follow the constant-gm cell, so the fold current vanishes when hot and swells when cold.
+     - fixed
+     - Each fold sink is a copy of the tail current plus a separate fold current from the reference.
+     - Trim bench, ss_cold, 40 seeds: least seed's front-end gain 0.914 of nominal (row front_end_gain_low_seed, at least 0.85).
+   * - 4
+     - Large pulses take INP 0.6 V below ground, so the clamp's junction injects into the substrate.
+     - fixed
+     - Termination and INN's resistor return to a 0.5 V input bias, and NMOS source followers from VDD clamp both inputs above VSS.
+     - TOT bench at 4000 PE: least INP 0.049, 0.033 and 0.087 V at tt, ss_cold and ff_hot with 5.9 mA through the clamp (rows inp_above_ground and inp_below_supply).
+   * - 5
+     - The search allows 0.8 us for biases that may take 20 us, and no minimum reset time is given.
+     - fixed
+     - The datasheet requires RSTN low for 20 us after VDD settles; the channel bench releases it exactly then and counts pulses from the supply ramp.
+     - Start-up bench: 9.5, 12.7 and 8.7 us at tt, ss_cold and ff_hot. Channel bench: calibration and both test pulses correct at all three corners.
+
+Review of the first cut
+-----------------------
+
+The first cut that worked at every corner was reviewed from its netlists and
+one seed at ss_cold. Eight findings came out of it. The figures below name the
+run that made them; "CI run of 85aeda1" is the whole ``signoff run`` of that
+revision, with the discriminator and the DAC array drawn and extracted and the
+other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 28 38
+
+   * - #
+     - Finding
+     - Fix
+     - Run and figure
+   * - 1
+     - The delay misses 5 ns through three poles in series: the DIN diode, the mirror input and the fold node.
+     - PM0:PM1 shortened to L 1.25 um at 60 uA, a mirror with smaller output drains, rest clamp nearer VTGT, and a driver that compares node A with VTGT in a symmetrical OTA.
+     - CI run of 85aeda1: 4.57, 5.71 and 4.66 ns at tt, ss_cold and ff_hot. At ss_cold the driver takes 1.88 ns because of the drawn driver's wiring. Open, on the pending list.
+   * - 2
+     - The threshold does not track the corner, because the pair did not run at the constant-gm cell's current density.
+     - Low-Vt pair at the constant-gm density, fold sinks of tail copies (case 3 above).
+     - Trim bench without mismatch (``signoff sim signoff/channel.toml trim --samples 0`` at revision 10f0ba2): 0.497, 0.522 and 0.560 PE at ss_cold, tt and ff_hot. The LSB rises 25% from ss_cold to ff_hot and the front-end gain only 14%, so ff_hot still misses. Open, on the pending list (row threshold_tracking).
+   * - 3
+     - A few seeds showed half the front-end gain, a figure left behind by the trim bench's long session.
+     - The gain is measured in a fresh session for each seed.
+     - CI run of 85aeda1, trim bench, ss_cold, 40 seeds: least gain 0.914 of nominal, spread 3.6%; no low-gain seed.
+   * - 4
+     - The TOT bench spaced its pulses closer than the coupling's recovery, so each width was measured on the tail of the one before.
+     - Every pulse size runs in its own session from rest.
+     - CI run of 85aeda1, TOT bench: one pulse each from 1 to 200 PE, widths 11.5 to 213 ns at tt; from 500 PE a second pulse from the cable reflection (finding of case 2 above).
+   * - 5
+     - A false pulse at PRE release would go unseen, because the channel bench counted pulses late and has no mismatch.
+     - PRE-release bench with mismatch (case 1 above); the channel bench counts every pulse from the supply ramp.
+     - CI run of 85aeda1: 10 seeds at ss_cold, no false pulse, one pulse for 1 PE.
+   * - 6
+     - The pin goes 0.7 V below ground at 4000 PE.
+     - Case 4 above.
+     - CI run of 85aeda1: least INP 0.033 V (ss_cold).
+   * - 7
+     - The search starts 0.8 us after RSTN on biases that settle in up to 14 us, and TOT pulses during the supply ramp.
+     - Minimum reset time of 20 us (case 5 above). Pulses before DONE are printed by the channel bench and documented in the datasheet.
+     - CI run of 85aeda1: 8, 2 and 3 pulses before DONE at tt, ss_cold and ff_hot, none after DONE other than the test pulses once the search releases PRE before CAL.
+   * - 8
+     - Node A carries 1.6 to 2.5 LSB rms while CAL is high, which the DC search rule cannot see.
+     - calcmp's input behind a switch closed only during CAL, with 0.2 pF on its first stage, so it decides on a band of about 200 kHz.
+     - CI run of 85aeda1, noise bench: 0.063, 0.073 and 0.058 LSB rms at tt, ss_cold and ff_hot over calcmp's band (row cal_noise, at most 0.25).
