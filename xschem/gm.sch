@@ -140,12 +140,12 @@ C {lab_pin.sym} 3020.0 -30.0 0 1 {name=l82 sig_type=std_logic lab=ICGM}
 C {lab_pin.sym} 2980.0 0.0 0 0 {name=l83 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 3020.0 30.0 0 1 {name=l84 sig_type=std_logic lab=CG_D}
 C {lab_pin.sym} 3020.0 0.0 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 120 0 0 {name=Mcg L=4 W=16 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 120 0 0 {name=Mcg L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020.0 90.0 0 1 {name=l86 sig_type=std_logic lab=CG_D}
 C {lab_pin.sym} 2980.0 120.0 0 0 {name=l87 sig_type=std_logic lab=ICGM}
 C {lab_pin.sym} 3020.0 150.0 0 1 {name=l88 sig_type=std_logic lab=CG_S}
 C {lab_pin.sym} 3020.0 120.0 0 1 {name=l89 sig_type=std_logic lab=VSS}
-T {sink unit, l 4 for flicker} 3090 110 0 0 0.2 0.2 {}
+T {sink unit} 3090 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 240 0 0 {name=Rcg1 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000.0 270.0 0 0 {name=l90 sig_type=std_logic lab=CG_S}
 C {lab_pin.sym} 3000.0 210.0 0 0 {name=l91 sig_type=std_logic lab=CG_1}
@@ -176,19 +176,25 @@ C {sky130_fd_pr/res_high_po.sym} 3700 0 0 0 {name=Rsg W=0.35 L=110 model=res_hig
 C {lab_pin.sym} 3700.0 30.0 0 0 {name=l108 sig_type=std_logic lab=ICGM}
 C {lab_pin.sym} 3700.0 -30.0 0 0 {name=l109 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 3680.0 0.0 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {100 kohm, with the sink gates a 200 khz corner} 3790 -10 0 0 0.2 0.2 {}
+T {100 kohm, with the sink gates and mcsg a 200 khz corner} 3790 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 120 0 0 {name=Rtg W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3700.0 150.0 0 0 {name=l111 sig_type=std_logic lab=TR_N}
 C {lab_pin.sym} 3700.0 90.0 0 0 {name=l112 sig_type=std_logic lab=TG}
 C {lab_pin.sym} 3680.0 120.0 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {50 kohm, with the tail gates a 150 khz corner} 3790 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 240 0 0 {name=Mcsg L=10 W=80 nf=4 mult=1 ad=11.6 pd=81.16 as=17.4 ps=121.74 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720.0 210.0 0 1 {name=l260 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3680.0 240.0 0 0 {name=l261 sig_type=std_logic lab=SG}
+C {lab_pin.sym} 3720.0 270.0 0 1 {name=l262 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3720.0 240.0 0 1 {name=l263 sig_type=std_logic lab=VSS}
+T {gate area the short sinks no longer give sg} 3790 230 0 0 0.2 0.2 {}
 T {tail reference} 4360 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 0 0 0 {name=Mtr_nc L=0.5 W=24 nf=2 mult=1 ad=3.48 pd=24.58 as=6.96 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 -30.0 0 1 {name=l114 sig_type=std_logic lab=TR_N}
 C {lab_pin.sym} 4380.0 0.0 0 0 {name=l115 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 4420.0 30.0 0 1 {name=l116 sig_type=std_logic lab=TR_D}
 C {lab_pin.sym} 4420.0 0.0 0 1 {name=l117 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 120 0 0 {name=Mtr_n L=4 W=16 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 120 0 0 {name=Mtr_n L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 90.0 0 1 {name=l118 sig_type=std_logic lab=TR_D}
 C {lab_pin.sym} 4380.0 120.0 0 0 {name=l119 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 4420.0 150.0 0 1 {name=l120 sig_type=std_logic lab=TR_S}
@@ -277,12 +283,12 @@ C {lab_pin.sym} 5800.0 390.0 0 0 {name=l175 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 5800.0 330.0 0 0 {name=l176 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 5780.0 360.0 0 0 {name=l177 sig_type=std_logic lab=VSS}
 T {folding sinks, a 12-unit copy of the tail and the fold current from ibias} 6460 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6500 0 0 0 {name=Ms1 L=4 W=192 nf=24 mult=1 ad=27.84 pd=199 as=30.16 ps=215.5 nrd=0.00151 nrs=0.00151 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6500 0 0 0 {name=Ms1 L=2 W=96 nf=12 mult=1 ad=13.92 pd=99.48 as=16.24 ps=116.06 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6520.0 -30.0 0 1 {name=l178 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 6480.0 0.0 0 0 {name=l179 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 6520.0 30.0 0 1 {name=l180 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 6520.0 0.0 0 1 {name=l181 sig_type=std_logic lab=VSS}
-T {12 icgm units, l 4 for flicker} 6590 -10 0 0 0.2 0.2 {}
+T {12 icgm units, short enough that the degeneration holds across the band} 6590 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6500 120 0 0 {name=Rs1a W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6500.0 150.0 0 0 {name=l182 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 6500.0 90.0 0 0 {name=l183 sig_type=std_logic lab=VSS}
@@ -291,12 +297,12 @@ C {sky130_fd_pr/res_high_po.sym} 6500 240 0 0 {name=Rs1b W=1.41 L=4.4 model=res_
 C {lab_pin.sym} 6500.0 270.0 0 0 {name=l185 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 6500.0 210.0 0 0 {name=l186 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6480.0 240.0 0 0 {name=l187 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 6500 360 0 0 {name=Ms2 L=4 W=192 nf=24 mult=1 ad=27.84 pd=199 as=30.16 ps=215.5 nrd=0.00151 nrs=0.00151 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6500 360 0 0 {name=Ms2 L=2 W=96 nf=12 mult=1 ad=13.92 pd=99.48 as=16.24 ps=116.06 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6520.0 330.0 0 1 {name=l188 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 6480.0 360.0 0 0 {name=l189 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 6520.0 390.0 0 1 {name=l190 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 6520.0 360.0 0 1 {name=l191 sig_type=std_logic lab=VSS}
-T {12 icgm units, l 4 for flicker} 6590 350 0 0 0.2 0.2 {}
+T {12 icgm units, short enough that the degeneration holds across the band} 6590 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6500 480 0 0 {name=Rs2a W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6500.0 510.0 0 0 {name=l192 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 6500.0 450.0 0 0 {name=l193 sig_type=std_logic lab=VSS}
