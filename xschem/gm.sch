@@ -266,13 +266,13 @@ C {lab_pin.sym} 5820.0 30.0 0 1 {name=l164 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 5780.0 0.0 0 0 {name=l165 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l166 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 5820.0 0.0 0 1 {name=l167 sig_type=std_logic lab=S1}
-T {27 times the diode of the constant-gm cell, wide enough for the 1 pe gain of the first cut} 5890 -10 0 0 0.2 0.2 {}
+T {27 times the diode of the constant-gm cell, holds the 1 pe gain that the l 4 um sinks gave} 5890 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 120 0 0 {name=Mp2 L=0.35 W=216 nf=12 mult=1 ad=31.32 pd=219.48 as=36.54 ps=256.06 nrd=0.001343 nrs=0.001343 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5820.0 150.0 0 1 {name=l168 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 5780.0 120.0 0 0 {name=l169 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 5820.0 90.0 0 1 {name=l170 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 5820.0 120.0 0 1 {name=l171 sig_type=std_logic lab=S2}
-T {27 times the diode of the constant-gm cell, wide enough for the 1 pe gain of the first cut} 5890 110 0 0 0.2 0.2 {}
+T {27 times the diode of the constant-gm cell, holds the 1 pe gain that the l 4 um sinks gave} 5890 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5800 240 0 0 {name=Rda W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5800.0 270.0 0 0 {name=l172 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 5800.0 210.0 0 0 {name=l173 sig_type=std_logic lab=S2}

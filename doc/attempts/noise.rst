@@ -77,3 +77,19 @@ Attempts
    300 fF at ss_cold the gain rose to 15.17 uA/PE, 6% above 9dfd0a6, and the
    delay to 1.89 ns against 1.63 ns. Not taken, because the capacitor raises
    the gain at ss_cold more than at ff_hot and slows the front end.
+
+8. As attempt 3 with the pair at W 216 um instead of 180 um, to win back the
+   gain that the short sinks lost. Committed as c4f8a50. ``signoff sim
+   signoff/channel.toml noise --corner tt`` (``ss_cold``, ``ff_hot``): 8.81% at
+   tt, 8.20% at ss_cold and 8.81% at ff_hot, all met. ``signoff sim
+   signoff/channel.toml delay --corner ss_cold``: front_ns 2.514 ns and delay
+   5.630 ns. ``signoff sim signoff/channel.toml frontend --corner
+   tt,ss_cold,ff_hot``: 14.33, 16.08 and 16.59 uA/PE at ss_cold, tt and ff_hot
+   against 14.32 and 16.00 (deck copies with the gm block of 9dfd0a6) and
+   16.85 (``signoff sim`` at 9dfd0a6), and the least saturation margin
+   of the gm block is 79 mV (sink, ff_hot).
+   ``signoff sim signoff/channel.toml trim --corner ff_hot,tt --samples 0``
+   stopped at both corners when a DC sweep gave no answer within 600 s, so
+   threshold_tracking was not measured for this revision. Shares at tt: sinks
+   31%, tails 15%, the two 1 kohm resistors 14%, R_D 6%, pair 6%, fold current
+   and booster 6%, gm bias 3%.
