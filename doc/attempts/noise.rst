@@ -6,12 +6,12 @@ divides it by the mid-band gain from INP and compares it with the 1 PE peak at
 INP (limit 10%). At 9dfd0a6 the fold sinks of the gm block (L = 4 um, W 192 um,
 two unit segments in parallel as source resistor) gave 43% of the noise power
 at tt. Most of that power lies between 10 and 300 MHz, where the gate-source
-capacitance of those sinks (about 4 pF) shorts their source resistor, so the
+capacitance of those sinks (several picofarads) shorts their source resistor, so the
 sinks added their full channel noise there.
 
-Every figure below is from the schematic front end with the drawn
-discriminator and DAC array extracted, as ``signoff sim`` runs them. Runs
-marked as deck copies used the deck that ``signoff sim signoff/channel.toml
+Every figure below is from the schematic of the gm block and of the rest of
+the front end. Where a bench includes the discriminator and the DAC array,
+``signoff sim`` runs their extracted layouts. Runs marked as deck copies used the deck that ``signoff sim signoff/channel.toml
 noise --corner CORNER`` (or ``frontend``) wrote at 9dfd0a6, run again with
 ``ngspice -b`` after the gm subcircuit in its ``cells.spice`` was edited by
 hand. Those copies give the same figure as the bench to within 0.03 points for
@@ -46,8 +46,12 @@ Attempts
    signoff/channel.toml noise --corner tt`` (``ss_cold``, ``ff_hot``): 8.94% at
    tt, 8.30% at ss_cold and 8.95% at ff_hot, all met. ``signoff sim
    signoff/channel.toml delay --corner ss_cold``: front_ns 2.502 ns and delay
-   5.624 ns, both lower than at 9dfd0a6. Shares at tt: sinks 32%, tails 15%,
-   the two 1 kohm resistors 14%, R_D 6%, pair 6%, fold current and booster 6%.
+   5.624 ns, both lower than at 9dfd0a6. ``signoff sim signoff/channel.toml
+   stability --corner tt,ss_cold,ff_hot``: least phase margin 73.9 degrees
+   (ff_hot). ``signoff sim signoff/channel.toml channel --corner tt``: power
+   2.373 mW, calibration in 122 cycles, 1 PE fires and 0.3 PE does not.
+   Shares at tt: sinks 32%, tails 15%, the two 1 kohm resistors 14%, R_D 6%,
+   pair 6%, fold current and booster 6%.
    The flicker noise of one sink, from the per-device terms of a deck copy at
    tt, is 13.5 uV rms referred to INP, and the flicker of the whole channel is
    26 uV rms. The front-end gain at the 1 PE peak fell (see
@@ -92,4 +96,14 @@ Attempts
    stopped at both corners when a DC sweep gave no answer within 600 s, so
    threshold_tracking was not measured for this revision. Shares at tt: sinks
    31%, tails 15%, the two 1 kohm resistors 14%, R_D 6%, pair 6%, fold current
-   and booster 6%, gm bias 3%.
+   and booster 6%, gm bias 3%. ``signoff sim signoff/channel.toml stability
+   --corner ff_hot`` gives a least phase margin of 73.9 degrees. The channel
+   bench at tt (power 2.373 mW) was run on c009324 only.
+
+Result
+------
+
+At c4f8a50 the noise row is met at every corner (8.81% at tt, 8.20% at ss_cold,
+8.81% at ff_hot) and front_ns at ss_cold is 2.514 ns against 2.585 ns at
+9dfd0a6. The front-end gain at ff_hot is still 1.5% below that of 9dfd0a6, and
+threshold_tracking has not been measured for this revision.

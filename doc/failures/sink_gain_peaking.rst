@@ -22,8 +22,8 @@ the response is flatter and faster but its peak is lower. A fixed capacitor at
 F2 does not restore it: 300 fF gave back the gain at ff_hot but raised it by
 6% at ss_cold and slowed the front end there.
 
-Fix: the pair is W 216 um instead of 180 um (c4f8a50), which raises Gm by
-about 2%. The frontend bench then printed 14.33, 16.08 and 16.59 uA/PE at
+Fix: the pair is W 216 um instead of 180 um (c4f8a50), which raises the 1 PE
+gain by about 2%. The frontend bench then printed 14.33, 16.08 and 16.59 uA/PE at
 ss_cold, tt and ff_hot, so the gain at ss_cold and tt is back and 1.5% is
 still missing at ff_hot. The trim bench did not finish for this revision (its
 DC sweep gave no answer within 600 s at both corners), so the threshold at tt
