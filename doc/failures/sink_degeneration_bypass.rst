@@ -10,9 +10,9 @@ devices' own noise fell by a third at 10 MHz but not at all at 100 MHz, and
 the booster's share rose from 5% to 17% for a reason that was not traced.
 
 Cause: an L = 4 um sink of W 192 um has several picofarads from gate to
-source, and its
-gate is held by the SG filter, so above about 60 MHz the source node is
-shorted to an AC ground and the resistor no longer degenerates the device.
+source, and its gate is held by the SG filter, so above about 60 MHz the
+source node is shorted to an AC ground and the resistor no longer degenerates
+the device.
 Most of the noise power lies between 10 and 300 MHz, where the sink then
 adds its full channel noise.
 
