@@ -93,8 +93,9 @@ Attempts
    16.85 (``signoff sim`` at 9dfd0a6), and the least saturation margin
    of the gm block is 79 mV (sink, ff_hot).
    ``signoff sim signoff/channel.toml trim --corner ff_hot,tt --samples 0``
-   stopped at both corners when a DC sweep gave no answer within 600 s, so
-   threshold_tracking was not measured for this revision. Shares at tt: sinks
+   stopped at both corners when a DC sweep gave no answer within 600 s, and a
+   second run at tt alone stopped the same way, so threshold_tracking was not
+   measured for this revision. Shares at tt: sinks
    31%, tails 15%, the two 1 kohm resistors 14%, R_D 6%, pair 6%, fold current
    and booster 6%, gm bias 3%. ``signoff sim signoff/channel.toml stability
    --corner ff_hot`` gives a least phase margin of 73.9 degrees. The channel
