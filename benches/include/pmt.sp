@@ -1,16 +1,18 @@
 * anode current of a pulse of pe photoelectrons starting at t0, 0.481 pC each, drawn out of the anode
 .func pmt_pulse(pe, t0) {pe*0.481e-12/(6e-9-1.5e-9)*(exp(-max(time-t0,0)/6e-9)-exp(-max(time-t0,0)/1.5e-9))}
 
-* 0.5 ns of 50 ohm line; 56 ohm of series loss in all gives 5 dB at 100 MHz
+* 0.125 ns of 50 ohm line; 56 ohm of series loss in all gives 5 dB at 100 MHz
+* Sections of 0.5 ns ring after the reflection at 300 ns and give a false
+* second output pulse from 500 pe up; the ringing fades as the sections shrink.
 .subckt cable_section A B
-Rs A m 0.187
-Ls m B 25n
-Cp B 0 10p
-Gp B 0 B 0 1e-7
+Rs A m 0.04675
+Ls m B 6.25n
+Cp B 0 2.5p
+Gp B 0 B 0 2.5e-8
 .ends
 
-* ten sections, 5 ns
-.subckt cable_block A B
+* eight sections, 1 ns
+.subckt cable_ns A B
 X1 A n1 cable_section
 X2 n1 n2 cable_section
 X3 n2 n3 cable_section
@@ -18,9 +20,16 @@ X4 n3 n4 cable_section
 X5 n4 n5 cable_section
 X6 n5 n6 cable_section
 X7 n6 n7 cable_section
-X8 n7 n8 cable_section
-X9 n8 n9 cable_section
-X10 n9 B cable_section
+X8 n7 B cable_section
+.ends
+
+* 5 ns
+.subckt cable_block A B
+X1 A n1 cable_ns
+X2 n1 n2 cable_ns
+X3 n2 n3 cable_ns
+X4 n3 n4 cable_ns
+X5 n4 B cable_ns
 .ends
 
 * 30 m, 150 ns
