@@ -56,12 +56,12 @@ C {lab_pin.sym} 880.0 480.0 0 0 {name=l26 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 920.0 510.0 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920.0 480.0 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {5 ua} 990 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=Mbpc L=3 W=0.6 nf=1 mult=1 ad=0.174 pd=1.78 as=0.174 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=Mbpc L=3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920.0 630.0 0 1 {name=l29 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 880.0 600.0 0 0 {name=l30 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 920.0 570.0 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920.0 600.0 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {m2c keeps 0.55 v, so mout can sit 0.15 v high after an overload} 990 590 0 0 0.2 0.2 {}
+T {mirror devices get about 0.3 v} 990 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 720 0 0 {name=Mtn_p L=2 W=0.8 nf=1 mult=1 ad=0.232 pd=2.18 as=0.232 ps=2.18 nrd=0.3625 nrs=0.3625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920.0 750.0 0 1 {name=l33 sig_type=std_logic lab=VTN}
 C {lab_pin.sym} 880.0 720.0 0 0 {name=l34 sig_type=std_logic lab=VPB}
@@ -266,36 +266,6 @@ C {lab_pin.sym} 5780.0 0.0 0 0 {name=l165 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 5820.0 30.0 0 1 {name=l166 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 5820.0 0.0 0 1 {name=l167 sig_type=std_logic lab=VSS}
 T {about 4 kohm, so a servo offset leaves little current} 5890 -10 0 0 0.2 0.2 {}
-T {overload clamp} 7160 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7200 0 0 0 {name=Mcl_p L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 7220.0 -30.0 0 1 {name=l201 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 7180.0 0.0 0 0 {name=l202 sig_type=std_logic lab=VPB}
-C {lab_pin.sym} 7220.0 30.0 0 1 {name=l203 sig_type=std_logic lab=VCL}
-C {lab_pin.sym} 7220.0 0.0 0 1 {name=l204 sig_type=std_logic lab=VDD}
-T {1.25 ua into the offset resistor} 7290 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 7200 120 0 0 {name=Rcl W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 7200.0 150.0 0 0 {name=l205 sig_type=std_logic lab=VCL}
-C {lab_pin.sym} 7200.0 90.0 0 0 {name=l206 sig_type=std_logic lab=VCL_G}
-C {lab_pin.sym} 7180.0 120.0 0 0 {name=l207 sig_type=std_logic lab=VSS}
-T {120 kohm, onset 0.15 v above the replica} 7290 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7200 240 0 0 {name=Mcl_r L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 7220.0 210.0 0 1 {name=l208 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 7180.0 240.0 0 0 {name=l209 sig_type=std_logic lab=VCL_G}
-C {lab_pin.sym} 7220.0 270.0 0 1 {name=l210 sig_type=std_logic lab=VCL_G}
-C {lab_pin.sym} 7220.0 240.0 0 1 {name=l211 sig_type=std_logic lab=VDD}
-T {replica at vmid, 1/40 of the clamp} 7290 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 360 0 0 {name=Mcl_n L=2 W=1.25 nf=1 mult=1 ad=0.3625 pd=3.08 as=0.3625 ps=3.08 nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7220.0 330.0 0 1 {name=l212 sig_type=std_logic lab=VCL_G}
-C {lab_pin.sym} 7180.0 360.0 0 0 {name=l213 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 7220.0 390.0 0 1 {name=l214 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7220.0 360.0 0 1 {name=l215 sig_type=std_logic lab=VSS}
-T {2.5 ua, half through the replica} 7290 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7200 480 0 0 {name=Mcl L=0.5 W=80 nf=8 mult=1 ad=11.6 pd=82.32 as=14.5 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 7220.0 450.0 0 1 {name=l216 sig_type=std_logic lab=MOUT}
-C {lab_pin.sym} 7180.0 480.0 0 0 {name=l217 sig_type=std_logic lab=VCL}
-C {lab_pin.sym} 7220.0 510.0 0 1 {name=l218 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7220.0 480.0 0 1 {name=l219 sig_type=std_logic lab=VDD}
-T {holds mout below 1.2 v in an overload, so c_c takes little charge} 7290 470 0 0 0.2 0.2 {}
 T {wire} 6460 -120 0 0 0.4 0.4 {}
 C {capa.sym} 6500 0 0 0 {name=Cw_in m=1 value=20f}
 C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l168 sig_type=std_logic lab=IN}
