@@ -18,3 +18,9 @@ Fix: sections of 0.125 ns with the same totals. The ringing about a 5 ns mean
 from 510 to 520 ns falls from 0.74% of the peak to 0.15% (0.04% at
 0.0625 ns), the full cable gives one pulse at 4000 PE, and the tot bench at tt
 gives one pulse at every size.
+
+The coarse line also overstated the 1 PE peak. With the noise bench's own deck
+at tt and the 9dfd0a6 circuit, the peak at INP is 1.558 mV with sections of
+0.5 ns and 1.390 mV with sections of 0.125 ns, so the same 166.6 uV rms of
+noise is 10.69% and 11.98% of the peak. The peak has not settled at 0.125 ns
+(the cable alone gives 1.540 and 1.469 mV at 0.125 and 0.0625 ns).
