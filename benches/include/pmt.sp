@@ -1,10 +1,10 @@
 * anode current of a pulse of pe photoelectrons starting at t0, 0.481 pC each, drawn out of the anode
 .func pmt_pulse(pe, t0) {pe*0.481e-12/(6e-9-1.5e-9)*(exp(-max(time-t0,0)/6e-9)-exp(-max(time-t0,0)/1.5e-9))}
 
-* 0.125 ns of 50 ohm line; 57.2 ohm of series loss in all gives 5 dB at 100 MHz,
-* as the 56 ohm of the coarser line did with its dispersion
+* 0.125 ns of 50 ohm line; 57.2 ohm of series loss in all gives 5 dB at 100 MHz.
 * Sections of 0.5 ns ring after the reflection at 300 ns and give a false
-* second output pulse from 500 pe up; the ringing fades as the sections shrink.
+* second output pulse from 500 pe up, and their dispersion added the last
+* 0.1 dB that 56 ohm alone did not.
 .subckt cable_section A B
 Rs A m 0.04769
 Ls m B 6.25n

@@ -117,6 +117,15 @@ conducts. VTRIM fell by 65 mV by 1.2 us, and MOUT then fell from 1.01 V at
 current out of DIN (DIN 20 mV below rest at 1.2 us), and node A reached only
 0.983 V.
 
+Mirror of 9dfd0a6 with the finer cable
+--------------------------------------
+
+At 9e01caa (the 9dfd0a6 mirror, the cable in sections of 0.125 ns with 56.1
+ohm in all), ``signoff sim signoff/channel.toml recovery --corner CORNER -j 1``
+gave ``recovery_us = 1.5`` at tt, ss_cold and ff_hot (codes 17, 13 and 20):
+no pulse at 0.7 and 1.0 us, one at 1.5 and 3 us, and none in the runs
+without the 1 PE pulse.
+
 Outcome
 -------
 

@@ -78,7 +78,8 @@ INP stayed between 0.046 V and 0.50 V, and the clamp took 5.89 mA at 4000 PE.
 Cable in sections of 0.125 ns, mirror of 9dfd0a6
 ------------------------------------------------
 
-The same cable with the mirror back at its earlier state (9e01caa).
+The same cable (56.1 ohm in all) with the mirror back at its earlier state
+(9e01caa).
 ``signoff sim signoff/channel.toml tot --corner CORNER -j 1`` gave one pulse
 at each size and ``monotonic = 1`` at every corner (schematic front end,
 extracted disc):
@@ -122,3 +123,36 @@ at 9e01caa:
   The smaller pulse raises the threshold fraction from 0.496 to 0.533, and
   the changed pulse shape at INP moves the measured front-end delay with no
   change in the circuit.
+
+Loss of the finer cable
+-----------------------
+
+``signoff sim signoff/channel.toml cable --corner tt`` prints the loss of the
+cable between matched 50 ohm ends:
+
+================================= ========== ========== ===========
+Cable                             10 MHz, dB 30 MHz, dB 100 MHz, dB
+================================= ========== ========== ===========
+0.5 ns sections, 56.1 ohm         4.867      4.887      4.983
+0.125 ns sections, 56.1 ohm       4.866      4.878      4.885
+0.125 ns sections, 57.2 ohm       4.963      4.976      4.983
+================================= ========== ========== ===========
+
+The coarse line's dispersion added 0.1 dB at 100 MHz, so the finer line
+carries 57.2 ohm in all (2cbc5c9) to keep the specified loss at 100 MHz.
+
+Final cable
+-----------
+
+At 2cbc5c9 (sections of 0.125 ns, 57.2 ohm in all, the 9dfd0a6 circuit,
+schematic front end, extracted disc):
+
+- ``tot`` at tt: one pulse at each size, widths from 11.66 ns (1 PE) to
+  273.64 ns (4000 PE), ``monotonic = 1``, INP at least 0.047 V.
+- ``tot`` at ss_cold: one pulse at each size, widths from 11.10 ns to
+  286.43 ns, ``monotonic = 1``, INP at least 0.031 V. ff_hot was not rerun
+  at this revision (it passed at 9e01caa).
+- ``delay`` at ss_cold: ``delay_ns = 5.80``, ``front_ns = 2.655``,
+  threshold fraction 0.539.
+- ``noise`` at tt: 1 PE peak at INP 1.375 mV, noise 166.6 uV rms, 12.12% of
+  the peak. The mirror and its sink give 1.23% and 0.98% of the noise power.
