@@ -8,11 +8,11 @@ recovery bench gave 1.5 us at tt, ss_cold and ff_hot.
 Unless stated otherwise, the runs below are reruns in plain ngspice of the
 deck ``recovery_1000ns.sp`` that ``signoff sim signoff/channel.toml recovery
 --corner tt`` wrote, with the mirror subcircuit replaced and more nodes
-saved (schematic front end, extracted disc, code 17, tt). The first reruns
-(attempts 2 to 6) lacked the start-up file that signoff gives ngspice
-(``ngbehavior=hsa`` among others). With that file the committed clamp of
-attempt 7 gave no output pulse, as the bench did, while without it the same
-deck gave a pulse of 1.3 ns, so attempts 2 to 6 show trends only.
+saved (schematic front end, extracted disc, code 17, tt). The rerun of the
+baseline and those of attempts 2 to 5 lacked the start-up file that signoff
+gives ngspice (``ngbehavior=hsa`` among others). With that file the clamp of
+attempt 6 gave no output pulse, as the bench did, while without it the same
+deck gave a pulse of 1.3 ns, so those reruns show trends only.
 
 Baseline
 --------
@@ -23,8 +23,9 @@ none in the runs without the 1 PE pulse). In the rerun of the 1.0 us deck
 MOUT stayed at 1.54 to 1.55 V from 300 to 600 ns (0.79 V at rest) and then
 fell slowly. At 1.2 us, when the 1 PE pulse reached INP, MOUT was still at
 1.08 V and DIN 13 mV below rest. The 1 PE pulse lifted DIN by 22 mV against
-38 mV at rest, and node A fell to 0.982 V, short of VTGT (0.9 V). INP itself
-was still 1.9 mV below rest at 1.2 us, 1.1 mV at 1.5 us and 0.9 mV at 1.64 us.
+38 mV at rest, and node A fell to 0.982 V, short of VTGT (0.9 V). In the
+rerun of attempt 6's deck (cable in sections of 0.125 ns), INP was still
+1.9 mV below rest at 1.2 us, 1.1 mV at 1.5 us and 0.9 mV at 1.64 us.
 This is the slow tail of the lossy cable (56 ohm of series resistance against
 3 nF), which keeps a current of 10 to 20 uA flowing into MOUT long after the
 pulse.
@@ -101,10 +102,10 @@ Attempt 7, clamp with a start-up file and lower onset
 -----------------------------------------------------
 
 The rerun of the bench's own 1.0 us deck of attempt 6, now with signoff's
-start-up file, gave no pulse and node A at 0.916 V, as the bench did. With
-the clamp onset lowered to 0.075 V (60 kohm) node A reached 0.921 V and the
-4000 PE pulse gained a second output pulse at 509 ns. With Mbpc at 0.8 um,
-0.917 V.
+start-up file (kept for the reruns of this attempt and the next), gave no
+pulse and node A at 0.916 V, as the bench did. With the clamp onset lowered
+to 0.075 V (60 kohm) node A reached 0.921 V and the 4000 PE pulse gained a
+second output pulse at 509 ns. With Mbpc at 0.8 um, 0.917 V.
 
 Attempt 8, clamp current steering the servo
 -------------------------------------------
