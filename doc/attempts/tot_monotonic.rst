@@ -150,8 +150,9 @@ schematic front end, extracted disc):
 - ``tot`` at tt: one pulse at each size, widths from 11.66 ns (1 PE) to
   273.64 ns (4000 PE), ``monotonic = 1``, INP at least 0.047 V.
 - ``tot`` at ss_cold: one pulse at each size, widths from 11.10 ns to
-  286.43 ns, ``monotonic = 1``, INP at least 0.031 V. ff_hot was not rerun
-  at this revision (it passed at 9e01caa).
+  286.43 ns, ``monotonic = 1``, INP at least 0.031 V.
+- ``tot`` at ff_hot: one pulse at each size, widths from 10.65 ns to
+  248.51 ns, ``monotonic = 1``, INP at least 0.085 V.
 - ``delay`` at ss_cold: ``delay_ns = 5.80``, ``front_ns = 2.655``,
   threshold fraction 0.539.
 - ``noise`` at tt: 1 PE peak at INP 1.375 mV, noise 166.6 uV rms, 12.12% of
