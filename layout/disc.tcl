@@ -50,13 +50,12 @@ set nmos {
     MD0   nfet_01v8_lvt 2    0.15 1  A     {DT DA}
     MD1   nfet_01v8_lvt 2    0.15 1  VTGT  {DT DV}
     MDN0  nfet_01v8     0.5  0.15 1  DN    {VSS DN}
-    MDN1  nfet_01v8     1    0.15 1  DN    {VSS S2}
+    MDN1  nfet_01v8     3    0.15 1  DN    {VSS S2}
     MD8   nfet_01v8     0.84 0.15 1  S2    {VSS S3}
     MD9   nfet_01v8     0.84 0.15 1  CAL   {VSS S3}
     MD11  nfet_01v8     1    0.15 1  S3    {VSS S4}
     MD13  nfet_01v8     4    0.15 1  S4    {VSS TOT}
-    MDTA  nfet_01v8     21.32 4   4  IBIAS {VSS DT VSS DT VSS}
-    MDTB  nfet_01v8     10.68 4   2  IBIAS {VSS DT VSS}
+    MDT   nfet_01v8     16   1    4  IBIAS {VSS DT VSS DT VSS}
 }
 set nmos [subst $nmos]
 set pmos {
@@ -64,7 +63,7 @@ set pmos {
     MR2   pfet_01v8_lvt 4    0.5  1  VCL   {A VSS} A
     PM    pfet_01v8     70   1.25 10 DIN   {VDD VDD DIN VDD A VDD A VDD DIN VDD VDD}
     MD2   pfet_01v8     1    0.15 1  DA    {VDD DA}
-    MD4   pfet_01v8     2    0.15 1  DA    {VDD S2}
+    MD4   pfet_01v8     6    0.15 1  DA    {VDD S2}
     MD3   pfet_01v8     1    0.15 1  DV    {VDD DV}
     MD5   pfet_01v8     1    0.15 1  DV    {VDD DN}
     MD6   pfet_01v8     3    0.15 1  S2    {VDD S3X}
