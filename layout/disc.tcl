@@ -50,12 +50,19 @@ set nmos {
     MD0   nfet_01v8_lvt 2    0.15 1  A     {DT DA}
     MD1   nfet_01v8_lvt 2    0.15 1  VTGT  {DT DV}
     MDN0  nfet_01v8     0.5  0.15 1  DN    {VSS DN}
-    MDN1  nfet_01v8     3    0.15 1  DN    {VSS S2}
+    MDN1A nfet_01v8     0.5  0.15 1  DN    {VSS S2}
+    MDN1B nfet_01v8     0.5  0.15 1  DN    {VSS S2}
+    MDN1C nfet_01v8     0.5  0.15 1  DN    {VSS S2}
+    MDN1D nfet_01v8     0.5  0.15 1  DN    {VSS S2}
+    MDN1E nfet_01v8     0.5  0.15 1  DN    {VSS S2}
+    MDN1F nfet_01v8     0.5  0.15 1  DN    {VSS S2}
+    MDN1G nfet_01v8     0.5  0.15 1  DN    {VSS S2}
     MD8   nfet_01v8     0.84 0.15 1  S2    {VSS S3}
-    MD9   nfet_01v8     0.84 0.15 1  CAL   {VSS S3}
+    MD9   nfet_01v8     0.42 0.15 1  CAL   {VSS DN}
+    MD15  nfet_01v8     0.42 0.15 1  CAL   {VSS CALB}
     MD11  nfet_01v8     1    0.15 1  S3    {VSS S4}
     MD13  nfet_01v8     4    0.15 1  S4    {VSS TOT}
-    MDT   nfet_01v8     16   1    4  IBIAS {VSS DT VSS DT VSS}
+    MDT   nfet_01v8     32   1    8  IBIAS [alternate VSS DT 8]
 }
 set nmos [subst $nmos]
 set pmos {
@@ -63,11 +70,17 @@ set pmos {
     MR2   pfet_01v8_lvt 4    0.5  1  VCL   {A VSS} A
     PM    pfet_01v8     70   1.25 10 DIN   {VDD VDD DIN VDD A VDD A VDD DIN VDD VDD}
     MD2   pfet_01v8     1    0.15 1  DA    {VDD DA}
-    MD4   pfet_01v8     6    0.15 1  DA    {VDD S2}
+    MD4A  pfet_01v8     1    0.15 1  DA    {VDD S2}
+    MD4B  pfet_01v8     1    0.15 1  DA    {VDD S2}
+    MD4C  pfet_01v8     1    0.15 1  DA    {VDD S2}
+    MD4D  pfet_01v8     1    0.15 1  DA    {VDD S2}
+    MD4E  pfet_01v8     1    0.15 1  DA    {VDD S2}
+    MD4F  pfet_01v8     1    0.15 1  DA    {VDD S2}
     MD3   pfet_01v8     1    0.15 1  DV    {VDD DV}
     MD5   pfet_01v8     1    0.15 1  DV    {VDD DN}
-    MD6   pfet_01v8     3    0.15 1  S2    {VDD S3X}
-    MD7   pfet_01v8     3    0.15 1  CAL   {S3X S3}
+    MD6   pfet_01v8     3    0.15 1  S2    {VDD S3}
+    MD7   pfet_01v8     0.42 0.15 1  CALB  {VDD S2}
+    MD14  pfet_01v8     0.42 0.15 1  CAL   {VDD CALB}
     MD10  pfet_01v8     2    0.15 1  S3    {VDD S4}
     MD12A pfet_01v8     4    0.15 1  S4    {VDD TOT}
     MD12B pfet_01v8     4    0.15 1  S4    {VDD TOT}
@@ -84,7 +97,7 @@ set dummy_fingers(DS1) {0}
 
 # Node A and the driver's nets leave their drains in metal3 for the middle
 # channel, where their gates are, so that none of them crosses a row.
-set inner_nets {A DA DV S2 DN S3 S4 TOT}
+set inner_nets {A DA DV S2 DN S3 S4 TOT CALB}
 
 set track_pitch 0.6
 set track_width 0.2
@@ -280,7 +293,7 @@ set strip_offset [expr {$dx1 - $cx1 + 0.145 + 6 * ($dx2 - $dx1 - 0.29) / 10.0}]
 set main_left [expr {[lindex [dict get $devices MC0 strips] 1] - $strip_offset}]
 set own_right [draw_row p [join [lrange $p_specs 0 1] \n] $p_edge [expr {$main_left - 11.0}] 1.6]
 if {$own_right > $main_left - 1.6} { error "clamp wells reach the main well" }
-set p_right [draw_row p [join [lrange $p_specs 2 end] \n] $p_edge $main_left 0.6]
+set p_right [draw_row p [join [lrange $p_specs 2 end] \n] $p_edge $main_left 1.0]
 
 # extents of the rows
 set n_left 1e9
@@ -318,6 +331,7 @@ dict for {name device} $devices {
         set steps [expr {max(1, int(($last - $first) / 0.25))}]
         set candidates {}
         for {set k 0} {$k <= $steps} {incr k} { lappend candidates [expr {$first + ($last - $first) * $k / double($steps)}] }
+        foreach k {1 2 3 4 5 6} { lappend candidates [expr {$first - 0.1 * $k}] [expr {$last + 0.1 * $k}] }
     }
     foreach x $candidates {
         if {$found ne ""} break
@@ -331,9 +345,10 @@ dict for {name device} $devices {
     if {$found eq ""} { error "no room for the gate stub of $name" }
     lappend gate_stubs [list $found $low $high]
     wire metal1 $stub_width $found $pad $found $track
-    if {$found != $first && $last == $first} {
+    if {$found < $first || $found > $last} {
         set edge [expr {$row eq "n" ? $pad - 0.23 : $pad + 0.23}]
-        rect metal1 $first $edge $found $pad
+        set near [expr {$found < $first ? $first : $last}]
+        rect metal1 $near $edge $found $pad
     }
     connect M $net $found $track
 }
@@ -404,13 +419,20 @@ foreach terminal $terminals(D) {
     set low [expr {min($y, $track)}]
     set high [expr {max($y, $track)}]
     set found {}
-    foreach shift {0 0.8 -0.8 1.6 -1.6 2.4 -2.4 3.2 -3.2} {
+    # a drop of the same net close by is joined by a metal2 jog
+    set shifts {0}
+    foreach line [array names vertical] {
+        lassign $vertical($line) other_x other_low other_high other_net
+        if {$other_net eq $net && abs($other_x - $x) < 5} { lappend shifts [expr {$other_x - $x}] }
+    }
+    lappend shifts 0.8 -0.8 1.6 -1.6 2.4 -2.4 3.2 -3.2 4.0 -4.0 4.8 -4.8
+    foreach shift $shifts {
         set jx [expr {$x + $shift}]
         set clear 1
         foreach line [array names vertical] {
             lassign $vertical($line) other_x other_low other_high other_net
             if {abs($other_x - $jx) < 0.8 && $other_low < $high + 0.5 && $low < $other_high + 0.5} {
-                if {abs($other_x - $jx) > 0.001 || $other_net ne $net} { set clear 0 }
+                if {$other_net ne $net || abs($other_x - $jx) > 0.001 && abs($other_x - $jx) < 0.7} { set clear 0 }
             }
         }
         foreach jog $jogs {
