@@ -1,0 +1,109 @@
+Attempts on the delay row
+=========================
+
+The row delay (benches/delay.tcl) runs from the INP crossing at the
+threshold's fraction of the 1 PE peak to TOT at VDD/2, with the drawn
+discriminator and DAC array extracted and the other blocks as schematics. It
+splits into front_ns (INP to DIN), node_a_ns (DIN trip to node A at VTGT) and
+driver_ns (node A at VTGT to TOT). On main at 9dfd0a6 it gave 4.57 ns at tt,
+5.71 ns at ss_cold (front 2.58, node A 1.24, driver 1.88) and 4.66 ns at
+ff_hot, against 5 ns.
+
+Two kinds of run are recorded here. Bench runs are ``signoff sim
+signoff/channel.toml delay --corner CORNER`` on a drawn revision. Trial runs
+were made on the extracted netlist that signoff wrote for the ss_cold bench
+run of 9dfd0a6, with driver devices edited by hand in that netlist (the
+wiring of the old drawing stays, and a removed net's wiring is tied to a
+supply). They run the bench's own procedures with the code fixed at 13, the
+bench's balance code at ss_cold, and also time S2, S3 and S4. A trial figure
+is an estimate for a drawing that did not exist yet. The scripts of the trial
+runs were scratch files and are not kept.
+
+Where the tables give an offset, it is the DIN current at which TOT flips in
+DC (operating points stepped by bisection to 1 nA) less the bench's trip
+current, at which node A sits at VTGT. A negative offset means that TOT flips
+before node A reaches VTGT, so the real threshold is lower than the one that
+the search and the trim bench report, and the delay bench credits the
+difference as speed.
+
+Timing of the drawn driver on 9dfd0a6
+-------------------------------------
+
+In the ss_cold transient node A crosses VTGT at 206.3 ns. S2 reaches VDD/2
+0.79 ns later and S3 0.77 ns after that, because the NOR's series PMOS pair
+only lifts S3 once S2 has fallen to about 0.3 V, although its DC trip point is
+0.76 V. S4 and TOT follow in 0.18 and 0.14 ns. Node A falls at about
+0.07 V/ns near VTGT, so the OTA works well inside its linear range and S2
+slews with a few microamperes. The DC offset of this driver is -329 nA at
+ss_cold (trial run), about 5% of the 6.94 uA trip current.
+
+Attempt 1: S2 rising, inverter instead of the NOR
+-------------------------------------------------
+
+The mirrors were swapped so that S2 rises when node A falls, CAL pulled S2 low
+through an NMOS, and S3 became an inverter (PMOS 1 um, NMOS 2 um) driving the
+output stage directly. Trial run, ss_cold: 6.11 ns (front 2.58, node A 1.25,
+driver 2.28). With a low-Vt NMOS in S3: 6.10 ns, driver 2.28. With the tail
+doubled as well: 5.85 ns, driver 1.74. The inverter trips near 0.9 V while S2
+rises at 0.4 V/ns, and it drives the whole output stage. Dropped.
+
+Attempt 2: tail current and cross-coupled loads
+-----------------------------------------------
+
+Doubling the tail to 32 uA with the device at L 4 um (W 64 um) gave 5.63 ns
+at ss_cold (front 2.73, node A 1.38, driver 1.52) in a trial run. The driver
+was 0.36 ns faster, but the wider tail device coupled the swing of DT into
+IBIAS, which moved PM0's current and took most of the gain back (see
+doc/failures/driver_tail_ibias_kick.rst). Cross-coupled PMOS pairs across the
+diode loads (0.5 and 0.75 of the diode's width) gave 6.96 and 6.71 ns, driver
+3.17 and 2.92 ns, because the side that is off at rest is held near VDD and
+recovers slowly (see doc/failures/driver_cross_coupled_load.rst). Dropped.
+
+Attempt 3: output mirrors 6:1 of single wide fingers
+----------------------------------------------------
+
+MD4 as one finger of 6 um and MDN1 as one of 3 um (6:1 in both paths), and
+the tail as W 16 um, L 1 um (16 uA, a quarter of the overlap on IBIAS). Trial
+run, ss_cold: 4.32 ns (front 2.45, node A 1.15, driver 0.72). This was drawn
+and passed LVS (b71a8e8), but S2 crossed VDD/2 0.20 ns before node A reached
+VTGT, and TOT flipped more than 0.4 uA early in DC. The speed came from the
+offset (doc/failures/driver_mirror_offset.rst). Not run in the bench, and
+replaced.
+
+Attempt 4: unit-matched mirrors, 32 uA tail, CAL at S2
+------------------------------------------------------
+
+Each output mirror device is a copy of its diode's finger: MD4 six PMOS of
+1 um, MDN1 seven NMOS of 0.5 um (the seventh moves the flip to node A's trip
+at ss_cold), so the ratios are 6:1 and 7:1. The tail is W 32 um, L 1 um
+(32 uA at ss_cold). CAL no longer enters a NOR: MD9 pulls DN low, which turns
+MDN1 off, and MD7 pulls S2 high through CALB from the new inverter
+MD14/MD15. S3 is then a plain inverter (MD6 3 um, MD8 0.84 um).
+
+Trial runs, ss_cold, on the old wiring:
+
+============================== ======== ====== ====== ====== =========
+Change                         delay_ns front  node A driver offset nA
+============================== ======== ====== ====== ====== =========
+6:6 unit mirrors, 16 uA L 1    5.36     2.44   1.16   1.76   +204
+7:6, 16 uA L 1                 5.23     2.45   1.16   1.63   +45
+7:6, 32 uA L 1                 5.05     2.48   1.19   1.37   +79
+7:6, 32 uA L 1, CAL at S2      4.90     2.48   1.19   1.23   +61
+as above, 48 uA L 1            4.89     2.51   1.24   1.15   +79
+============================== ======== ====== ====== ====== =========
+
+Drawn on 0371ec6 (``signoff run signoff/disc.toml``: DRC, LVS, extraction
+and mirror_ratio passed, 9399 um²). Bench runs, extracted disc and DAC array:
+
+======= ======== ====== ====== ====== ==== =========
+Corner  delay_ns front  node A driver code offset nA
+======= ======== ====== ====== ====== ==== =========
+ss_cold 5.07     2.49   1.19   1.39   13
+tt      4.25     2.44   1.14   0.67   17   -320
+ff_hot  3.99     2.90   1.09   0.002  20   -1397
+======= ======== ====== ====== ====== ==== =========
+
+The drawing costs 0.17 ns at ss_cold against the trial run: the thirteen
+mirror fingers each drop to the middle channel, and S2 carries 15.7 fF of
+wiring against 7.1 fF before, DA 10.0 fF against 5.1 fF. The offsets at tt and
+ff_hot come from trial runs of the same extracted netlist at those corners.

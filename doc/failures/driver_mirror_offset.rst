@@ -1,0 +1,26 @@
+Driver fired before node A reached VTGT
+=======================================
+
+A first faster driver raised the output mirrors of the OTA from 2:1 to 6:1 with
+single wide fingers (MD4 one finger of 6 um against the 1 um diode MD2, MDN1
+one finger of 3 um against the 0.5 um diode MDN0). On the extracted netlist
+of 9dfd0a6 with those devices edited by hand, the delay bench's transient gave
+4.32 ns at ss_cold, and S2 crossed VDD/2 0.20 ns before node A crossed VTGT.
+
+A DC search on the same netlist (current into DIN stepped by bisection, one
+operating point each, until TOT flips) showed that TOT flipped more than
+0.4 uA of DIN current before node A reached VTGT, and with MDN0 at 1 um and
+MDN1 at 6 um it flipped 1.39 uA early, about a fifth of the 6.94 uA trip
+current. The threshold that the trim bench reports is taken at node A, so
+it does not see this error.
+
+Cause: in the kit's model a narrow device carries less current per um than a
+wide one at the same gate voltage, so the wide output devices carried more
+than their width ratio. The pull-down of S2 gained more than the pull-up, and
+S2 fell while node A was still above VTGT. The driver as drawn on 9dfd0a6
+has the same error at a smaller size: TOT flips 0.33 uA early at ss_cold.
+
+Fix: every output mirror device is a copy of its diode's finger (MD4 six
+pfets of 1 um, MDN1 seven nfets of 0.5 um), drawn as single fingers. The
+seventh MDN1 finger sets the flip within 0.1 uA after node A's trip at
+ss_cold (figures in doc/attempts/delay.rst).
