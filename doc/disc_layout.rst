@@ -36,14 +36,16 @@ D, MS1, MS0, MS1, D     the sinks, with a dummy finger (gate, source and drain o
                         on either side of MS0, so both have their centroid at the
                         same x
 MC0                     node A cascode, straight under PM1's right drain strip
-MD0, MD1, MDN0, MDN1,   driver pair and its NMOS half, under the PMOS half
-MD8, MD9, MD11, MD13
-MDT (two cells)         driver tail
+MD0, MD1, MDN0, MDN1    driver pair and its NMOS half, under the PMOS half;
+(seven cells), MD8,     MDN1 is seven single fingers of 0.5 um, each a copy
+MD9, MD15, MD11, MD13   of MDN0
+MDT                     driver tail, eight fingers of 4 um at L 1 um
 ======================= ==========================================================
 
 PMOS row, left to right: MR0 and MR2, each in a well of its own (VTGT and A)
 with its own tap, then the main well with the mirror, the driver's PMOS half
-(MD2 to MD12) and the bias devices MB1 and MC3.
+(MD2, MD4 as six single fingers of 1 um, each a copy of MD2, then MD3 to
+MD12) and the bias devices MB1 and MC3.
 
 PM0 and PM1 share one diffusion of ten fingers (W 7 um, L 1.25 um). The two
 end fingers are dummies with their gates on VDD, and the drain strips of the
@@ -65,7 +67,8 @@ MS0     W 120, nf 24              20 fingers of 6 um
 MS1     W 98, nf 14               two devices of 7 fingers of 7 um
 MB0     W 16, nf 4                fingers of 5.34, 5.33 and 5.33 um
 MB2     W 8, nf 2                 one finger of 8 um
-MDT     W 32, nf 8                six fingers of 5.33 to 5.34 um
+MD4     W 6, nf 6, L 0.3          six devices of W 1 um, nf 1
+MDN1    W 3.5, nf 7, L 0.3        seven devices of W 0.5 um, nf 1
 PM0     W 28, nf 4                4 fingers of 7 um, shared with PM1
 PM1     W 28, nf 4                4 fingers of 7 um, shared with PM0
 MD12    W 8, nf 2                 two devices of W 4 um, nf 1
@@ -74,7 +77,9 @@ MD12    W 8, nf 2                 two devices of W 4 um, nf 1
 The sinks on IBIAS have fingers of 5.3 to 8 um because extraction gives every
 finger as a device of its own, and the kit's model gives a device of several
 narrow fingers more current than as many single fingers
-(doc/failures/disc_finger_widths.rst).
+(doc/failures/disc_finger_widths.rst). The driver tail MDT is the exception:
+its fingers are 4 um, as in the schematic, because its current only sets the
+driver's speed.
 
 The width of MS1 is one parameter (``ms1_width``) at the top of the script,
 drawn as 14 fingers of equal width. The finger count of MS0 is another
@@ -83,10 +88,11 @@ drawn as 14 fingers of equal width. The finger count of MS0 is another
 Routing
 -------
 
-Node A and the driver's nets (DA, DV, S2, DN, S3, S4, TOT) leave their drains
-in metal3 straight to the middle channel, where their gates are, so that none
-of them crosses a row. A metal3 drop that would meet another moves aside
-along a short metal2 jog inside its row. A diode's drain joins its own gate
+Node A and the driver's nets (DA, DV, S2, DN, S3, S4, TOT, CALB) leave their
+drains in metal3 straight to the middle channel, where their gates are, so
+that none of them crosses a row. A metal3 drop that would meet another moves
+aside along a short metal2 jog inside its row, and joins a drop of its own net
+nearby where it can. A diode's drain joins its own gate
 bar. Node A has a single metal2 track, the top one of the middle channel next
 to the mirror, about 16 um long, joined by the drops of PM1, MR2 and MC0 and by
 MD0's gate stub. The driver's tracks are ordered so that no two successive
@@ -118,7 +124,14 @@ VSS   metal1       VSS bar
 Results
 -------
 
-The cell measures 238.9 um by 37.4 um (8936 um², the GDS bounding box).
+The cell measures 238.9 um by 37.4 um (8936 um², the GDS bounding box) on
+revision 47b227d. The driver of revision 7f06323 (output mirrors of unit
+fingers, L 1 um tail, CAL at S2) makes it 9449.5 um² (disc.area_um2 of
+``signoff run signoff/disc.toml``), which passed DRC, LVS, extraction and
+mirror_ratio. On that revision S2 carries 15.4 fF of wiring, DA 10.3 fF,
+DN 8.5 fF, S3 8.6 fF, S4 8.5 fF, DT 11.2 fF and CALB 5.7 fF, and the whole
+extraction 411 fF. The tables below are from 47b227d, and the delay figures
+of later revisions are in doc/attempts/delay.rst.
 
 Wiring capacitance of the ports and of the driver's nodes, summed over every
 capacitor on the net, from the C-only extraction of

@@ -107,3 +107,35 @@ The drawing costs 0.17 ns at ss_cold against the trial run: the thirteen
 mirror fingers each drop to the middle channel, and S2 carries 15.7 fF of
 wiring against 7.1 fF before, DA 10.0 fF against 5.1 fF. The offsets at tt and
 ff_hot come from trial runs of the same extracted netlist at those corners.
+
+A DC search on the extracted netlist of the base drawing (9dfd0a6) at the
+same corners gives offsets of -329 nA at ss_cold, -501 nA at tt and -525 nA
+at ff_hot, so this attempt flips TOT nearer node A's trip at tt and much
+earlier at ff_hot. Its ff_hot delay mostly reflects that offset. With the
+seventh MDN1 finger removed (trial runs on the same netlist), the offset is
++235 nA at ss_cold and -717 nA at ff_hot. The spread comes from the OTA's low
+DC gain, set by the output resistance of L 0.15 um mirrors: where S2's
+balance level sits against the next inverter's trip point changes with the
+corner, and a few millivolts at node A are a large current through the rest
+clamp's low conductance near VTGT.
+
+Attempt 5: mirrors at L 0.3 um
+------------------------------
+
+All driver mirror devices (MD2 to MD5, MDN0, MDN1) are drawn at L 0.3 um with
+their widths unchanged, which raises the OTA's output resistance. In trial
+runs on the netlist of attempt 4 with L changed, the offset is -144 nA at
+ss_cold and -622 nA at ff_hot, both nearer the base drawing's, and the ss_cold
+delay 5.18 ns.
+
+Drawn on 7f06323 (``signoff run signoff/disc.toml``: DRC, LVS, extraction and
+mirror_ratio passed, 9449.5 um²). Bench runs, extracted disc and DAC array:
+
+======= ======== ====== ====== ====== ====
+Corner  delay_ns front  node A driver code
+======= ======== ====== ====== ====== ====
+ss_cold 5.17     2.48   1.19   1.50   13
+tt      4.55     2.44   1.14   0.96   17
+ff_hot  4.65     2.90   1.09   0.67   20
+======= ======== ====== ====== ====== ====
+

@@ -21,6 +21,8 @@ S2 fell while node A was still above VTGT. The driver as drawn on 9dfd0a6
 has the same error at a smaller size: TOT flips 0.33 uA early at ss_cold.
 
 Fix: every output mirror device is a copy of its diode's finger (MD4 six
-pfets of 1 um, MDN1 seven nfets of 0.5 um), drawn as single fingers. The
-seventh MDN1 finger sets the flip within 0.1 uA after node A's trip at
-ss_cold (figures in doc/attempts/delay.rst).
+pfets of 1 um, MDN1 seven nfets of 0.5 um), drawn as single fingers, and all
+mirror devices are at L 0.3 um, which raises the OTA's DC gain so that the
+corner moves the flip less. In trial runs TOT then flips 144 nA early at
+ss_cold and 622 nA early at ff_hot, against 329 nA and 525 nA for the driver
+of 9dfd0a6. The error is not yet held by any row (doc/attempts/delay.rst).
