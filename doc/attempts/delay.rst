@@ -45,7 +45,8 @@ through an NMOS, and S3 became an inverter (PMOS 1 um, NMOS 2 um) driving the
 output stage directly. Trial run, ss_cold: 6.11 ns (front 2.58, node A 1.25,
 driver 2.28). With a low-Vt NMOS in S3: 6.10 ns, driver 2.28. With the tail
 doubled as well: 5.85 ns, driver 1.74. The inverter trips near 0.9 V while S2
-rises at 0.4 V/ns, and it drives the whole output stage. Dropped.
+rises at 0.4 V/ns, and it drives the whole output stage. Dropped
+(doc/failures/driver_s2_rising.rst).
 
 Attempt 2: tail current and cross-coupled loads
 -----------------------------------------------
