@@ -62,7 +62,8 @@ set nmos {
     MD15  nfet_01v8     0.42 0.15 1  CAL   {VSS CALB}
     MD11  nfet_01v8     1    0.15 1  S3    {VSS S4}
     MD13  nfet_01v8     4    0.15 1  S4    {VSS TOT}
-    MDT   nfet_01v8     32   1    8  IBIAS [alternate VSS DT 8]
+    MDTA  nfet_01v8     21.32 4   4  IBIAS {VSS DT VSS DT VSS}
+    MDTB  nfet_01v8     10.68 4   2  IBIAS {VSS DT VSS}
 }
 set nmos [subst $nmos]
 set pmos {

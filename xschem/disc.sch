@@ -149,12 +149,12 @@ C {lab_pin.sym} 4380.0 840.0 0 0 {name=l86 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4420.0 870.0 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420.0 840.0 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {7x, fingers as wide as mdn0's; the seventh sets tot's flip at node a's trip} 4490 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 960 0 0 {name=MDT L=1 W=32 nf=8 mult=1 ad=4.64 pd=34.32 as=5.8 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 960 0 0 {name=MDT L=4 W=32 nf=8 mult=1 ad=4.64 pd=34.32 as=5.8 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 930.0 0 1 {name=l89 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 4380.0 960.0 0 0 {name=l90 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 4420.0 990.0 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420.0 960.0 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {32 uA tail; short, so dt kicks ibias little} 4490 950 0 0 0.2 0.2 {}
+T {2x input, 16 uA tail; its overlap on ibias is part of the trimmed threshold} 4490 950 0 0 0.2 0.2 {}
 T {tot low while cal} 5060 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 0 0 0 {name=MD6 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5120.0 30.0 0 1 {name=l93 sig_type=std_logic lab=S3}
