@@ -39,7 +39,7 @@ MC0                     node A cascode, straight under PM1's right drain strip
 MD0, MD1, MDN0, MDN1    driver pair and its NMOS half, under the PMOS half;
 (seven cells), MD8,     MDN1 is seven single fingers of 0.5 um, each a copy
 MD9, MD15, MD11, MD13   of MDN0
-MDT                     driver tail, eight fingers of 4 um at L 1 um
+MDT (two cells)         driver tail
 ======================= ==========================================================
 
 PMOS row, left to right: MR0 and MR2, each in a well of its own (VTGT and A)
@@ -69,6 +69,7 @@ MB0     W 16, nf 4                fingers of 5.34, 5.33 and 5.33 um
 MB2     W 8, nf 2                 one finger of 8 um
 MD4     W 6, nf 6, L 0.3          six devices of W 1 um, nf 1
 MDN1    W 3.5, nf 7, L 0.3        seven devices of W 0.5 um, nf 1
+MDT     W 32, nf 8                six fingers of 5.33 to 5.34 um
 PM0     W 28, nf 4                4 fingers of 7 um, shared with PM1
 PM1     W 28, nf 4                4 fingers of 7 um, shared with PM0
 MD12    W 8, nf 2                 two devices of W 4 um, nf 1
@@ -77,9 +78,7 @@ MD12    W 8, nf 2                 two devices of W 4 um, nf 1
 The sinks on IBIAS have fingers of 5.3 to 8 um because extraction gives every
 finger as a device of its own, and the kit's model gives a device of several
 narrow fingers more current than as many single fingers
-(doc/failures/disc_finger_widths.rst). The driver tail MDT is the exception:
-its fingers are 4 um, as in the schematic, because its current only sets the
-driver's speed.
+(doc/failures/disc_finger_widths.rst).
 
 The width of MS1 is one parameter (``ms1_width``) at the top of the script,
 drawn as 14 fingers of equal width. The finger count of MS0 is another
@@ -125,12 +124,12 @@ Results
 -------
 
 The cell measures 238.9 um by 37.4 um (8936 um², the GDS bounding box) on
-revision 47b227d. The driver of revision 7f06323 (output mirrors of unit
-fingers, L 1 um tail, CAL at S2) makes it 9449.5 um² (disc.area_um2 of
+revision 47b227d. The driver of revision b499b8d (output mirrors of unit
+fingers at L 0.3 um, CAL at S2) makes it 9449.5 um² (disc.area_um2 of
 ``signoff run signoff/disc.toml``), which passed DRC, LVS, extraction and
 mirror_ratio. On that revision S2 carries 15.4 fF of wiring, DA 10.3 fF,
-DN 8.5 fF, S3 8.6 fF, S4 8.5 fF, DT 11.2 fF and CALB 5.7 fF, and the whole
-extraction 411 fF. The tables below are from 47b227d, and the delay figures
+DN 8.7 fF, S3 8.7 fF, S4 8.4 fF, DT 10.7 fF and CALB 5.7 fF, and the whole
+extraction 417 fF. The tables below are from 47b227d, and the delay figures
 of later revisions are in doc/attempts/delay.rst.
 
 Wiring capacitance of the ports and of the driver's nodes, summed over every

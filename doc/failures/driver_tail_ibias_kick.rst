@@ -1,12 +1,11 @@
-Wider driver tail disturbed the DIN sink
-========================================
+Driver tail moved the trimmed threshold
+=======================================
 
 Doubling the driver's tail current by doubling MDT at L 4 um (W 64 um) made
 the driver 0.36 ns faster at ss_cold, but the delay bench's front share grew
 from 2.58 to 2.73 ns and the node A share from 1.24 to 1.38 ns (trial run on
 the extracted netlist of 9dfd0a6, code 13). PM0's current dipped about
-1.3 uA deeper after the trip than with the old tail, so the bench's 1 PE DIN
-peak and the threshold's fraction of the pulse moved.
+1.3 uA deeper around the trip than with the old tail.
 
 Cause: DT follows node A down by about 0.14 V before the pair switches. The
 tail's drain overlap and the 2.9 fF of wiring between DT and IBIAS carry that
@@ -14,7 +13,17 @@ step onto IBIAS, which holds several picofarads of sink gates behind a diode
 of high impedance and recovers slowly, and MS0 on the same gate line changes
 the DIN current.
 
-Fix: the tail is W 32 um at L 1 um, which carries 32 uA at ss_cold (an L 1
-device carries about half the current per square of an L 4 device here) with
-half the overlap of the old W 32 um, L 4 um tail. With the short tail the
-front share came down to 2.45 to 2.49 ns in the trial runs.
+A short tail (W 32 um at L 1 um, 32 uA at ss_cold) coupled less, and the
+front share came down to 2.48 ns, but it moved the threshold. On 7f06323 the
+trim bench at ss_cold (``signoff sim signoff/channel.toml trim --corner
+ss_cold --samples 4``) gave 0.528 PE without mismatch and 0.521 to 0.540 PE
+over four seeds, two of them outside the 5% window, against 0.497 PE for
+9dfd0a6 (same bench, ``--samples 0``). The balance (38), the code (13) and
+the trip current were unchanged. The front-end gain that the bench reads
+from PM0's current at the 1 PE peak fell from 13.98 to 13.15 uA/PE, because
+the old tail's coupling had added to that peak.
+
+Fix: MDT is W 32 um at L 4 um again, drawn as before, so the coupling and the
+trimmed threshold stay as they were. The driver is faster by its mirrors and
+the CAL gating alone. A tail that couples less needs VREF set again for the
+new front-end gain, which is outside the discriminator.
