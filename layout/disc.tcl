@@ -49,14 +49,8 @@ set nmos {
     MC0   nfet_01v8     4    0.5  1  VBC   {IDAC A}
     MD0   nfet_01v8_lvt 2    0.15 1  A     {DT DA}
     MD1   nfet_01v8_lvt 2    0.15 1  VTGT  {DT DV}
-    MDN0  nfet_01v8     0.5  0.3 1  DN    {VSS DN}
-    MDN1A nfet_01v8     0.5  0.3 1  DN    {VSS S2}
-    MDN1B nfet_01v8     0.5  0.3 1  DN    {VSS S2}
-    MDN1C nfet_01v8     0.5  0.3 1  DN    {VSS S2}
-    MDN1D nfet_01v8     0.5  0.3 1  DN    {VSS S2}
-    MDN1E nfet_01v8     0.5  0.3 1  DN    {VSS S2}
-    MDN1F nfet_01v8     0.5  0.3 1  DN    {VSS S2}
-    MDN1G nfet_01v8     0.5  0.3 1  DN    {VSS S2}
+    MDN0  nfet_01v8     0.5  0.15 1  DN    {VSS DN}
+    MDN1  nfet_01v8     1    0.15 1  DN    {VSS S2}
     MD8   nfet_01v8     0.84 0.15 1  S2    {VSS S3}
     MD9   nfet_01v8     0.42 0.15 1  CAL   {VSS DN}
     MD15  nfet_01v8     0.42 0.15 1  CAL   {VSS CALB}
@@ -70,15 +64,10 @@ set pmos {
     MR0   pfet_01v8_lvt 1    0.5  1  VCL   {VTGT VCL} VTGT
     MR2   pfet_01v8_lvt 4    0.5  1  VCL   {A VSS} A
     PM    pfet_01v8     70   1.25 10 DIN   {VDD VDD DIN VDD A VDD A VDD DIN VDD VDD}
-    MD2   pfet_01v8     1    0.3 1  DA    {VDD DA}
-    MD4A  pfet_01v8     1    0.3 1  DA    {VDD S2}
-    MD4B  pfet_01v8     1    0.3 1  DA    {VDD S2}
-    MD4C  pfet_01v8     1    0.3 1  DA    {VDD S2}
-    MD4D  pfet_01v8     1    0.3 1  DA    {VDD S2}
-    MD4E  pfet_01v8     1    0.3 1  DA    {VDD S2}
-    MD4F  pfet_01v8     1    0.3 1  DA    {VDD S2}
-    MD3   pfet_01v8     1    0.3 1  DV    {VDD DV}
-    MD5   pfet_01v8     1    0.3 1  DV    {VDD DN}
+    MD2   pfet_01v8     1    0.15 1  DA    {VDD DA}
+    MD4   pfet_01v8     2    0.15 1  DA    {VDD S2}
+    MD3   pfet_01v8     1    0.15 1  DV    {VDD DV}
+    MD5   pfet_01v8     1    0.15 1  DV    {VDD DN}
     MD6   pfet_01v8     3    0.15 1  S2    {VDD S3}
     MD7   pfet_01v8     0.42 0.15 1  CALB  {VDD S2}
     MD14  pfet_01v8     0.42 0.15 1  CAL   {VDD CALB}
@@ -294,7 +283,7 @@ set strip_offset [expr {$dx1 - $cx1 + 0.145 + 6 * ($dx2 - $dx1 - 0.29) / 10.0}]
 set main_left [expr {[lindex [dict get $devices MC0 strips] 1] - $strip_offset}]
 set own_right [draw_row p [join [lrange $p_specs 0 1] \n] $p_edge [expr {$main_left - 11.0}] 1.6]
 if {$own_right > $main_left - 1.6} { error "clamp wells reach the main well" }
-set p_right [draw_row p [join [lrange $p_specs 2 end] \n] $p_edge $main_left 1.0]
+set p_right [draw_row p [join [lrange $p_specs 2 end] \n] $p_edge $main_left 0.6]
 
 # extents of the rows
 set n_left 1e9

@@ -116,45 +116,44 @@ C {lab_pin.sym} 4420.0 90.0 0 1 {name=l61 sig_type=std_logic lab=DV}
 C {lab_pin.sym} 4380.0 120.0 0 0 {name=l62 sig_type=std_logic lab=VTGT}
 C {lab_pin.sym} 4420.0 150.0 0 1 {name=l63 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 4420.0 120.0 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {mirrors at L 0.3: the higher output resistance keeps tot's flip near node a's trip} 4490 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 240 0 0 {name=MD2 L=0.3 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 240 0 0 {name=MD2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 270.0 0 1 {name=l65 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 4380.0 240.0 0 0 {name=l66 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 4420.0 210.0 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 240.0 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 360 0 0 {name=MD3 L=0.3 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 360 0 0 {name=MD3 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 390.0 0 1 {name=l69 sig_type=std_logic lab=DV}
 C {lab_pin.sym} 4380.0 360.0 0 0 {name=l70 sig_type=std_logic lab=DV}
 C {lab_pin.sym} 4420.0 330.0 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 360.0 0 1 {name=l72 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 480 0 0 {name=MD4 L=0.3 W=6 nf=6 mult=1 ad=0.87 pd=7.74 as=1.16 ps=10.32 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 480 0 0 {name=MD4 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 510.0 0 1 {name=l73 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 4380.0 480.0 0 0 {name=l74 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 4420.0 450.0 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 480.0 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {6x, fingers as wide as md2's to hold the ratio} 4490 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 600 0 0 {name=MD5 L=0.3 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2x, full tail into s2} 4490 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 600 0 0 {name=MD5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 630.0 0 1 {name=l77 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4380.0 600.0 0 0 {name=l78 sig_type=std_logic lab=DV}
 C {lab_pin.sym} 4420.0 570.0 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 600.0 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 720 0 0 {name=MDN0 L=0.3 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 720 0 0 {name=MDN0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 690.0 0 1 {name=l81 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4380.0 720.0 0 0 {name=l82 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4420.0 750.0 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420.0 720.0 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 840 0 0 {name=MDN1 L=0.3 W=3.5 nf=7 mult=1 ad=0.58 pd=6.32 as=0.58 ps=6.32 nrd=0.08286 nrs=0.08286 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 840 0 0 {name=MDN1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 810.0 0 1 {name=l85 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 4380.0 840.0 0 0 {name=l86 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4420.0 870.0 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420.0 840.0 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {7x, fingers as wide as mdn0's; the seventh sets tot's flip at node a's trip} 4490 830 0 0 0.2 0.2 {}
+T {2x} 4490 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 960 0 0 {name=MDT L=4 W=32 nf=8 mult=1 ad=4.64 pd=34.32 as=5.8 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 930.0 0 1 {name=l89 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 4380.0 960.0 0 0 {name=l90 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 4420.0 990.0 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420.0 960.0 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {2x input, 16 uA tail; its overlap on ibias is part of the trimmed threshold} 4490 950 0 0 0.2 0.2 {}
+T {2x input, 16 uA tail} 4490 950 0 0 0.2 0.2 {}
 T {tot low while cal} 5060 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 0 0 0 {name=MD6 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5120.0 30.0 0 1 {name=l93 sig_type=std_logic lab=S3}
