@@ -36,16 +36,15 @@ D, MS1, MS0, MS1, D     the sinks, with a dummy finger (gate, source and drain o
                         on either side of MS0, so both have their centroid at the
                         same x
 MC0                     node A cascode, straight under PM1's right drain strip
-MD0, MD1, MDN0, MDN1    driver pair and its NMOS half, under the PMOS half;
-(seven cells), MD8,     MDN1 is seven single fingers of 0.5 um, each a copy
-MD9, MD15, MD11, MD13   of MDN0
+MD0, MD1, MDN0, MDN1,   driver pair and its NMOS half, under the PMOS half
+MD8, MD9, MD15, MD11,
+MD13
 MDT (two cells)         driver tail
 ======================= ==========================================================
 
 PMOS row, left to right: MR0 and MR2, each in a well of its own (VTGT and A)
 with its own tap, then the main well with the mirror, the driver's PMOS half
-(MD2, MD4 as six single fingers of 1 um, each a copy of MD2, then MD3 to
-MD12) and the bias devices MB1 and MC3.
+(MD2 to MD14) and the bias devices MB1 and MC3.
 
 PM0 and PM1 share one diffusion of ten fingers (W 7 um, L 1.25 um). The two
 end fingers are dummies with their gates on VDD, and the drain strips of the
@@ -67,8 +66,6 @@ MS0     W 120, nf 24              20 fingers of 6 um
 MS1     W 98, nf 14               two devices of 7 fingers of 7 um
 MB0     W 16, nf 4                fingers of 5.34, 5.33 and 5.33 um
 MB2     W 8, nf 2                 one finger of 8 um
-MD4     W 6, nf 6, L 0.3          six devices of W 1 um, nf 1
-MDN1    W 3.5, nf 7, L 0.3        seven devices of W 0.5 um, nf 1
 MDT     W 32, nf 8                six fingers of 5.33 to 5.34 um
 PM0     W 28, nf 4                4 fingers of 7 um, shared with PM1
 PM1     W 28, nf 4                4 fingers of 7 um, shared with PM0
@@ -124,12 +121,11 @@ Results
 -------
 
 The cell measures 238.9 um by 37.4 um (8936 um², the GDS bounding box) on
-revision 47b227d. The driver of revision b499b8d (output mirrors of unit
-fingers at L 0.3 um, CAL at S2) makes it 9449.5 um² (disc.area_um2 of
-``signoff run signoff/disc.toml``), which passed DRC, LVS, extraction and
-mirror_ratio. On that revision S2 carries 15.4 fF of wiring, DA 10.3 fF,
-DN 8.7 fF, S3 8.7 fF, S4 8.4 fF, DT 10.7 fF and CALB 5.7 fF, and the whole
-extraction 417 fF. The tables below are from 47b227d, and the delay figures
+revision 47b227d. With CAL gating S2 (revision 8c8f656) it is 8985.4 um²
+(disc.area_um2 of ``signoff run signoff/disc.toml``, which passed DRC, LVS,
+extraction and mirror_ratio). On that revision S2 carries 8.7 fF of wiring,
+S3 7.9 fF, S4 7.7 fF, DN 5.3 fF and CALB 4.9 fF, and the whole extraction
+371 fF. The tables below are from 47b227d, and the delay figures
 of later revisions are in doc/attempts/delay.rst.
 
 Wiring capacitance of the ports and of the driver's nodes, summed over every

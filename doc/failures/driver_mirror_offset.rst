@@ -20,9 +20,10 @@ than their width ratio. The pull-down of S2 gained more than the pull-up, and
 S2 fell while node A was still above VTGT. The driver as drawn on 9dfd0a6
 has the same error at a smaller size: TOT flips 0.33 uA early at ss_cold.
 
-Fix: every output mirror device is a copy of its diode's finger (MD4 six
-pfets of 1 um, MDN1 seven nfets of 0.5 um), drawn as single fingers, and all
-mirror devices are at L 0.3 um, which raises the OTA's DC gain so that the
-corner moves the flip less. In trial runs TOT then flips 144 nA early at
-ss_cold and 622 nA early at ff_hot, against 329 nA and 525 nA for the driver
-of 9dfd0a6. The error is not yet held by any row (doc/attempts/delay.rst).
+Fix: output mirror devices drawn as copies of their diode's finger (MD4 six
+pfets of 1 um, MDN1 seven nfets of 0.5 um) and then at L 0.3 um brought the
+flip to 144 nA early at ss_cold and 622 nA early at ff_hot in trial runs
+(attempts 4 and 5 in doc/attempts/delay.rst), but the L 0.3 mirrors were
+slower at the old tail current. The driver keeps the 2:1 mirrors of 9dfd0a6,
+whose flip is 329 nA early at ss_cold, 501 nA at tt and 525 nA at ff_hot
+(trial runs on the extracted netlist of 9dfd0a6). No row holds this error yet.
