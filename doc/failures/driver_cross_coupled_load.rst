@@ -12,5 +12,4 @@ cross-coupled device on the idle side is then fully on and pulls DV to within
 the pair's current must first discharge DV through that range before the
 mirrors move S2.
 
-Fix: none in this form. The loads stay plain diodes, and the gain comes from
-the output mirror ratio (see driver_mirror_offset).
+Fix: none in this form. The loads stay plain diodes.

@@ -16,5 +16,5 @@ current is set by node A's slow approach to VTGT and not by the mirror's
 polarity.
 
 Fix: S2 falls as before. CAL now holds S2 high through MD7 and turns MDN1 off
-through MD9, so that S3 is a plain inverter with one PMOS (attempt 4 in
-doc/attempts/delay.rst).
+through MD9, so that S3 is a plain inverter with one PMOS (attempts 4 and 7
+in doc/attempts/delay.rst).
