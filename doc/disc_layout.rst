@@ -37,14 +37,13 @@ D, MS1, MS0, MS1, D     the sinks, with a dummy finger (gate, source and drain o
                         same x
 MC0                     node A cascode, straight under PM1's right drain strip
 MD0, MD1, MDN0, MDN1,   driver pair and its NMOS half, under the PMOS half
-MD8, MD9, MD15, MD11,
-MD13
+MD8, MD9, MD11, MD13
 MDT (two cells)         driver tail
 ======================= ==========================================================
 
 PMOS row, left to right: MR0 and MR2, each in a well of its own (VTGT and A)
 with its own tap, then the main well with the mirror, the driver's PMOS half
-(MD2 to MD14) and the bias devices MB1 and MC3.
+(MD2 to MD12) and the bias devices MB1 and MC3.
 
 PM0 and PM1 share one diffusion of ten fingers (W 7 um, L 1.25 um). The two
 end fingers are dummies with their gates on VDD, and the drain strips of the
@@ -84,11 +83,10 @@ drawn as 14 fingers of equal width. The finger count of MS0 is another
 Routing
 -------
 
-Node A and the driver's nets (DA, DV, S2, DN, S3, S4, TOT, CALB) leave their
-drains in metal3 straight to the middle channel, where their gates are, so
-that none of them crosses a row. A metal3 drop that would meet another moves
-aside along a short metal2 jog inside its row, and joins a drop of its own net
-nearby where it can. A diode's drain joins its own gate
+Node A and the driver's nets (DA, DV, S2, DN, S3, S4, TOT) leave their drains
+in metal3 straight to the middle channel, where their gates are, so that none
+of them crosses a row. A metal3 drop that would meet another moves aside
+along a short metal2 jog inside its row. A diode's drain joins its own gate
 bar. Node A has a single metal2 track, the top one of the middle channel next
 to the mirror, about 16 um long, joined by the drops of PM1, MR2 and MC0 and by
 MD0's gate stub. The driver's tracks are ordered so that no two successive
@@ -120,13 +118,7 @@ VSS   metal1       VSS bar
 Results
 -------
 
-The cell measures 238.9 um by 37.4 um (8936 um², the GDS bounding box) on
-revision 47b227d. With CAL gating S2 (revision 8c8f656) it is 8985.4 um²
-(disc.area_um2 of ``signoff run signoff/disc.toml``, which passed DRC, LVS,
-extraction and mirror_ratio). On that revision S2 carries 8.7 fF of wiring,
-S3 7.9 fF, S4 7.7 fF, DN 5.3 fF and CALB 4.9 fF, and the whole extraction
-371 fF. The tables below are from 47b227d, and the delay figures
-of later revisions are in doc/attempts/delay.rst.
+The cell measures 238.9 um by 37.4 um (8936 um², the GDS bounding box).
 
 Wiring capacitance of the ports and of the driver's nodes, summed over every
 capacitor on the net, from the C-only extraction of

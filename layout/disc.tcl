@@ -52,8 +52,7 @@ set nmos {
     MDN0  nfet_01v8     0.5  0.15 1  DN    {VSS DN}
     MDN1  nfet_01v8     1    0.15 1  DN    {VSS S2}
     MD8   nfet_01v8     0.84 0.15 1  S2    {VSS S3}
-    MD9   nfet_01v8     0.42 0.15 1  CAL   {VSS DN}
-    MD15  nfet_01v8     0.42 0.15 1  CAL   {VSS CALB}
+    MD9   nfet_01v8     0.84 0.15 1  CAL   {VSS S3}
     MD11  nfet_01v8     1    0.15 1  S3    {VSS S4}
     MD13  nfet_01v8     4    0.15 1  S4    {VSS TOT}
     MDTA  nfet_01v8     21.32 4   4  IBIAS {VSS DT VSS DT VSS}
@@ -68,9 +67,8 @@ set pmos {
     MD4   pfet_01v8     2    0.15 1  DA    {VDD S2}
     MD3   pfet_01v8     1    0.15 1  DV    {VDD DV}
     MD5   pfet_01v8     1    0.15 1  DV    {VDD DN}
-    MD6   pfet_01v8     3    0.15 1  S2    {VDD S3}
-    MD7   pfet_01v8     0.42 0.15 1  CALB  {VDD S2}
-    MD14  pfet_01v8     0.42 0.15 1  CAL   {VDD CALB}
+    MD6   pfet_01v8     3    0.15 1  S2    {VDD S3X}
+    MD7   pfet_01v8     3    0.15 1  CAL   {S3X S3}
     MD10  pfet_01v8     2    0.15 1  S3    {VDD S4}
     MD12A pfet_01v8     4    0.15 1  S4    {VDD TOT}
     MD12B pfet_01v8     4    0.15 1  S4    {VDD TOT}
@@ -87,7 +85,7 @@ set dummy_fingers(DS1) {0}
 
 # Node A and the driver's nets leave their drains in metal3 for the middle
 # channel, where their gates are, so that none of them crosses a row.
-set inner_nets {A DA DV S2 DN S3 S4 TOT CALB}
+set inner_nets {A DA DV S2 DN S3 S4 TOT}
 
 set track_pitch 0.6
 set track_width 0.2
@@ -321,7 +319,6 @@ dict for {name device} $devices {
         set steps [expr {max(1, int(($last - $first) / 0.25))}]
         set candidates {}
         for {set k 0} {$k <= $steps} {incr k} { lappend candidates [expr {$first + ($last - $first) * $k / double($steps)}] }
-        foreach k {1 2 3 4 5 6} { lappend candidates [expr {$first - 0.1 * $k}] [expr {$last + 0.1 * $k}] }
     }
     foreach x $candidates {
         if {$found ne ""} break
@@ -335,10 +332,9 @@ dict for {name device} $devices {
     if {$found eq ""} { error "no room for the gate stub of $name" }
     lappend gate_stubs [list $found $low $high]
     wire metal1 $stub_width $found $pad $found $track
-    if {$found < $first || $found > $last} {
+    if {$found != $first && $last == $first} {
         set edge [expr {$row eq "n" ? $pad - 0.23 : $pad + 0.23}]
-        set near [expr {$found < $first ? $first : $last}]
-        rect metal1 $near $edge $found $pad
+        rect metal1 $first $edge $found $pad
     }
     connect M $net $found $track
 }
@@ -409,20 +405,13 @@ foreach terminal $terminals(D) {
     set low [expr {min($y, $track)}]
     set high [expr {max($y, $track)}]
     set found {}
-    # a drop of the same net close by is joined by a metal2 jog
-    set shifts {0}
-    foreach line [array names vertical] {
-        lassign $vertical($line) other_x other_low other_high other_net
-        if {$other_net eq $net && abs($other_x - $x) < 5} { lappend shifts [expr {$other_x - $x}] }
-    }
-    lappend shifts 0.8 -0.8 1.6 -1.6 2.4 -2.4 3.2 -3.2 4.0 -4.0 4.8 -4.8
-    foreach shift $shifts {
+    foreach shift {0 0.8 -0.8 1.6 -1.6 2.4 -2.4 3.2 -3.2} {
         set jx [expr {$x + $shift}]
         set clear 1
         foreach line [array names vertical] {
             lassign $vertical($line) other_x other_low other_high other_net
             if {abs($other_x - $jx) < 0.8 && $other_low < $high + 0.5 && $low < $other_high + 0.5} {
-                if {$other_net ne $net || abs($other_x - $jx) > 0.001 && abs($other_x - $jx) < 0.7} { set clear 0 }
+                if {abs($other_x - $jx) > 0.001 || $other_net ne $net} { set clear 0 }
             }
         }
         foreach jog $jogs {

@@ -156,37 +156,26 @@ C {lab_pin.sym} 4420.0 960.0 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {2x input, 16 uA tail} 4490 950 0 0 0.2 0.2 {}
 T {tot low while cal} 5060 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 0 0 0 {name=MD6 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 30.0 0 1 {name=l93 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 5120.0 30.0 0 1 {name=l93 sig_type=std_logic lab=S3X}
 C {lab_pin.sym} 5080.0 0.0 0 0 {name=l94 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5120.0 0.0 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {one device, so s3 rises with s2 just past its trip} 5190 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 120 0 0 {name=MD7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 150.0 0 1 {name=l97 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 5080.0 120.0 0 0 {name=l98 sig_type=std_logic lab=CALB}
-C {lab_pin.sym} 5120.0 90.0 0 1 {name=l99 sig_type=std_logic lab=VDD}
+T {series pair, 2x width} 5190 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 120 0 0 {name=MD7 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120.0 150.0 0 1 {name=l97 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 5080.0 120.0 0 0 {name=l98 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 5120.0 90.0 0 1 {name=l99 sig_type=std_logic lab=S3X}
 C {lab_pin.sym} 5120.0 120.0 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 240 0 0 {name=MD8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5120.0 210.0 0 1 {name=l101 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 5080.0 240.0 0 0 {name=l102 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 5120.0 270.0 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5120.0 240.0 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5100 360 0 0 {name=MD9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 330.0 0 1 {name=l105 sig_type=std_logic lab=DN}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 360 0 0 {name=MD9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120.0 330.0 0 1 {name=l105 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 5080.0 360.0 0 0 {name=l106 sig_type=std_logic lab=CAL}
 C {lab_pin.sym} 5120.0 390.0 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5120.0 360.0 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {s2 high while cal: md9 turns mdn1 off, md7 pulls s2 up} 5190 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 480 0 0 {name=MD14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 510.0 0 1 {name=l125 sig_type=std_logic lab=CALB}
-C {lab_pin.sym} 5080.0 480.0 0 0 {name=l126 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 5120.0 450.0 0 1 {name=l127 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 480.0 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 5100 600 0 0 {name=MD15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 570.0 0 1 {name=l129 sig_type=std_logic lab=CALB}
-C {lab_pin.sym} 5080.0 600.0 0 0 {name=l130 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 5120.0 630.0 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 600.0 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {output buffer} 5760 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=MD10 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5820.0 30.0 0 1 {name=l109 sig_type=std_logic lab=S4}

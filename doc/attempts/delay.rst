@@ -171,29 +171,41 @@ disc and DAC array:
 ======= ======== ====== ====== ====== ==== =========
 Corner  delay_ns front  node A driver code offset nA
 ======= ======== ====== ====== ====== ==== =========
-ss_cold 5.60     2.58   1.24   1.78   13   SSOFF
-tt      TTD
-ff_hot  FFD
+ss_cold 5.60     2.58   1.24   1.78   13   -353
+tt      4.50     2.46   1.13   0.91   17
+ff_hot  4.60     2.89   1.07   0.64   20
 ======= ======== ====== ====== ====== ==== =========
 
-CHANNEL
+``signoff sim signoff/channel.toml channel --corner tt`` on 8c8f656 gave
+2.37 mW, one pulse at 1 PE, none at 0.3 PE, 122 calibration cycles, ERR low
+and no pulse after DONE.
 
-TRIM
+``signoff sim signoff/channel.toml trim --corner ss_cold --samples 4`` on
+8c8f656 gave 0.507 PE for seed 2 and 0.499 PE for seed 3, against 0.539 PE
+for seed 2 on 7f06323, so the threshold is back where 9dfd0a6 trims it. The
+trip sweep of seed 1 (CAL low, DIN current stepped across the trip in one
+``dc`` run) got no answer from ngspice within the 600 s time-out, and that
+seed gave no figure. Whether 9dfd0a6 does the same at seed 1 has not been run.
+The trip sweep of seed 4 had run for 6 minutes without an answer when the
+run was stopped, so two of four seeds gave no figure.
 
 Summary
 -------
 
-On the drawn and extracted discriminator the row is still missed at ss_cold.
-The best drawn figure that keeps the trimmed threshold is 5.60 ns (attempt 7).
-Faster drivers were found (5.07 ns in attempt 4, 5.17 ns in attempt 5), but
-their speed came partly from TOT flipping before node A reached VTGT, or from
-a tail that moved the threshold that the trim bench reports.
+The row is still missed at ss_cold. The best drawn figure that keeps the
+trimmed threshold is 5.60 ns (attempt 7, 8c8f656), but with that driver the
+trim bench's trip sweep hung on two of four seeds at ss_cold, so the drawing
+and schematic are back at the driver of 9dfd0a6, and attempt 7 stays on its
+revision until the hang is traced. Faster drivers were found (5.07 ns in
+attempt 4, 5.17 ns in attempt 5), but their speed came partly from TOT
+flipping before node A reached VTGT, or from a tail that moved the threshold
+that the trim bench reports.
 
 Two findings bound what the driver alone can do. Node A falls at only about
 0.07 V/ns through VTGT at 1 PE, set by the DIN current's slope and node A's
 capacitance, so the OTA sees a few millivolts when it must act, and its
 output current is small. The front share (2.5 to 2.9 ns) and the node A share
 (1.1 to 1.25 ns) together already take 3.7 to 4 ns of the 5 ns. And the
-driver's DC offset against node A's trip, which no row holds yet, is several
-percent of the trip current on 9dfd0a6 and grows with any change that raises
-the OTA's transconductance without its DC gain.
+driver's DC offset against node A's trip, which no row holds yet, is 5 to 7%
+of the trip current on 9dfd0a6 and grows with any change that raises the
+OTA's transconductance without its DC gain.
