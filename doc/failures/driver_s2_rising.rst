@@ -15,6 +15,6 @@ the whole output stage as its load it only switched once S2 had risen to about
 current is set by node A's slow approach to VTGT and not by the mirror's
 polarity.
 
-Fix: S2 falls as before. CAL now holds S2 high through MD7 and turns MDN1 off
-through MD9, so that S3 is a plain inverter with one PMOS (attempts 4 and 7
-in doc/attempts/delay.rst).
+Fix: S2 falls as before. A later attempt kept S2's polarity and moved CAL to
+S2 instead (attempt 7 in doc/attempts/delay.rst, see
+driver_cal_gating_trim_hang).

@@ -23,7 +23,6 @@ the trip current were unchanged. The front-end gain that the bench reads
 from PM0's current at the 1 PE peak fell from 13.98 to 13.15 uA/PE, because
 the old tail's coupling had added to that peak.
 
-Fix: MDT is W 32 um at L 4 um again, drawn as before, so the coupling and the
-trimmed threshold stay as they were. The driver is faster by its mirrors and
-the CAL gating alone. A tail that couples less needs VREF set again for the
+Fix: MDT stays at W 32 um, L 4 um, drawn as before, so the coupling and the
+trimmed threshold stay as they were. A tail that couples less needs VREF set again for the
 new front-end gain, which is outside the discriminator.
