@@ -11,8 +11,8 @@ ff_hot, against 5 ns.
 
 Two kinds of run are recorded here. Bench runs are ``signoff sim
 signoff/channel.toml delay --corner CORNER`` on a drawn revision. Trial runs
-were made on the extracted netlist that signoff wrote for the ss_cold bench
-run of 9dfd0a6, with driver devices edited by hand in that netlist (the
+were made on the extracted netlist that signoff wrote for a bench run (of
+9dfd0a6 unless another revision is named), with driver devices edited by hand in that netlist (the
 wiring of the old drawing stays, and a removed net's wiring is tied to a
 supply). They run the bench's own procedures with the code fixed at 13, the
 bench's balance code at ss_cold, and also time S2, S3 and S4. A trial figure
@@ -20,7 +20,7 @@ is an estimate for a drawing that did not exist yet. The scripts of the trial
 runs were scratch files and are not kept.
 
 Where the tables give an offset, it is the DIN current at which TOT flips in
-DC (operating points stepped by bisection to 1 nA) less the bench's trip
+DC (operating points stepped by bisection to about 2 nA) less the bench's trip
 current, at which node A sits at VTGT. A negative offset means that TOT flips
 before node A reaches VTGT, so the real threshold is lower than the one that
 the search and the trim bench report, and the delay bench credits the
