@@ -21,7 +21,7 @@ set gain [bench::din_peak $session {*}$window]
 spice::close $session
 set gain_nominal [dict get $gain din_peak]
 
-# this sample: the search's code, then the current that trips node A there
+# this sample: the search's code, then the current at which TOT rises there
 set session [bench::dc_session [bench::core_deck $setup [dict get $setup header] trim_sample_dc {} rest]]
 set rule [bench::rule_sweep $session $vdd]
 set code [dict get $rule code]
@@ -52,6 +52,8 @@ set cascode_margin [expr {abs([dict get $trimmed cascode_vds]) - abs([dict get $
 set threshold [expr {[dict get $trimmed current] / $gain_nominal}]
 bench::report threshold_pe $threshold
 bench::report in_window [expr {abs($threshold / $target - 1) <= 0.05 ? 1 : 0}]
+bench::report node_a_pe [expr {[dict get $trimmed node_a_current] / $gain_nominal}]
+bench::report driver_offset_pct [expr {100.0 * ([dict get $trimmed current] / [dict get $trimmed node_a_current] - 1)}]
 bench::report untrimmed_pe [expr {[dict get $untrimmed current] / $gain_nominal}]
 bench::report front_end_gain_ua_per_pe [expr {$own_gain * 1e6}]
 bench::report nominal_gain_ua_per_pe [expr {$gain_nominal * 1e6}]

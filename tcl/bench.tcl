@@ -410,8 +410,8 @@ proc bench::rule_sweep {session vdd} {
 # fallback (the servo integrator behind the preset switch has no well-defined
 # dc state), and near the trip point one such fallback ran for more than
 # 10 minutes, so the trip is found on a ramp instead. Node A lags the ramp by
-# some 35 ns, so a second ramp of 0.4 uA over 10 us around the first crossing
-# brings the error to about 1 nA.
+# some 35 ns, so a second ramp of 1 uA over 10 us around the first crossing
+# brings the error to about 4 nA.
 proc bench::Ramp {session vdd from to vectors} {
     variable sweeps
     set settle 0.2e-6
@@ -447,10 +447,12 @@ proc bench::Ramp {session vdd from to vectors} {
     return $data
 }
 
-# DC current into DIN that brings node A to VTGT at a code, CAL low, with the
-# disc's figures there. A ramp over the range, or over 0.1 to 16 uA when the
-# range misses, finds the crossing, and a slow ramp from 0.3 uA below it to
-# 0.1 uA above it gives it.
+# DC current into DIN at which TOT first rises at a code, CAL low, with the
+# disc's figures there and the current that brings node A to VTGT. A ramp over
+# the range, or over 0.1 to 16 uA when the range misses, finds the crossing,
+# and a slow ramp from 0.2 uA below it to 0.8 uA above it gives both. The
+# driver's own offset puts TOT's flip some 5% of the threshold ahead of node
+# A's, and near the flip TOT chatters on so slow a ramp.
 proc bench::trip_sweep {session vdd code low high} {
     set_mode $session 0 $vdd
     set_code $session $code $vdd
@@ -458,23 +460,28 @@ proc bench::trip_sweep {session vdd code low high} {
     set pm0 [disc_vectors pm0 id]
     set pm1 [disc_vectors pm1 id]
     set margins [list [disc_first pm1 vds] [disc_first pm1 vdsat] [disc_first cascode vds] [disc_first cascode vdsat]]
-    set vectors [list v(xdut.a) v(vtgt) v(xdut.xdac.xref.vr) {*}$pm0 {*}$pm1 {*}$margins]
+    set vectors [list v(xdut.a) v(vtgt) v(tot) v(xdut.xdac.xref.vr) {*}$pm0 {*}$pm1 {*}$margins]
     set low [expr {max($low, 0.05e-6)}]
     set ranges [list $low $high 0.1e-6 16e-6]
+    set fine 0
     for {set pass 0} {$pass < 3 && [llength $ranges] > 0} {incr pass} {
         set ranges [lassign $ranges from to]
         set data [Ramp $session $vdd $from $to $vectors]
         Running $data
         set currents [dict get $data sweep]
+        if {[catch {measure::first_crossing $currents [dict get $data v(tot)] [expr {0.5 * $vdd}] rise} current]} {
+            continue
+        }
+        if {!$fine && $to - $from > 0.5e-6} {
+            set ranges [list [expr {max($current - 0.2e-6, 0.05e-6)}] [expr {$current + 0.8e-6}]]
+            set fine 1
+            continue
+        }
         set above [lmap a [dict get $data v(xdut.a)] target [dict get $data v(vtgt)] {expr {$a - $target}}]
-        if {[catch {measure::first_crossing $currents $above 0 either} current]} {
-            continue
-        }
-        if {$to - $from > 0.5e-6} {
-            set ranges [list [expr {max($current - 0.3e-6, 0.05e-6)}] [expr {$current + 0.1e-6}]]
-            continue
-        }
         set result [dict create current $current]
+        if {![catch {measure::first_crossing $currents $above 0 either} node_a]} {
+            dict set result node_a_current $node_a
+        }
         foreach name {pm0 pm1} {
             set sum 0
             foreach vector [set $name] {
@@ -487,7 +494,7 @@ proc bench::trip_sweep {session vdd code low high} {
         }
         return $result
     }
-    error "bench: node A does not cross VTGT at code $code between 0.1 and 16 uA"
+    error "bench: TOT does not rise at code $code between 0.1 and 16 uA"
 }
 
 proc bench::report {name value} {

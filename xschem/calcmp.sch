@@ -131,12 +131,12 @@ C {lab_pin.sym} 2980.0 360.0 0 0 {name=l80 sig_type=std_logic lab=O3}
 C {lab_pin.sym} 3020.0 390.0 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020.0 360.0 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {half-lsb source} 3660 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 0 0 0 {name=MH0 L=4 W=14.3 nf=2 mult=1 ad=2.074 pd=14.88 as=4.147 ps=29.76 nrd=0.02028 nrs=0.02028 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 0 0 0 {name=MH0 L=4 W=14.8 nf=2 mult=1 ad=2.146 pd=15.38 as=4.292 ps=30.76 nrd=0.01959 nrs=0.01959 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720.0 30.0 0 1 {name=l83 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 3680.0 0.0 0 0 {name=l84 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 3720.0 -30.0 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3720.0 0.0 0 1 {name=l86 sig_type=std_logic lab=VDD}
-T {28.6 units of the output} 3790 -10 0 0 0.2 0.2 {}
+T {29.7 units of the output} 3790 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 120 0 0 {name=MH1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720.0 90.0 0 1 {name=l87 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 3680.0 120.0 0 0 {name=l88 sig_type=std_logic lab=IBIAS}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 3720.0 390.0 0 1 {name=l95 sig_type=std_logic lab=A}
 C {lab_pin.sym} 3680.0 360.0 0 0 {name=l96 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 3720.0 330.0 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3720.0 360.0 0 1 {name=l98 sig_type=std_logic lab=VDD}
-T {ibcal / 28.6, half an lsb} 3790 350 0 0 0.2 0.2 {}
+T {ibcal / 29.7, half an lsb} 3790 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 480 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720.0 510.0 0 1 {name=l99 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 3680.0 480.0 0 0 {name=l100 sig_type=std_logic lab=CAL}
