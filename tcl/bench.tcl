@@ -410,8 +410,8 @@ proc bench::rule_sweep {session vdd} {
 # fallback (the servo integrator behind the preset switch has no well-defined
 # dc state), and near the trip point one such fallback ran for more than
 # 10 minutes, so the trip is found on a ramp instead. Node A lags the ramp by
-# some 35 ns, so a second ramp of 1 uA over 10 us around the first crossing
-# brings the error to about 4 nA.
+# some 35 ns, so a second ramp of 1.6 uA over 10 us around the first crossing
+# brings the error to about 6 nA.
 proc bench::Ramp {session vdd from to vectors} {
     variable sweeps
     set settle 0.2e-6
@@ -450,9 +450,10 @@ proc bench::Ramp {session vdd from to vectors} {
 # DC current into DIN at which TOT first rises at a code, CAL low, with the
 # disc's figures there and the current that brings node A to VTGT. A ramp over
 # the range, or over 0.1 to 16 uA when the range misses, finds the crossing,
-# and a slow ramp from 0.2 uA below it to 0.8 uA above it gives both. The
+# and a slow ramp from 0.8 uA below it to 0.8 uA above it gives both. The
 # driver's own offset puts TOT's flip some 5% of the threshold ahead of node
-# A's, and near the flip TOT chatters on so slow a ramp.
+# A's (behind it in some seeds), and near the flip TOT chatters on so slow a
+# ramp.
 proc bench::trip_sweep {session vdd code low high} {
     set_mode $session 0 $vdd
     set_code $session $code $vdd
@@ -473,7 +474,7 @@ proc bench::trip_sweep {session vdd code low high} {
             continue
         }
         if {!$fine && $to - $from > 0.5e-6} {
-            set ranges [list [expr {max($current - 0.2e-6, 0.05e-6)}] [expr {$current + 0.8e-6}]]
+            set ranges [list [expr {max($current - 0.8e-6, 0.05e-6)}] [expr {$current + 0.8e-6}]]
             set fine 1
             continue
         }
