@@ -7,9 +7,9 @@ extracted discriminator (doc/attempts/delay.rst) found that TOT flips 329, 501
 and 525 nA earlier at ss_cold, tt and ff_hot, 5 to 7% of the threshold, so the
 channel fired at a lower charge than the trim bench reported.
 
-Cause: the driver's own systematic offset. It compares node A with VTGT, but
-its 2:1 output mirrors and S2's switching point leave it tripping a few
-millivolts above VTGT, and node A moves only some 70 mV per uA near the trip.
+Cause: the driver's own systematic offset against VTGT (see
+driver_mirror_offset.rst), which the search cannot see because calcmp, not the
+driver, decides on node A during calibration.
 
 Fix: the trim bench ramps the current into DIN slowly in a transient and takes
 the threshold where TOT first rises; node A's crossing is printed beside it
