@@ -46,8 +46,8 @@ schematic (no block is drawn yet) and names the run that made it; "tt" means
    * - 6
      - The 1 PE peak at INP is about 1.4 mV, not 1.8 mV, behind a nearly flat lumped cable.
      - medium
-     - Cable as an RLGC ladder of 0.5 ns sections; every PE figure referred to the peak the bench measures.
-     - Cable bench: 4.87, 4.89 and 4.98 dB at 10, 30 and 100 MHz. 1 PE peak at INP 1.56 to 1.57 mV in every bench.
+     - Cable as an RLGC ladder, first of 0.5 ns sections and now of 0.125 ns, because the coarser line rang and overstated the peak by 12%; every PE figure referred to the peak the bench measures.
+     - Cable bench: 4.96, 4.98 and 4.98 dB at 10, 30 and 100 MHz. 1 PE peak at INP 1.43 to 1.45 mV in the channel bench at 0a52af4.
    * - 7
      - The threshold in PE moves with the corner because 2/gm is a third of 1/Gm and R_REF follows R_D only.
      - high
@@ -103,9 +103,9 @@ of the channel's own configuration.
      - PRE-release bench, ss_cold, 10 seeds with mismatch: no false pulse and exactly one pulse for 1 PE in every seed (rows quiet_after_preset and fires_after_preset).
    * - 2
      - The cable's tail stretches the widest TOT, so a coupling sized for 200 ns cuts it short and widths stop rising.
-     - still open (listed)
-     - C_C is 15 pF with the servo at 1 to 2 us. Widths rise to 4000 PE, but from 500 PE the cable's reflection, 300 ns after the pulse, gives a second short pulse, and a 1 PE pulse is seen again only 1.5 us after a 4000 PE pulse.
-     - TOT bench, every pulse from rest (rows tot_monotonic and overload_recovery, both on the pending list).
+     - fixed for the widths; overload recovery still open (listed)
+     - C_C is 15 pF with the servo at 1 to 2 us. The second short pulse that followed 500 PE and more was the ringing of the cable's 0.5 ns sections after the reflection from the anode end; the cable is now 1200 sections of 0.125 ns. A 1 PE pulse is seen again only 1.5 us after a 4000 PE pulse, because the lossy cable's slow tail keeps INP about 1.9 mV below rest for over a microsecond (doc/attempts/overload_recovery.rst).
+     - TOT bench at 0a52af4, every pulse from rest: one pulse at each size from 1 to 4000 PE at tt, ss_cold and ff_hot, widest 279, 290 and 252 ns (row tot_monotonic).
    * - 3
      - The folding sinks follow VREF/R_REF while the tails follow the constant-gm cell, so the fold current vanishes when hot and swells when cold.
      - fixed
@@ -146,15 +146,15 @@ other blocks from their schematics.
    * - 2
      - The threshold does not track the corner, because the pair did not run at the constant-gm cell's current density.
      - Low-Vt pair at the constant-gm density, fold sinks of tail copies (case 3 above).
-     - Trim bench without mismatch (``signoff sim signoff/channel.toml trim --samples 0`` at revision 10f0ba2): 0.497, 0.522 and 0.560 PE at ss_cold, tt and ff_hot. The LSB rises 25% from ss_cold to ff_hot and the front-end gain only 14%, so ff_hot still misses. Open, on the pending list (row threshold_tracking).
+     - Trim bench without mismatch (``signoff sim signoff/channel.toml trim --samples 0`` at revision 0a52af4, threshold at TOT's first rise): 0.497, 0.495 and 0.542 PE at ss_cold, tt and ff_hot. The LSB rises 25% from ss_cold to ff_hot and the front-end gain about 12%, so ff_hot still misses. Open, on the pending list (row threshold_tracking).
    * - 3
      - A few seeds showed half the front-end gain, a figure left behind by the trim bench's long session.
      - The gain is measured in a fresh session for each seed.
-     - CI run of 85aeda1, trim bench, ss_cold, 40 seeds: least gain 0.914 of nominal, spread 3.6%; no low-gain seed.
+     - CI run of 85aeda1, trim bench, ss_cold, 40 seeds: least gain 0.914 of nominal, spread 3.6%; no low-gain seed. Taking the threshold at TOT rather than at node A later showed a far larger spread from the driver's offset (doc/failures/driver_offset_mismatch.rst).
    * - 4
      - The TOT bench spaced its pulses closer than the coupling's recovery, so each width was measured on the tail of the one before.
      - Every pulse size runs in its own session from rest.
-     - CI run of 85aeda1, TOT bench: one pulse each from 1 to 200 PE, widths 11.5 to 213 ns at tt; from 500 PE a second pulse from the cable reflection (finding of case 2 above).
+     - TOT bench at 0a52af4: one pulse each from 1 to 4000 PE at every corner, widths 13.0 to 279 ns at tt.
    * - 5
      - A false pulse at PRE release would go unseen, because the channel bench counted pulses late and has no mismatch.
      - PRE-release bench with mismatch (case 1 above); the channel bench counts every pulse from the supply ramp.
