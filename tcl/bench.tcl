@@ -410,8 +410,8 @@ proc bench::rule_sweep {session vdd} {
 # fallback (the servo integrator behind the preset switch has no well-defined
 # dc state), and near the trip point one such fallback ran for more than
 # 10 minutes, so the trip is found on a ramp instead. Node A lags the ramp by
-# some 35 ns, so a second ramp of 1.6 uA over 10 us around the first crossing
-# brings the error to about 6 nA.
+# some 35 ns, so a second, narrower ramp over 10 us around the first crossings
+# brings the error to 15 nA at most.
 proc bench::Ramp {session vdd from to vectors} {
     variable sweeps
     set settle 0.2e-6
@@ -449,11 +449,11 @@ proc bench::Ramp {session vdd from to vectors} {
 
 # DC current into DIN at which TOT first rises at a code, CAL low, with the
 # disc's figures there and the current that brings node A to VTGT. A ramp over
-# the range, or over 0.1 to 16 uA when the range misses, finds the crossing,
-# and a slow ramp from 0.8 uA below it to 0.8 uA above it gives both. The
-# driver's own offset puts TOT's flip some 5% of the threshold ahead of node
-# A's (behind it in some seeds), and near the flip TOT chatters on so slow a
-# ramp.
+# the range, or over 0.1 to 16 uA when the range misses, finds both
+# crossings, and a slow ramp from 0.5 uA below the first to 0.5 uA above the
+# second gives them. The driver's own offset puts TOT's flip some 5% of the
+# threshold ahead of node A's without mismatch, and up to a third of it either
+# way with mismatch; near the flip TOT chatters on so slow a ramp.
 proc bench::trip_sweep {session vdd code low high} {
     set_mode $session 0 $vdd
     set_code $session $code $vdd
@@ -473,12 +473,18 @@ proc bench::trip_sweep {session vdd code low high} {
         if {[catch {measure::first_crossing $currents [dict get $data v(tot)] [expr {0.5 * $vdd}] rise} current]} {
             continue
         }
+        set above [lmap a [dict get $data v(xdut.a)] target [dict get $data v(vtgt)] {expr {$a - $target}}]
         if {!$fine && $to - $from > 0.5e-6} {
-            set ranges [list [expr {max($current - 0.8e-6, 0.05e-6)}] [expr {$current + 0.8e-6}]]
+            set first $current
+            set last $current
+            if {![catch {measure::first_crossing $currents $above 0 either} node_a]} {
+                set first [expr {min($first, $node_a)}]
+                set last [expr {max($last, $node_a)}]
+            }
+            set ranges [list [expr {max($first - 0.5e-6, 0.05e-6)}] [expr {$last + 0.5e-6}]]
             set fine 1
             continue
         }
-        set above [lmap a [dict get $data v(xdut.a)] target [dict get $data v(vtgt)] {expr {$a - $target}}]
         set result [dict create current $current]
         if {![catch {measure::first_crossing $currents $above 0 either} node_a]} {
             dict set result node_a_current $node_a
