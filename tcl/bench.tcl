@@ -350,17 +350,24 @@ proc bench::pulse_session {deck} {
     spice::open $deck "optran 0 0 0 50n 100u 0"
 }
 
-proc bench::Sweep {session sweep vectors} {
+# one analysis with its vectors written to the run folder and read back, keyed
+# by the vectors' own names and by the first column as time
+proc bench::Record {session analysis prefix vectors} {
     variable sweeps
     spice::send $session "save [join $vectors]"
-    spice::send $session "dc $sweep"
-    set file [file join $::env(SIGNOFF_DIR) sweep_[incr sweeps(count)].txt]
+    spice::send $session $analysis
+    set file [file join $::env(SIGNOFF_DIR) ${prefix}_[incr sweeps(count)].txt]
     spice::send $session "wrdata $file [join $vectors]"
     set names [lmap vector $vectors {regsub -all {[^a-z0-9]+} [string tolower $vector] _}]
     set data [measure::read_wrdata $file $names]
     foreach vector $vectors name $names {
         dict set data $vector [dict get $data $name]
     }
+    return $data
+}
+
+proc bench::Sweep {session sweep vectors} {
+    set data [Record $session "dc $sweep" sweep $vectors]
     dict set data sweep [dict get $data time]
     return $data
 }
@@ -413,37 +420,26 @@ proc bench::rule_sweep {session vdd} {
 # some 35 ns, so a second, narrower ramp over 10 us around the first crossings
 # brings the error to 15 nA at most.
 proc bench::Ramp {session vdd from to vectors} {
-    variable sweeps
     set settle 0.2e-6
     set duration 10e-6
     set stop [expr {$settle + $duration}]
     spice::send $session "alter @vpre\[pwl\] = \[ 0 $vdd 1 $vdd \]"
     spice::send $session "alter @iramp\[pwl\] = \[ 0 $from $settle $from $stop $to \]"
-    spice::send $session "save [join $vectors]"
-    spice::send $session "tran 5n $stop 0 5n"
-    set file [file join $::env(SIGNOFF_DIR) ramp_[incr sweeps(count)].txt]
-    spice::send $session "wrdata $file [join $vectors]"
+    set data [Record $session "tran 5n $stop 0 5n" ramp $vectors]
     spice::send $session "alter @iramp\[pwl\] = \[ 0 0 1 0 \]"
-    set names [lmap vector $vectors {regsub -all {[^a-z0-9]+} [string tolower $vector] _}]
-    set data [measure::read_wrdata $file $names]
-    foreach vector $vectors name $names {
-        dict set data $vector [dict get $data $name]
-    }
-    set currents {}
-    set keep {}
-    set index 0
-    foreach time [dict get $data time] {
-        if {$time >= $settle} {
-            lappend currents [expr {$from + ($to - $from) * ($time - $settle) / $duration}]
-            lappend keep $index
-        }
-        incr index
+
+    # points from the start of the ramp on, as currents
+    set times [dict get $data time]
+    set start [lsearch -bisect -real $times $settle]
+    if {$start < 0 || [lindex $times $start] < $settle} {
+        incr start
     }
     foreach vector $vectors {
-        set values [dict get $data $vector]
-        dict set data $vector [lmap index $keep {lindex $values $index}]
+        dict set data $vector [lrange [dict get $data $vector] $start end]
     }
-    dict set data sweep $currents
+    dict set data sweep [lmap time [lrange $times $start end] {
+        expr {$from + ($to - $from) * ($time - $settle) / $duration}
+    }]
     return $data
 }
 
