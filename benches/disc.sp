@@ -16,7 +16,7 @@ Vnode node 0 1.0
 Vpm0 node DIN 0
 Vpm1 node A 0
 
-XDUT DIN IDAC A VTGT CAL TOT IBIAS VDD 0 disc
+XDUT DIN IDAC A VTGT CAL TOT TRIP IBIAS VDD 0 disc
 
 .control
 * DIN swept down from VDD, PM0's current rises

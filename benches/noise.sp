@@ -135,9 +135,10 @@ let node_a_noise_lsb = onoise_total/$volts_per_lsb
 echo "node_a_code = $code"
 echo "node_a_volts_per_lsb = $volts_per_lsb"
 echo "node_a_noise_lsb = $&node_a_noise_lsb"
-* the comparator decides on its first stage, whose 0.2 pF sets the band; node a
-* is brought to the balance by a dc current so that the stage is linear, one
-* code up first, so that the two balance currents give the lsb
+* the driver decides while CAL is high, and calcmp averages its output over
+* the filter's 240 ns, which sets the band; node a is brought to the driver's
+* trip by a dc current so that the driver and the filter's inverter are linear,
+* one code up first, so that the two balance currents give the lsb
 foreach offset 1 0
   let trial = $code + $offset
   set trial = $&trial
@@ -157,7 +158,7 @@ foreach offset 1 0
     set middle = $&middle
     alter ibalance dc = $middle
     op
-    if v(xdut.xcalcmp.d2) lt v(xdut.xcalcmp.d1)
+    if v(xdut.xcalcmp.tb) lt v(xdut.trip)
       set bound_high = $middle
     else
       set bound_low = $middle
@@ -171,12 +172,10 @@ foreach offset 1 0
 end
 let lsb_amps = $balance_next - $middle
 set lsb_amps = $&lsb_amps
-let offset_mv = 1000*(v(xdut.xcalcmp.d2) - v(xdut.xcalcmp.d1))
-echo "cal_stage_offset_mv = $&offset_mv"
 alter ibalance ac = 1
 alter iac ac = 0
 ac dec 20 10k 500meg
-let transresistance = mag(v(xdut.xcalcmp.d2))
+let transresistance = mag(v(xdut.xcalcmp.tf))
 let stage_gain = transresistance[0]
 set stage_gain = $&stage_gain
 let band_level = $stage_gain/sqrt(2)
@@ -184,7 +183,7 @@ set band_level = $&band_level
 meas ac cal_band_hz when transresistance = $band_level fall=1
 alter ibalance ac = 0
 alter iac ac = 1
-noise v(xdut.xcalcmp.d2) iac dec 20 10k 500meg 1
+noise v(xdut.xcalcmp.tf) iac dec 20 10k 500meg 1
 let cal_noise_lsb = onoise_total/($stage_gain*$lsb_amps)
 let lsb_ua = 1e6*$lsb_amps
 echo "lsb_ua = $&lsb_ua"

@@ -1,8 +1,8 @@
 .subckt channel_core INP INN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PRE CAL VREF VTGT VMID TOT CMP VDD VSS
 xgm INP INN OUT IBGM ICGM VDD VSS gm
 xmirror OUT MOUT DIN IBMIR VMID PRE VDD VSS mirror
-xdisc DIN IDAC A VTGT CAL TOT IBDISC VDD VSS disc
-xcalcmp A VTGT CAL CMP IBCAL VDD VSS calcmp
+xdisc DIN IDAC A VTGT CAL TOT TRIP IBDISC VDD VSS disc
+xcalcmp A TRIP CAL CMP IBCAL VDD VSS calcmp
 xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VREF IDAC ICGM IBMIR IBGM IBDISC IBCAL VDD VSS dac
 .ends
 

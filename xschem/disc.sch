@@ -11,9 +11,10 @@ C {opin.sym} -120 80 0 0 {name=p3 lab=A}
 C {ipin.sym} -120 120 0 0 {name=p4 lab=VTGT}
 C {ipin.sym} -120 160 0 0 {name=p5 lab=CAL}
 C {opin.sym} -120 200 0 0 {name=p6 lab=TOT}
-C {ipin.sym} -120 240 0 0 {name=p7 lab=IBIAS}
-C {iopin.sym} -120 280 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -120 320 0 0 {name=p9 lab=VSS}
+C {opin.sym} -120 240 0 0 {name=p7 lab=TRIP}
+C {ipin.sym} -120 280 0 0 {name=p8 lab=IBIAS}
+C {iopin.sym} -120 320 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -120 360 0 0 {name=p10 lab=VSS}
 T {bias} 160 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB0 L=4 W=16 nf=4 mult=1 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220.0 -30.0 0 1 {name=l1 sig_type=std_logic lab=IBIAS}
@@ -127,11 +128,11 @@ C {lab_pin.sym} 4380.0 360.0 0 0 {name=l70 sig_type=std_logic lab=DV}
 C {lab_pin.sym} 4420.0 330.0 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 360.0 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 480 0 0 {name=MD4 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 510.0 0 1 {name=l73 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 4420.0 510.0 0 1 {name=l73 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 4380.0 480.0 0 0 {name=l74 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 4420.0 450.0 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 480.0 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {2x, full tail into s2} 4490 470 0 0 0.2 0.2 {}
+T {2x, full tail into trip} 4490 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 600 0 0 {name=MD5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 630.0 0 1 {name=l77 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4380.0 600.0 0 0 {name=l78 sig_type=std_logic lab=DV}
@@ -143,7 +144,7 @@ C {lab_pin.sym} 4380.0 720.0 0 0 {name=l82 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4420.0 750.0 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420.0 720.0 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 840 0 0 {name=MDN1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 810.0 0 1 {name=l85 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 4420.0 810.0 0 1 {name=l85 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 4380.0 840.0 0 0 {name=l86 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4420.0 870.0 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420.0 840.0 0 1 {name=l88 sig_type=std_logic lab=VSS}
@@ -157,7 +158,7 @@ T {2x input, 16 uA tail} 4490 950 0 0 0.2 0.2 {}
 T {tot low while cal} 5060 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 0 0 0 {name=MD6 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5120.0 30.0 0 1 {name=l93 sig_type=std_logic lab=S3X}
-C {lab_pin.sym} 5080.0 0.0 0 0 {name=l94 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 5080.0 0.0 0 0 {name=l94 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5120.0 0.0 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {series pair, 2x width} 5190 -10 0 0 0.2 0.2 {}
@@ -168,7 +169,7 @@ C {lab_pin.sym} 5120.0 90.0 0 1 {name=l99 sig_type=std_logic lab=S3X}
 C {lab_pin.sym} 5120.0 120.0 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 240 0 0 {name=MD8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5120.0 210.0 0 1 {name=l101 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5080.0 240.0 0 0 {name=l102 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 5080.0 240.0 0 0 {name=l102 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 5120.0 270.0 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5120.0 240.0 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 360 0 0 {name=MD9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -9,7 +9,7 @@ set xschem_devices /usr/local/share/xschem/xschem_library/devices
 set outputs {
     gm {OUT}
     mirror {MOUT DOUT}
-    disc {IDAC A TOT}
+    disc {IDAC A TOT TRIP}
     dac_array {IDAC}
     dac_ref {VBN VBC ICGM IBMIR IBGM IBDISC IBCAL}
     calcmp {CMP}
