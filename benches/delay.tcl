@@ -4,12 +4,15 @@ set setup [bench::environment]
 set vdd [dict get $setup vdd]
 set half [expr {0.5 * $vdd}]
 
+# the search's code, and the current into DIN at which TOT rises there
+set session [bench::dc_session [bench::core_deck $setup [dict get $setup header] delay_dc {} rest]]
+set code [dict get [bench::rule_sweep $session $vdd] code]
+set trip [dict get [bench::trip_sweep $session $vdd $code 2e-6 12e-6] current]
+spice::close $session
+
 # 1 pe at 50 ns reaches INP after the cable's 150 ns
-set session [bench::session [bench::core_deck $setup [dict get $setup header] delay {{1 50e-9}}]]
-set code [dict get [bench::rule $session $vdd] code]
-set trip [bench::trip_current $session $vdd $code]
-spice::alter $session iinject dc=0
-set vtgt [spice::value $session v(vtgt)]
+set session [bench::pulse_session [bench::core_deck $setup [dict get $setup header] delay {{1 50e-9}}]]
+bench::set_code $session $code $vdd
 
 set waves [file join [dict get $setup dir] delay.txt]
 spice::send $session "save v(inp) v(xdut.a) v(tot) [bench::disc_vectors pm0 id]"
@@ -38,7 +41,7 @@ set fraction [expr {$trip / $din_peak}]
 
 set t_inp [measure::first_crossing $times $inp [expr {$inp_rest - $fraction * $inp_peak}] fall 190e-9]
 set t_din [measure::first_crossing $times $pm0 [expr {$pm0_rest - $trip}] fall 190e-9]
-set t_a [measure::first_crossing $times $node_a $vtgt fall 190e-9]
+set t_a [measure::first_crossing $times $node_a $half fall 190e-9]
 set t_tot [measure::first_crossing $times [dict get $data tot] $half rise 190e-9]
 
 bench::report delay_ns [expr {($t_tot - $t_inp) * 1e9}]

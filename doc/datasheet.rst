@@ -24,9 +24,11 @@ exceeds 25 codes node A falls through VTGT and the driver holds TOT high.
 
 A slow servo holds MOUT at VMID by trimming the DC current into the mirror
 input. During reset and the whole search, PRE closes a switch from MOUT to
-VMID. While CAL is high the calibration comparator (calcmp) compares node A
-with VTGT and sources half an LSB into node A, so the search rounds to the
-nearest code. CAL also holds TOT low.
+VMID. While CAL is high the search decides through the driver itself, so
+that the balance it finds includes the driver's offset. The calibration
+comparator (calcmp) takes the driver's output ahead of the CAL gate (TRIP),
+averages it over 240 ns and gives CMP. It also sources half an LSB into node
+A, so the search rounds to the nearest code. CAL holds TOT low.
 
 The DAC reference is VREF across R_REF, built of the same res_high_po
 segments as the degeneration R_D, so the LSB scales as 1/R_D. The tails of the
@@ -123,7 +125,8 @@ disc
   whose replica sits on VTGT and holds node A about 0.12 V above it. The driver
   compares node A with VTGT in a low-Vt NMOS pair with diode loads whose
   currents are mirrored 2:1 onto one node (16 uA tail), so its switching point
-  follows VTGT at every corner; then a NOR with CAL and a buffer.
+  follows VTGT at every corner; then a NOR with CAL and a buffer. The
+  driver's output ahead of the NOR (TRIP) is a port for calcmp.
   Threshold: i_DIN = (balance - code) LSB.
 
 dac_array
@@ -137,16 +140,15 @@ dac_ref
   (L 0.35 um, diode W 8 um) on 12 segments for ICGM (17 uA at tt); IBMIR
   (20 uA at tt) comes from the reference like IBGM, so the mirror's fixed sink
   follows the fold current; one start-up detector for both loops. The VBN diode carries half
-  of I_REF as 28 unit copies, so LSB = VREF / (56 R_REF).
+  of I_REF as 29 unit copies, so LSB = VREF / (58 R_REF).
 
 calcmp
-  NMOS pair (W 8 um, L 2 um) with a long PMOS mirror load, second stage, two
-  inverters. The pair's gate reaches node A through a transmission gate that
-  is closed only while CAL is high, so the large pair loads node A during the
-  search alone. The first stage's output carries 0.2 pF, so the comparator
-  decides on a band of a few hundred kHz and front-end noise at node A
-  averages out. Its whole bias is switched off with CAL. Sources IBCAL / 29.7,
-  half an LSB, into node A.
+  A copy of the driver's gate after TRIP (the same device sizes, so the same
+  switching threshold), then 300 kohm and 0.8 pF, then three inverters to CMP.
+  The filter averages the driver's decisions over 240 ns, so noise at node A
+  counts only over a band of 0.2 to 1 MHz. Its only load on the driver is one
+  gate. Sources IBCAL / 29.7, half an LSB, into node A while CAL is high; that
+  bias is switched off with CAL, and the inverters draw no current at rest.
 
 Results
 -------
@@ -173,10 +175,10 @@ by 0.5% against 0.125 ns.
 
 The threshold is where TOT first rises as the current into DIN is ramped
 slowly at the trimmed code (trim bench). The driver fires 5 to 7% of the
-threshold before node A reaches VTGT, which the search balances, and this
-offset is part of the trimmed threshold. On so slow a ramp TOT chatters for a
-few hundred nanoseconds near the threshold, because the driver has no
-hysteresis.
+threshold before node A reaches VTGT. Because the search decides through the
+driver, that offset and the driver's random offset are part of the balance
+and cancel in the threshold. On so slow a ramp TOT chatters for a few hundred
+nanoseconds near the threshold, because the driver has no hysteresis.
 
 Layout
 ------

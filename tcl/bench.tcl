@@ -260,10 +260,6 @@ proc bench::termination {setup pulses stop {name termination}} {
     return $points
 }
 
-proc bench::session {deck} {
-    spice::open $deck "optran 1 1 1 1u 100u 0"
-}
-
 proc bench::set_code {session code vdd} {
     if {![string is integer -strict $code] || $code < 0 || $code > 63} {
         error "bench: code is 0 to 63, not \"$code\""
@@ -273,51 +269,6 @@ proc bench::set_code {session code vdd} {
 
 proc bench::set_mode {session cal vdd} {
     spice::alter $session vcal dc=[expr {$cal * $vdd}]
-}
-
-# The channel core has no latch, and where Newton and its stepping fail the
-# operating point comes from ngspice's transient fallback, which is taken here
-# once the reference is seen to be running. The fallback runs 100 us, long
-# enough for the MOUT servo to settle (see bench::session).
-proc bench::op {session} {
-    spice::op $session 1
-    if {[spice::value $session v(xdut.xdac.xref.vr)] < 0.2} {
-        error "bench: the reference is not running at this operating point"
-    }
-}
-
-proc bench::cmp_high {session vdd code} {
-    set_code $session $code $vdd
-    op $session
-    expr {[spice::value $session v(cmp)] > 0.5 * $vdd}
-}
-
-# the search's rule by operating points, CAL high as in the search
-proc bench::rule {session vdd} {
-    variable ofs
-    set_mode $session 1 $vdd
-    set result [measure::search_rule [list bench::cmp_high $session $vdd] $ofs]
-    set_mode $session 0 $vdd
-    return $result
-}
-
-proc bench::node_a_above {session current} {
-    spice::alter $session iinject dc=$current
-    op $session
-    expr {[spice::value $session v(xdut.a)] - [spice::value $session v(vtgt)]}
-}
-
-# DC current into DIN that brings node A to VTGT at a code, CAL low; a guess
-# narrows the first bracket, and the full range is searched when it misses
-proc bench::trip_current {session vdd code {guess {}}} {
-    set_mode $session 0 $vdd
-    set_code $session $code $vdd
-    set probe [list bench::node_a_above $session]
-    if {$guess eq "" || [catch {measure::root $probe [expr {max($guess - 1e-6, 0.1e-6)}] [expr {$guess + 1e-6}] 10e-9 12} current]} {
-        set current [measure::root $probe 1e-6 16e-6 10e-9 14]
-    }
-    node_a_above $session $current
-    return $current
 }
 
 # peak fall of PM0's current for the pulses of the deck

@@ -26,18 +26,18 @@ C {lab_pin.sym} 220.0 150.0 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220.0 120.0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {cuts all bias after calibration} 290 110 0 0 0.2 0.2 {}
 T {decision filter} 860 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MF0 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MF0 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920.0 30.0 0 1 {name=l9 sig_type=std_logic lab=TBX}
 C {lab_pin.sym} 880.0 0.0 0 0 {name=l10 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 920.0 -30.0 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920.0 0.0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {copy of the driver's gate after trip, same threshold} 990 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 120 0 0 {name=MF1 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {half copy of the driver's gate after trip, same threshold at half the load} 990 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 120 0 0 {name=MF1 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920.0 150.0 0 1 {name=l13 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 880.0 120.0 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920.0 90.0 0 1 {name=l15 sig_type=std_logic lab=TBX}
 C {lab_pin.sym} 920.0 120.0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=MF2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=MF2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920.0 210.0 0 1 {name=l17 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 880.0 240.0 0 0 {name=l18 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 920.0 270.0 0 1 {name=l19 sig_type=std_logic lab=VSS}
@@ -117,7 +117,7 @@ T {wire load} 2960 -120 0 0 0.4 0.4 {}
 C {capa.sym} 3000 0 0 0 {name=Cw_a m=1 value=5f}
 C {lab_pin.sym} 3000.0 -30.0 0 0 {name=l70 sig_type=std_logic lab=A}
 C {lab_pin.sym} 3000.0 30.0 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {capa.sym} 3000 120 0 0 {name=Cw_trip m=1 value=5f}
+C {capa.sym} 3000 120 0 0 {name=Cw_trip m=1 value=2f}
 C {lab_pin.sym} 3000.0 90.0 0 0 {name=l72 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 3000.0 150.0 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {capa.sym} 3000 240 0 0 {name=Cw_cmp m=1 value=5f}

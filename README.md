@@ -13,10 +13,10 @@ PMT -> 30 m cable -> 50 ohm -> 1 kohm -> INP --+-- gm ------ OUT --> mirror 1:20
                                                    NMOS cascode)         at VMID, PRE)
                                                                             | C_C
                                                                            DIN
-                        VTGT --> calcmp --> CMP --> search --> CODE[5:0]    |
-                                   ^                  |                  disc: PM0:PM1 1:1,
-                                   |                  v                  node A, clamp,
-                                 node A <----- dac (dac_ref, array) ---> driver --> TOT
+                 search <-- CMP <-- calcmp <-- TRIP ----------------+      |
+                   |                  (filter)                      |   disc: PM0:PM1 1:1,
+                   v                                                |   node A, clamp,
+               CODE[5:0] --> dac (dac_ref, array) --> node A --> driver (VTGT) --> TOT
 ```
 
 ## Results
