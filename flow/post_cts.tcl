@@ -1,0 +1,7 @@
+# the port delays are read again here because they count from the built tree
+set ::clock_tree_built 1
+source $::env(SEARCH_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
