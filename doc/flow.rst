@@ -74,7 +74,8 @@ Figures
 
 flow/corners.tcl runs at the end of the flow's final report, in the same
 OpenSTA session with the extracted parasitics, and writes the worst setup and
-hold slack of each corner to reports/.../6_corner_slack.rpt. The bench reads:
+hold slack of each corner to reports/.../6_corner_slack.rpt. These include the
+recovery and removal checks of the reset. The bench reads:
 
 ========================= ====================================================
 Figure                    Source
