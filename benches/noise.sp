@@ -158,7 +158,7 @@ foreach offset 1 0
     set middle = $&middle
     alter ibalance dc = $middle
     op
-    if v(xdut.xcalcmp.tb) lt v(xdut.trip)
+    if v(xdut.xcalcmp.tb) gt v(xdut.trip)
       set bound_high = $middle
     else
       set bound_low = $middle

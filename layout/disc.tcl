@@ -50,10 +50,11 @@ set nmos {
     MD0   nfet_01v8_lvt 2    0.15 1  A     {DT DA}
     MD1   nfet_01v8_lvt 2    0.15 1  VTGT  {DT DV}
     MDN0  nfet_01v8     0.5  0.15 1  DN    {VSS DN}
-    MDN1  nfet_01v8     1    0.15 1  DN    {VSS TRIP}
-    MD8   nfet_01v8     0.84 0.15 1  TRIP  {VSS S3}
-    MD9   nfet_01v8     0.84 0.15 1  CAL   {VSS S3}
-    MD11  nfet_01v8     1    0.15 1  S3    {VSS S4}
+    MDN1  nfet_01v8     1    0.15 1  DN    {VSS S2}
+    MD8   nfet_01v8     0.84 0.15 1  S2    {VSS TRIP}
+    MD15  nfet_01v8     0.42 0.15 1  CAL   {VSS CALB}
+    MD17  nfet_01v8     2    0.15 1  CALB  {VSS S4X}
+    MD11  nfet_01v8     2    0.15 1  TRIP  {S4X S4}
     MD13  nfet_01v8     4    0.15 1  S4    {VSS TOT}
     MDTA  nfet_01v8     21.32 4   4  IBIAS {VSS DT VSS DT VSS}
     MDTB  nfet_01v8     10.68 4   2  IBIAS {VSS DT VSS}
@@ -64,12 +65,13 @@ set pmos {
     MR2   pfet_01v8_lvt 4    0.5  1  VCL   {A VSS} A
     PM    pfet_01v8     70   1.25 10 DIN   {VDD VDD DIN VDD A VDD A VDD DIN VDD VDD}
     MD2   pfet_01v8     1    0.15 1  DA    {VDD DA}
-    MD4   pfet_01v8     2    0.15 1  DA    {VDD TRIP}
+    MD4   pfet_01v8     2    0.15 1  DA    {VDD S2}
     MD3   pfet_01v8     1    0.15 1  DV    {VDD DV}
     MD5   pfet_01v8     1    0.15 1  DV    {VDD DN}
-    MD6   pfet_01v8     3    0.15 1  TRIP  {VDD S3X}
-    MD7   pfet_01v8     3    0.15 1  CAL   {S3X S3}
-    MD10  pfet_01v8     2    0.15 1  S3    {VDD S4}
+    MD6   pfet_01v8     3    0.15 1  S2    {VDD TRIP}
+    MD14  pfet_01v8     0.42 0.15 1  CAL   {VDD CALB}
+    MD16  pfet_01v8     0.42 0.15 1  CALB  {VDD S4}
+    MD10  pfet_01v8     2    0.15 1  TRIP  {VDD S4}
     MD12A pfet_01v8     4    0.15 1  S4    {VDD TOT}
     MD12B pfet_01v8     4    0.15 1  S4    {VDD TOT}
     MB1   pfet_01v8     8    2    2  PB    {VDD PB VDD}
@@ -85,7 +87,7 @@ set dummy_fingers(DS1) {0}
 
 # Node A and the driver's nets leave their drains in metal3 for the middle
 # channel, where their gates are, so that none of them crosses a row.
-set inner_nets {A DA DV TRIP DN S3 S4 TOT}
+set inner_nets {A DA DV S2 DN TRIP S4 TOT CALB}
 
 set track_pitch 0.6
 set track_width 0.2
@@ -258,7 +260,7 @@ foreach net [lsort -unique $n_gates] {
 }
 # the driver's nets in an order that keeps successive stages off
 # neighbouring tracks, and CAL next to DIN
-lappend middle_nets TRIP DV S4 DA S3 TOT CAL
+lappend middle_nets S2 DV S4 DA TRIP TOT CAL CALB
 foreach net [lsort -unique $p_gates] {
     if {[lsearch -exact $n_gates $net] < 0 && [lsearch -exact $middle_nets $net] < 0} { lappend middle_nets $net }
 }

@@ -128,11 +128,11 @@ C {lab_pin.sym} 4380.0 360.0 0 0 {name=l70 sig_type=std_logic lab=DV}
 C {lab_pin.sym} 4420.0 330.0 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 360.0 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 480 0 0 {name=MD4 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 510.0 0 1 {name=l73 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 4420.0 510.0 0 1 {name=l73 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 4380.0 480.0 0 0 {name=l74 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 4420.0 450.0 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420.0 480.0 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {2x, full tail into trip} 4490 470 0 0 0.2 0.2 {}
+T {2x, full tail into s2} 4490 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 600 0 0 {name=MD5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420.0 630.0 0 1 {name=l77 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4380.0 600.0 0 0 {name=l78 sig_type=std_logic lab=DV}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 4380.0 720.0 0 0 {name=l82 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4420.0 750.0 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420.0 720.0 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 840 0 0 {name=MDN1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 810.0 0 1 {name=l85 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 4420.0 810.0 0 1 {name=l85 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 4380.0 840.0 0 0 {name=l86 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4420.0 870.0 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420.0 840.0 0 1 {name=l88 sig_type=std_logic lab=VSS}
@@ -155,47 +155,60 @@ C {lab_pin.sym} 4380.0 960.0 0 0 {name=l90 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 4420.0 990.0 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420.0 960.0 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {2x input, 16 uA tail} 4490 950 0 0 0.2 0.2 {}
-T {tot low while cal} 5060 -120 0 0 0.4 0.4 {}
+T {trip, live while cal} 5060 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 0 0 0 {name=MD6 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 30.0 0 1 {name=l93 sig_type=std_logic lab=S3X}
-C {lab_pin.sym} 5080.0 0.0 0 0 {name=l94 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 5120.0 30.0 0 1 {name=l93 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 5080.0 0.0 0 0 {name=l94 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5120.0 0.0 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {series pair, 2x width} 5190 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 120 0 0 {name=MD7 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 150.0 0 1 {name=l97 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5080.0 120.0 0 0 {name=l98 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 5120.0 90.0 0 1 {name=l99 sig_type=std_logic lab=S3X}
-C {lab_pin.sym} 5120.0 120.0 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 5100 240 0 0 {name=MD8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 210.0 0 1 {name=l101 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5080.0 240.0 0 0 {name=l102 sig_type=std_logic lab=TRIP}
-C {lab_pin.sym} 5120.0 270.0 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 240.0 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5100 360 0 0 {name=MD9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 330.0 0 1 {name=l105 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5080.0 360.0 0 0 {name=l106 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 5120.0 390.0 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 360.0 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {output buffer} 5760 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=MD10 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 30.0 0 1 {name=l109 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 5780.0 0.0 0 0 {name=l110 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5820.0 0.0 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 120 0 0 {name=MD11 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 90.0 0 1 {name=l113 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 5780.0 120.0 0 0 {name=l114 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 5820.0 150.0 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 120.0 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 5800 240 0 0 {name=MD12 L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 270.0 0 1 {name=l117 sig_type=std_logic lab=TOT}
-C {lab_pin.sym} 5780.0 240.0 0 0 {name=l118 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 5820.0 210.0 0 1 {name=l119 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5820.0 240.0 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {50 ff and buf_4 in 0.2 ns} 5890 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 360 0 0 {name=MD13 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 330.0 0 1 {name=l121 sig_type=std_logic lab=TOT}
-C {lab_pin.sym} 5780.0 360.0 0 0 {name=l122 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 5820.0 390.0 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 360.0 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {one device, lifts trip fast} 5190 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 120 0 0 {name=MD8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120.0 90.0 0 1 {name=l97 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 5080.0 120.0 0 0 {name=l98 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 5120.0 150.0 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 120.0 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {tot low while cal} 5760 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=MD14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820.0 30.0 0 1 {name=l101 sig_type=std_logic lab=CALB}
+C {lab_pin.sym} 5780.0 0.0 0 0 {name=l102 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 0.0 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 120 0 0 {name=MD15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820.0 90.0 0 1 {name=l105 sig_type=std_logic lab=CALB}
+C {lab_pin.sym} 5780.0 120.0 0 0 {name=l106 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 5820.0 150.0 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 120.0 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 240 0 0 {name=MD10 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820.0 270.0 0 1 {name=l109 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 5780.0 240.0 0 0 {name=l110 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 5820.0 210.0 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 240.0 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 360 0 0 {name=MD16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820.0 390.0 0 1 {name=l113 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 5780.0 360.0 0 0 {name=l114 sig_type=std_logic lab=CALB}
+C {lab_pin.sym} 5820.0 330.0 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 360.0 0 1 {name=l116 sig_type=std_logic lab=VDD}
+T {only holds s4 high while cal} 5890 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 480 0 0 {name=MD11 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820.0 450.0 0 1 {name=l117 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 5780.0 480.0 0 0 {name=l118 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 5820.0 510.0 0 1 {name=l119 sig_type=std_logic lab=S4X}
+C {lab_pin.sym} 5820.0 480.0 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {series pair, 2x width} 5890 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 600 0 0 {name=MD17 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820.0 570.0 0 1 {name=l121 sig_type=std_logic lab=S4X}
+C {lab_pin.sym} 5780.0 600.0 0 0 {name=l122 sig_type=std_logic lab=CALB}
+C {lab_pin.sym} 5820.0 630.0 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 600.0 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {output buffer} 6460 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6500 0 0 0 {name=MD12 L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6520.0 30.0 0 1 {name=l125 sig_type=std_logic lab=TOT}
+C {lab_pin.sym} 6480.0 0.0 0 0 {name=l126 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 6520.0 -30.0 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6520.0 0.0 0 1 {name=l128 sig_type=std_logic lab=VDD}
+T {50 ff and buf_4 in 0.2 ns} 6590 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6500 120 0 0 {name=MD13 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6520.0 90.0 0 1 {name=l129 sig_type=std_logic lab=TOT}
+C {lab_pin.sym} 6480.0 120.0 0 0 {name=l130 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 6520.0 150.0 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6520.0 120.0 0 1 {name=l132 sig_type=std_logic lab=VSS}
