@@ -52,8 +52,13 @@ set cascode_margin [expr {abs([dict get $trimmed cascode_vds]) - abs([dict get $
 set threshold [expr {[dict get $trimmed current] / $gain_nominal}]
 bench::report threshold_pe $threshold
 bench::report in_window [expr {abs($threshold / $target - 1) <= 0.05 ? 1 : 0}]
-bench::report node_a_pe [expr {[dict get $trimmed node_a_current] / $gain_nominal}]
-bench::report driver_offset_pct [expr {100.0 * ([dict get $trimmed current] / [dict get $trimmed node_a_current] - 1)}]
+# a seed whose driver trips far above VTGT may leave node A above VTGT over the whole ramp
+if {[dict exists $trimmed node_a_current]} {
+    bench::report node_a_pe [expr {[dict get $trimmed node_a_current] / $gain_nominal}]
+    bench::report driver_offset_pct [expr {100.0 * ([dict get $trimmed current] / [dict get $trimmed node_a_current] - 1)}]
+} else {
+    puts stderr "trim: node A stays above VTGT over the ramp, no node_a_pe"
+}
 bench::report untrimmed_pe [expr {[dict get $untrimmed current] / $gain_nominal}]
 bench::report front_end_gain_ua_per_pe [expr {$own_gain * 1e6}]
 bench::report nominal_gain_ua_per_pe [expr {$gain_nominal * 1e6}]

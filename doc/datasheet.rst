@@ -125,8 +125,9 @@ disc
   whose replica sits on VTGT and holds node A about 0.12 V above it. The driver
   compares node A with VTGT in a low-Vt NMOS pair with diode loads whose
   currents are mirrored 2:1 onto one node (16 uA tail), so its switching point
-  follows VTGT at every corner; then a NOR with CAL and a buffer. The
-  driver's output ahead of the NOR (TRIP) is a port for calcmp.
+  follows VTGT at every corner; then an inverter (TRIP), a NAND with CALB
+  that holds TOT low while CAL is high, and a buffer. TRIP stays live during
+  calibration and is a port for calcmp.
   Threshold: i_DIN = (balance - code) LSB.
 
 dac_array
@@ -143,12 +144,13 @@ dac_ref
   of I_REF as 29 unit copies, so LSB = VREF / (58 R_REF).
 
 calcmp
-  A copy of the driver's gate after TRIP (the same device sizes, so the same
-  switching threshold), then 300 kohm and 0.8 pF, then three inverters to CMP.
-  The filter averages the driver's decisions over 240 ns, so noise at node A
-  counts only over a band of 0.2 to 1 MHz. Its only load on the driver is one
-  gate. Sources IBCAL / 29.7, half an LSB, into node A while CAL is high; that
-  bias is switched off with CAL, and the inverters draw no current at rest.
+  A minimum inverter on TRIP, then 300 kohm and 0.8 pF, then two inverters to
+  CMP. The filter averages the driver's decisions over 240 ns, so noise at
+  node A counts only over a band of 0.2 to 1 MHz. TRIP swings from rail to
+  rail within a few millivolts at node A, so the inverter's own switching
+  point does not move the balance. Sources IBCAL / 30.8, half an LSB, into
+  node A while CAL is high; that bias is switched off with CAL, and the
+  inverters draw no current at rest.
 
 Results
 -------

@@ -69,12 +69,12 @@ C {lab_pin.sym} 1580.0 360.0 0 0 {name=l35 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1620.0 390.0 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620.0 360.0 0 1 {name=l37 sig_type=std_logic lab=VSS}
 T {half-lsb source} 2260 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=MH0 L=4 W=14.8 nf=2 mult=1 ad=2.146 pd=15.38 as=4.292 ps=30.76 nrd=0.01959 nrs=0.01959 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=MH0 L=4 W=15.4 nf=2 mult=1 ad=2.233 pd=15.98 as=4.466 ps=31.96 nrd=0.01883 nrs=0.01883 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320.0 30.0 0 1 {name=l38 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 2280.0 0.0 0 0 {name=l39 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 2320.0 -30.0 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320.0 0.0 0 1 {name=l41 sig_type=std_logic lab=VDD}
-T {29.7 units of the output} 2390 -10 0 0 0.2 0.2 {}
+T {30.8 units of the output} 2390 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 120 0 0 {name=MH1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320.0 90.0 0 1 {name=l42 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 2280.0 120.0 0 0 {name=l43 sig_type=std_logic lab=IBIAS}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 2320.0 390.0 0 1 {name=l50 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2280.0 360.0 0 0 {name=l51 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 2320.0 330.0 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320.0 360.0 0 1 {name=l53 sig_type=std_logic lab=VDD}
-T {ibcal / 29.7, half an lsb} 2390 350 0 0 0.2 0.2 {}
+T {ibcal / 30.8, half an lsb} 2390 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 480 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320.0 510.0 0 1 {name=l54 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 2280.0 480.0 0 0 {name=l55 sig_type=std_logic lab=CAL}
