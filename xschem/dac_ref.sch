@@ -164,12 +164,12 @@ C {lab_pin.sym} 3020.0 150.0 0 1 {name=l98 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2980.0 120.0 0 0 {name=l99 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 3020.0 90.0 0 1 {name=l100 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 3020.0 120.0 0 1 {name=l101 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 240 0 0 {name=MNC L=0.5 W=28 nf=1 mult=1 ad=8.12 pd=56.58 as=8.12 ps=56.58 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 240 0 0 {name=MNC L=0.5 W=29 nf=1 mult=1 ad=8.41 pd=58.58 as=8.41 ps=58.58 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020.0 210.0 0 1 {name=l102 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2980.0 240.0 0 0 {name=l103 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 3020.0 270.0 0 1 {name=l104 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 3020.0 240.0 0 1 {name=l105 sig_type=std_logic lab=VSS}
-T {copy of the array cascode, 28 units for lsb = vref / (56 r_ref)} 3090 230 0 0 0.2 0.2 {}
+T {copy of the array cascode, 29 units for lsb = vref / (58 r_ref)} 3090 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 360 0 0 {name=MN1 L=16 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020.0 330.0 0 1 {name=l106 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2980.0 360.0 0 0 {name=l107 sig_type=std_logic lab=VBN}
@@ -311,249 +311,254 @@ C {lab_pin.sym} 3020.0 3570.0 0 1 {name=l214 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2980.0 3600.0 0 0 {name=l215 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3020.0 3630.0 0 1 {name=l216 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020.0 3600.0 0 1 {name=l217 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 3720 0 0 {name=MCB L=8 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3020.0 3750.0 0 1 {name=l218 sig_type=std_logic lab=PC}
-C {lab_pin.sym} 2980.0 3720.0 0 0 {name=l219 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 3020.0 3690.0 0 1 {name=l220 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020.0 3720.0 0 1 {name=l221 sig_type=std_logic lab=VDD}
-T {one unit} 3090 3710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 3840 0 0 {name=MCC L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3020.0 3870.0 0 1 {name=l222 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 2980.0 3840.0 0 0 {name=l223 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 3020.0 3810.0 0 1 {name=l224 sig_type=std_logic lab=PC}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 3720 0 0 {name=MN29 L=16 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020.0 3690.0 0 1 {name=l218 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2980.0 3720.0 0 0 {name=l219 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3020.0 3750.0 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020.0 3720.0 0 1 {name=l221 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 3840 0 0 {name=MCB L=8 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020.0 3870.0 0 1 {name=l222 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 2980.0 3840.0 0 0 {name=l223 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 3020.0 3810.0 0 1 {name=l224 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3020.0 3840.0 0 1 {name=l225 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 3960 0 0 {name=MCD L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020.0 3930.0 0 1 {name=l226 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 2980.0 3960.0 0 0 {name=l227 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 3020.0 3990.0 0 1 {name=l228 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3020.0 3960.0 0 1 {name=l229 sig_type=std_logic lab=VSS}
-T {unit vds about 0.2 V} 3090 3950 0 0 0.2 0.2 {}
+T {one unit} 3090 3830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 3960 0 0 {name=MCC L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020.0 3990.0 0 1 {name=l226 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 2980.0 3960.0 0 0 {name=l227 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 3020.0 3930.0 0 1 {name=l228 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 3020.0 3960.0 0 1 {name=l229 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 4080 0 0 {name=MCD L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020.0 4050.0 0 1 {name=l230 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 2980.0 4080.0 0 0 {name=l231 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 3020.0 4110.0 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020.0 4080.0 0 1 {name=l233 sig_type=std_logic lab=VSS}
+T {unit vds about 0.2 V} 3090 4070 0 0 0.2 0.2 {}
 T {reference outputs} 3660 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 0 0 0 {name=MOG L=8 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3720.0 30.0 0 1 {name=l230 sig_type=std_logic lab=POG}
-C {lab_pin.sym} 3680.0 0.0 0 0 {name=l231 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 3720.0 -30.0 0 1 {name=l232 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3720.0 0.0 0 1 {name=l233 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720.0 30.0 0 1 {name=l234 sig_type=std_logic lab=POG}
+C {lab_pin.sym} 3680.0 0.0 0 0 {name=l235 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 3720.0 -30.0 0 1 {name=l236 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720.0 0.0 0 1 {name=l237 sig_type=std_logic lab=VDD}
 T {two units} 3790 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 120 0 0 {name=MOGC L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3720.0 150.0 0 1 {name=l234 sig_type=std_logic lab=IBGM}
-C {lab_pin.sym} 3680.0 120.0 0 0 {name=l235 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 3720.0 90.0 0 1 {name=l236 sig_type=std_logic lab=POG}
-C {lab_pin.sym} 3720.0 120.0 0 1 {name=l237 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720.0 150.0 0 1 {name=l238 sig_type=std_logic lab=IBGM}
+C {lab_pin.sym} 3680.0 120.0 0 0 {name=l239 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 3720.0 90.0 0 1 {name=l240 sig_type=std_logic lab=POG}
+C {lab_pin.sym} 3720.0 120.0 0 1 {name=l241 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 240 0 0 {name=MOD L=8 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3720.0 270.0 0 1 {name=l238 sig_type=std_logic lab=POD}
-C {lab_pin.sym} 3680.0 240.0 0 0 {name=l239 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 3720.0 210.0 0 1 {name=l240 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3720.0 240.0 0 1 {name=l241 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720.0 270.0 0 1 {name=l242 sig_type=std_logic lab=POD}
+C {lab_pin.sym} 3680.0 240.0 0 0 {name=l243 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 3720.0 210.0 0 1 {name=l244 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720.0 240.0 0 1 {name=l245 sig_type=std_logic lab=VDD}
 T {two units} 3790 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 360 0 0 {name=MODC L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3720.0 390.0 0 1 {name=l242 sig_type=std_logic lab=IBDISC}
-C {lab_pin.sym} 3680.0 360.0 0 0 {name=l243 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 3720.0 330.0 0 1 {name=l244 sig_type=std_logic lab=POD}
-C {lab_pin.sym} 3720.0 360.0 0 1 {name=l245 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720.0 390.0 0 1 {name=l246 sig_type=std_logic lab=IBDISC}
+C {lab_pin.sym} 3680.0 360.0 0 0 {name=l247 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 3720.0 330.0 0 1 {name=l248 sig_type=std_logic lab=POD}
+C {lab_pin.sym} 3720.0 360.0 0 1 {name=l249 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 480 0 0 {name=MOK L=8 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3720.0 510.0 0 1 {name=l246 sig_type=std_logic lab=POK}
-C {lab_pin.sym} 3680.0 480.0 0 0 {name=l247 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 3720.0 450.0 0 1 {name=l248 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3720.0 480.0 0 1 {name=l249 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720.0 510.0 0 1 {name=l250 sig_type=std_logic lab=POK}
+C {lab_pin.sym} 3680.0 480.0 0 0 {name=l251 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 3720.0 450.0 0 1 {name=l252 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720.0 480.0 0 1 {name=l253 sig_type=std_logic lab=VDD}
 T {one unit} 3790 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 600 0 0 {name=MOKC L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3720.0 630.0 0 1 {name=l250 sig_type=std_logic lab=IBCAL}
-C {lab_pin.sym} 3680.0 600.0 0 0 {name=l251 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 3720.0 570.0 0 1 {name=l252 sig_type=std_logic lab=POK}
-C {lab_pin.sym} 3720.0 600.0 0 1 {name=l253 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720.0 630.0 0 1 {name=l254 sig_type=std_logic lab=IBCAL}
+C {lab_pin.sym} 3680.0 600.0 0 0 {name=l255 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 3720.0 570.0 0 1 {name=l256 sig_type=std_logic lab=POK}
+C {lab_pin.sym} 3720.0 600.0 0 1 {name=l257 sig_type=std_logic lab=VDD}
 T {constant-gm cell} 4360 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 4400 0 0 0 {name=RG1 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 30.0 0 0 {name=l254 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4400.0 -30.0 0 0 {name=l255 sig_type=std_logic lab=rg1}
-C {lab_pin.sym} 4380.0 0.0 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 30.0 0 0 {name=l258 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4400.0 -30.0 0 0 {name=l259 sig_type=std_logic lab=rg1}
+C {lab_pin.sym} 4380.0 0.0 0 0 {name=l260 sig_type=std_logic lab=VSS}
 T {twelve units} 4490 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4400 120 0 0 {name=RG2 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 150.0 0 0 {name=l257 sig_type=std_logic lab=rg1}
-C {lab_pin.sym} 4400.0 90.0 0 0 {name=l258 sig_type=std_logic lab=rg2}
-C {lab_pin.sym} 4380.0 120.0 0 0 {name=l259 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 150.0 0 0 {name=l261 sig_type=std_logic lab=rg1}
+C {lab_pin.sym} 4400.0 90.0 0 0 {name=l262 sig_type=std_logic lab=rg2}
+C {lab_pin.sym} 4380.0 120.0 0 0 {name=l263 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 240 0 0 {name=RG3 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 270.0 0 0 {name=l260 sig_type=std_logic lab=rg2}
-C {lab_pin.sym} 4400.0 210.0 0 0 {name=l261 sig_type=std_logic lab=rg3}
-C {lab_pin.sym} 4380.0 240.0 0 0 {name=l262 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 270.0 0 0 {name=l264 sig_type=std_logic lab=rg2}
+C {lab_pin.sym} 4400.0 210.0 0 0 {name=l265 sig_type=std_logic lab=rg3}
+C {lab_pin.sym} 4380.0 240.0 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 360 0 0 {name=RG4 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 390.0 0 0 {name=l263 sig_type=std_logic lab=rg3}
-C {lab_pin.sym} 4400.0 330.0 0 0 {name=l264 sig_type=std_logic lab=rg4}
-C {lab_pin.sym} 4380.0 360.0 0 0 {name=l265 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 390.0 0 0 {name=l267 sig_type=std_logic lab=rg3}
+C {lab_pin.sym} 4400.0 330.0 0 0 {name=l268 sig_type=std_logic lab=rg4}
+C {lab_pin.sym} 4380.0 360.0 0 0 {name=l269 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 480 0 0 {name=RG5 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 510.0 0 0 {name=l266 sig_type=std_logic lab=rg4}
-C {lab_pin.sym} 4400.0 450.0 0 0 {name=l267 sig_type=std_logic lab=rg5}
-C {lab_pin.sym} 4380.0 480.0 0 0 {name=l268 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 510.0 0 0 {name=l270 sig_type=std_logic lab=rg4}
+C {lab_pin.sym} 4400.0 450.0 0 0 {name=l271 sig_type=std_logic lab=rg5}
+C {lab_pin.sym} 4380.0 480.0 0 0 {name=l272 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 600 0 0 {name=RG6 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 630.0 0 0 {name=l269 sig_type=std_logic lab=rg5}
-C {lab_pin.sym} 4400.0 570.0 0 0 {name=l270 sig_type=std_logic lab=rg6}
-C {lab_pin.sym} 4380.0 600.0 0 0 {name=l271 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 630.0 0 0 {name=l273 sig_type=std_logic lab=rg5}
+C {lab_pin.sym} 4400.0 570.0 0 0 {name=l274 sig_type=std_logic lab=rg6}
+C {lab_pin.sym} 4380.0 600.0 0 0 {name=l275 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 720 0 0 {name=RG7 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 750.0 0 0 {name=l272 sig_type=std_logic lab=rg6}
-C {lab_pin.sym} 4400.0 690.0 0 0 {name=l273 sig_type=std_logic lab=rg7}
-C {lab_pin.sym} 4380.0 720.0 0 0 {name=l274 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 750.0 0 0 {name=l276 sig_type=std_logic lab=rg6}
+C {lab_pin.sym} 4400.0 690.0 0 0 {name=l277 sig_type=std_logic lab=rg7}
+C {lab_pin.sym} 4380.0 720.0 0 0 {name=l278 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 840 0 0 {name=RG8 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 870.0 0 0 {name=l275 sig_type=std_logic lab=rg7}
-C {lab_pin.sym} 4400.0 810.0 0 0 {name=l276 sig_type=std_logic lab=rg8}
-C {lab_pin.sym} 4380.0 840.0 0 0 {name=l277 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 870.0 0 0 {name=l279 sig_type=std_logic lab=rg7}
+C {lab_pin.sym} 4400.0 810.0 0 0 {name=l280 sig_type=std_logic lab=rg8}
+C {lab_pin.sym} 4380.0 840.0 0 0 {name=l281 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 960 0 0 {name=RG9 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 990.0 0 0 {name=l278 sig_type=std_logic lab=rg8}
-C {lab_pin.sym} 4400.0 930.0 0 0 {name=l279 sig_type=std_logic lab=rg9}
-C {lab_pin.sym} 4380.0 960.0 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 990.0 0 0 {name=l282 sig_type=std_logic lab=rg8}
+C {lab_pin.sym} 4400.0 930.0 0 0 {name=l283 sig_type=std_logic lab=rg9}
+C {lab_pin.sym} 4380.0 960.0 0 0 {name=l284 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 1080 0 0 {name=RG10 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 1110.0 0 0 {name=l281 sig_type=std_logic lab=rg9}
-C {lab_pin.sym} 4400.0 1050.0 0 0 {name=l282 sig_type=std_logic lab=rg10}
-C {lab_pin.sym} 4380.0 1080.0 0 0 {name=l283 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 1110.0 0 0 {name=l285 sig_type=std_logic lab=rg9}
+C {lab_pin.sym} 4400.0 1050.0 0 0 {name=l286 sig_type=std_logic lab=rg10}
+C {lab_pin.sym} 4380.0 1080.0 0 0 {name=l287 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 1200 0 0 {name=RG11 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 1230.0 0 0 {name=l284 sig_type=std_logic lab=rg10}
-C {lab_pin.sym} 4400.0 1170.0 0 0 {name=l285 sig_type=std_logic lab=rg11}
-C {lab_pin.sym} 4380.0 1200.0 0 0 {name=l286 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 1230.0 0 0 {name=l288 sig_type=std_logic lab=rg10}
+C {lab_pin.sym} 4400.0 1170.0 0 0 {name=l289 sig_type=std_logic lab=rg11}
+C {lab_pin.sym} 4380.0 1200.0 0 0 {name=l290 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4400 1320 0 0 {name=RG12 W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 1350.0 0 0 {name=l287 sig_type=std_logic lab=rg11}
-C {lab_pin.sym} 4400.0 1290.0 0 0 {name=l288 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 4380.0 1320.0 0 0 {name=l289 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 1350.0 0 0 {name=l291 sig_type=std_logic lab=rg11}
+C {lab_pin.sym} 4400.0 1290.0 0 0 {name=l292 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 4380.0 1320.0 0 0 {name=l293 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 1440 0 0 {name=MG1 L=0.35 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4420.0 1470.0 0 1 {name=l290 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 4380.0 1440.0 0 0 {name=l291 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 4420.0 1410.0 0 1 {name=l292 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4420.0 1440.0 0 1 {name=l293 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4420.0 1470.0 0 1 {name=l294 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 4380.0 1440.0 0 0 {name=l295 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 4420.0 1410.0 0 1 {name=l296 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4420.0 1440.0 0 1 {name=l297 sig_type=std_logic lab=VDD}
 T {density and length of the gm pair} 4490 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 1560 0 0 {name=MG2 L=0.35 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4420.0 1590.0 0 1 {name=l294 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 4380.0 1560.0 0 0 {name=l295 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 4420.0 1530.0 0 1 {name=l296 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 4420.0 1560.0 0 1 {name=l297 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 4420.0 1590.0 0 1 {name=l298 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 4380.0 1560.0 0 0 {name=l299 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 4420.0 1530.0 0 1 {name=l300 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 4420.0 1560.0 0 1 {name=l301 sig_type=std_logic lab=S2}
 T {four times the diode} 4490 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4400 1680 0 0 {name=RGS W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400.0 1710.0 0 0 {name=l298 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 4400.0 1650.0 0 0 {name=l299 sig_type=std_logic lab=D2S}
-C {lab_pin.sym} 4380.0 1680.0 0 0 {name=l300 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400.0 1710.0 0 0 {name=l302 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 4400.0 1650.0 0 0 {name=l303 sig_type=std_logic lab=D2S}
+C {lab_pin.sym} 4380.0 1680.0 0 0 {name=l304 sig_type=std_logic lab=VSS}
 T {gate line, opened by the loop probe} 4490 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 1800 0 0 {name=MGN1 L=8 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 1770.0 0 1 {name=l301 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 4380.0 1800.0 0 0 {name=l302 sig_type=std_logic lab=D2S}
-C {lab_pin.sym} 4420.0 1830.0 0 1 {name=l303 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4420.0 1800.0 0 1 {name=l304 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420.0 1770.0 0 1 {name=l305 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 4380.0 1800.0 0 0 {name=l306 sig_type=std_logic lab=D2S}
+C {lab_pin.sym} 4420.0 1830.0 0 1 {name=l307 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420.0 1800.0 0 1 {name=l308 sig_type=std_logic lab=VSS}
 T {long for 1:1 match} 4490 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 1920 0 0 {name=MGN2 L=8 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420.0 1890.0 0 1 {name=l305 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 4380.0 1920.0 0 0 {name=l306 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 4420.0 1950.0 0 1 {name=l307 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4420.0 1920.0 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420.0 1890.0 0 1 {name=l309 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 4380.0 1920.0 0 0 {name=l310 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 4420.0 1950.0 0 1 {name=l311 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420.0 1920.0 0 1 {name=l312 sig_type=std_logic lab=VSS}
 T {long for 1:1 match} 4490 1910 0 0 0.2 0.2 {}
 T {constant-gm outputs} 5060 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 0 0 0 {name=MGN3 L=8 W=7.5 nf=1 mult=1 ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0.03867 nrs=0.03867 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l309 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 5080.0 0.0 0 0 {name=l310 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 5120.0 30.0 0 1 {name=l311 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5120.0 0.0 0 1 {name=l312 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 -30.0 0 1 {name=l313 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 5080.0 0.0 0 0 {name=l314 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 5120.0 30.0 0 1 {name=l315 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5120.0 0.0 0 1 {name=l316 sig_type=std_logic lab=VSS}
 T {ICGM 1.875 times the cell current, 17 uA at tt} 5190 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 120 0 0 {name=MGPC L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 150.0 0 1 {name=l313 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 5080.0 120.0 0 0 {name=l314 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 5120.0 90.0 0 1 {name=l315 sig_type=std_logic lab=GQ}
-C {lab_pin.sym} 5120.0 120.0 0 1 {name=l316 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 150.0 0 1 {name=l317 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 5080.0 120.0 0 0 {name=l318 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 5120.0 90.0 0 1 {name=l319 sig_type=std_logic lab=GQ}
+C {lab_pin.sym} 5120.0 120.0 0 1 {name=l320 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 240 0 0 {name=MGP L=8 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 270.0 0 1 {name=l317 sig_type=std_logic lab=GQ}
-C {lab_pin.sym} 5080.0 240.0 0 0 {name=l318 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 5120.0 210.0 0 1 {name=l319 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 240.0 0 1 {name=l320 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 270.0 0 1 {name=l321 sig_type=std_logic lab=GQ}
+C {lab_pin.sym} 5080.0 240.0 0 0 {name=l322 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 5120.0 210.0 0 1 {name=l323 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 240.0 0 1 {name=l324 sig_type=std_logic lab=VDD}
 T {two reference units} 5190 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 360 0 0 {name=MOC L=8 W=64 nf=1 mult=1 ad=18.56 pd=128.6 as=18.56 ps=128.6 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 390.0 0 1 {name=l321 sig_type=std_logic lab=PGC}
-C {lab_pin.sym} 5080.0 360.0 0 0 {name=l322 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 5120.0 330.0 0 1 {name=l323 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 360.0 0 1 {name=l324 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 390.0 0 1 {name=l325 sig_type=std_logic lab=PGC}
+C {lab_pin.sym} 5080.0 360.0 0 0 {name=l326 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 5120.0 330.0 0 1 {name=l327 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 360.0 0 1 {name=l328 sig_type=std_logic lab=VDD}
 T {four units, twice the diode} 5190 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 480 0 0 {name=MOCC L=0.5 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 510.0 0 1 {name=l325 sig_type=std_logic lab=ICGM}
-C {lab_pin.sym} 5080.0 480.0 0 0 {name=l326 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 5120.0 450.0 0 1 {name=l327 sig_type=std_logic lab=PGC}
-C {lab_pin.sym} 5120.0 480.0 0 1 {name=l328 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 510.0 0 1 {name=l329 sig_type=std_logic lab=ICGM}
+C {lab_pin.sym} 5080.0 480.0 0 0 {name=l330 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 5120.0 450.0 0 1 {name=l331 sig_type=std_logic lab=PGC}
+C {lab_pin.sym} 5120.0 480.0 0 1 {name=l332 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 600 0 0 {name=MOM L=8 W=76.8 nf=1 mult=1 ad=22.27 pd=154.2 as=22.27 ps=154.2 nrd=0.003776 nrs=0.003776 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 630.0 0 1 {name=l329 sig_type=std_logic lab=PGM}
-C {lab_pin.sym} 5080.0 600.0 0 0 {name=l330 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 5120.0 570.0 0 1 {name=l331 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120.0 600.0 0 1 {name=l332 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 630.0 0 1 {name=l333 sig_type=std_logic lab=PGM}
+C {lab_pin.sym} 5080.0 600.0 0 0 {name=l334 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 5120.0 570.0 0 1 {name=l335 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 600.0 0 1 {name=l336 sig_type=std_logic lab=VDD}
 T {4.8 reference units, so the mirror's sink follows the fold current} 5190 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 720 0 0 {name=MOMC L=0.5 W=38.4 nf=1 mult=1 ad=11.14 pd=77.38 as=11.14 ps=77.38 nrd=0.007552 nrs=0.007552 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5120.0 750.0 0 1 {name=l333 sig_type=std_logic lab=IBMIR}
-C {lab_pin.sym} 5080.0 720.0 0 0 {name=l334 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 5120.0 690.0 0 1 {name=l335 sig_type=std_logic lab=PGM}
-C {lab_pin.sym} 5120.0 720.0 0 1 {name=l336 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5120.0 750.0 0 1 {name=l337 sig_type=std_logic lab=IBMIR}
+C {lab_pin.sym} 5080.0 720.0 0 0 {name=l338 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 5120.0 690.0 0 1 {name=l339 sig_type=std_logic lab=PGM}
+C {lab_pin.sym} 5120.0 720.0 0 1 {name=l340 sig_type=std_logic lab=VDD}
 T {start-up} 5760 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=MSU1 L=15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 30.0 0 1 {name=l337 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 5780.0 0.0 0 0 {name=l338 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l339 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5820.0 0.0 0 1 {name=l340 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 30.0 0 1 {name=l341 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 5780.0 0.0 0 0 {name=l342 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 -30.0 0 1 {name=l343 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 0.0 0 1 {name=l344 sig_type=std_logic lab=VDD}
 T {weak pull-up, under 1 uA} 5890 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5800 120 0 0 {name=MSU2 L=15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 150.0 0 1 {name=l341 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 5780.0 120.0 0 0 {name=l342 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 90.0 0 1 {name=l343 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 5820.0 120.0 0 1 {name=l344 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5820.0 150.0 0 1 {name=l345 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 5780.0 120.0 0 0 {name=l346 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 90.0 0 1 {name=l347 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 5820.0 120.0 0 1 {name=l348 sig_type=std_logic lab=VDD}
 T {weak pull-up, under 1 uA} 5890 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 240 0 0 {name=MSA L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 210.0 0 1 {name=l345 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 5780.0 240.0 0 0 {name=l346 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 5820.0 270.0 0 1 {name=l347 sig_type=std_logic lab=SM}
-C {lab_pin.sym} 5820.0 240.0 0 1 {name=l348 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 210.0 0 1 {name=l349 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 5780.0 240.0 0 0 {name=l350 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5820.0 270.0 0 1 {name=l351 sig_type=std_logic lab=SM}
+C {lab_pin.sym} 5820.0 240.0 0 1 {name=l352 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 360 0 0 {name=MSB L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 330.0 0 1 {name=l349 sig_type=std_logic lab=SM}
-C {lab_pin.sym} 5780.0 360.0 0 0 {name=l350 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 5820.0 390.0 0 1 {name=l351 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 360.0 0 1 {name=l352 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 330.0 0 1 {name=l353 sig_type=std_logic lab=SM}
+C {lab_pin.sym} 5780.0 360.0 0 0 {name=l354 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 5820.0 390.0 0 1 {name=l355 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 360.0 0 1 {name=l356 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 480 0 0 {name=MKR L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 450.0 0 1 {name=l353 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 5780.0 480.0 0 0 {name=l354 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 5820.0 510.0 0 1 {name=l355 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 5820.0 480.0 0 1 {name=l356 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 450.0 0 1 {name=l357 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 5780.0 480.0 0 0 {name=l358 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 5820.0 510.0 0 1 {name=l359 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 5820.0 480.0 0 1 {name=l360 sig_type=std_logic lab=VSS}
 T {off once SU falls} 5890 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 600 0 0 {name=MKG L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 570.0 0 1 {name=l357 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 5780.0 600.0 0 0 {name=l358 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 5820.0 630.0 0 1 {name=l359 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 5820.0 600.0 0 1 {name=l360 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 570.0 0 1 {name=l361 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 5780.0 600.0 0 0 {name=l362 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 5820.0 630.0 0 1 {name=l363 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 5820.0 600.0 0 1 {name=l364 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 720 0 0 {name=MKC L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5820.0 690.0 0 1 {name=l361 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 5780.0 720.0 0 0 {name=l362 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 5820.0 750.0 0 1 {name=l363 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5820.0 720.0 0 1 {name=l364 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 690.0 0 1 {name=l365 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 5780.0 720.0 0 0 {name=l366 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 5820.0 750.0 0 1 {name=l367 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5820.0 720.0 0 1 {name=l368 sig_type=std_logic lab=VSS}
 T {wire load} 6460 -120 0 0 0.4 0.4 {}
 C {capa.sym} 6500 0 0 0 {name=Cw_vr m=1 value=10f}
-C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l365 sig_type=std_logic lab=VR}
-C {lab_pin.sym} 6500.0 30.0 0 0 {name=l366 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 -30.0 0 0 {name=l369 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 6500.0 30.0 0 0 {name=l370 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 120 0 0 {name=Cw_vs m=1 value=5f}
-C {lab_pin.sym} 6500.0 90.0 0 0 {name=l367 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 6500.0 150.0 0 0 {name=l368 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 90.0 0 0 {name=l371 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 6500.0 150.0 0 0 {name=l372 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 240 0 0 {name=Cw_vg m=1 value=5f}
-C {lab_pin.sym} 6500.0 210.0 0 0 {name=l369 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 6500.0 270.0 0 0 {name=l370 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 210.0 0 0 {name=l373 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 6500.0 270.0 0 0 {name=l374 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 360 0 0 {name=Cw_pd m=1 value=20f}
-C {lab_pin.sym} 6500.0 330.0 0 0 {name=l371 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 6500.0 390.0 0 0 {name=l372 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 330.0 0 0 {name=l375 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 6500.0 390.0 0 0 {name=l376 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 480 0 0 {name=Cw_vpc m=1 value=20f}
-C {lab_pin.sym} 6500.0 450.0 0 0 {name=l373 sig_type=std_logic lab=VPC}
-C {lab_pin.sym} 6500.0 510.0 0 0 {name=l374 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 450.0 0 0 {name=l377 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 6500.0 510.0 0 0 {name=l378 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 600 0 0 {name=Cw_g1 m=1 value=10f}
-C {lab_pin.sym} 6500.0 570.0 0 0 {name=l375 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 6500.0 630.0 0 0 {name=l376 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 570.0 0 0 {name=l379 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 6500.0 630.0 0 0 {name=l380 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 720 0 0 {name=Cw_gp m=1 value=10f}
-C {lab_pin.sym} 6500.0 690.0 0 0 {name=l377 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 6500.0 750.0 0 0 {name=l378 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 690.0 0 0 {name=l381 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 6500.0 750.0 0 0 {name=l382 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 840 0 0 {name=Cw_d2 m=1 value=5f}
-C {lab_pin.sym} 6500.0 810.0 0 0 {name=l379 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 6500.0 870.0 0 0 {name=l380 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 810.0 0 0 {name=l383 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 6500.0 870.0 0 0 {name=l384 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 960 0 0 {name=Cw_s2 m=1 value=5f}
-C {lab_pin.sym} 6500.0 930.0 0 0 {name=l381 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 6500.0 990.0 0 0 {name=l382 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 930.0 0 0 {name=l385 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 6500.0 990.0 0 0 {name=l386 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 1080 0 0 {name=Cw_su m=1 value=2f}
-C {lab_pin.sym} 6500.0 1050.0 0 0 {name=l383 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 6500.0 1110.0 0 0 {name=l384 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 1050.0 0 0 {name=l387 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 6500.0 1110.0 0 0 {name=l388 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 1200 0 0 {name=Cw_od m=1 value=2f}
-C {lab_pin.sym} 6500.0 1170.0 0 0 {name=l385 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 6500.0 1230.0 0 0 {name=l386 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 1170.0 0 0 {name=l389 sig_type=std_logic lab=OD}
+C {lab_pin.sym} 6500.0 1230.0 0 0 {name=l390 sig_type=std_logic lab=VSS}
 C {capa.sym} 6500 1320 0 0 {name=Cw_tail m=1 value=3f}
-C {lab_pin.sym} 6500.0 1290.0 0 0 {name=l387 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 6500.0 1350.0 0 0 {name=l388 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6500.0 1290.0 0 0 {name=l391 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 6500.0 1350.0 0 0 {name=l392 sig_type=std_logic lab=VSS}
