@@ -94,12 +94,11 @@ C {lab_pin.sym} 2280.0 0.0 0 0 {name=l50 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 2320.0 -30.0 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320.0 0.0 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {overdrive 0.3 v for the input pole} 2390 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 120 0 0 {name=M1c L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 120 0 0 {name=M1c L=1 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320.0 150.0 0 1 {name=l53 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 2280.0 120.0 0 0 {name=l54 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 2320.0 90.0 0 1 {name=l55 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2320.0 120.0 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {narrow, holds m1 below m2's vds so the ratio rises where the input pole falls} 2390 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 240 0 0 {name=M2 L=0.35 W=50 nf=10 mult=1 ad=7.25 pd=52.9 as=8.7 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320.0 270.0 0 1 {name=l57 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2280.0 240.0 0 0 {name=l58 sig_type=std_logic lab=IN}
