@@ -7,8 +7,8 @@ VREF / (2 N R_REF), with R_REF 16 res_high_po units and N the units of the
 VBN diode, and it follows 1/R exactly. The gain follows 1/R_D only as far as
 the gm block, the mirror and the discriminator's input hold their ratios at the
 1 PE peak. The row threshold_tracking asks for 0.475 to 0.525 PE at tt and
-ff_hot without mismatch, and the 40-seed row at ss_cold needs the same corner
-near 0.5 PE, so the three corners must agree within about 3%.
+ff_hot without mismatch, and the 40-seed row needs ss_cold near 0.5 PE, so
+the three corners must agree within about 3%.
 
 Node A's crossing (``node_a_pe`` of the trim bench) is the figure used here,
 because the driver's offset moves the threshold at TOT by 5 to 7% and is being
@@ -91,8 +91,8 @@ Attempts
 
 1. The mirror's input cascode M1c at W 2 um, L 0.5 um instead of W 6 um,
    L 1 um, and the VBN diode at 29 units (XMNC W 29 um). Committed as 4c02d69.
-   M1 then sits below M2's VDS, more so at ff_hot, and the input node carries
-   less capacitance, so the mirror's gain at the peak rises towards ff_hot.
+   M1 then sits below M2's VDS, more so at ff_hot, and M1c adds less gate area
+   to the input node, so the mirror's gain at the peak rises towards ff_hot.
    Deck copies of other widths at L 0.5 um gave a spread of 25 LSB / PM0 peak
    from ss_cold to ff_hot of 6.8% (W 4 um), 5.5% (W 3 um), 3.8% (W 2 um) and
    2.9% (W 1.5 um), and the time from the gm output to DIN at half the peak at
@@ -125,8 +125,7 @@ Attempts
    (the fold reference by 18 instead of six), to win back the noise at ff_hot.
    Not committed. Noise bench at ff_hot: 10.28% (worse), and the frontend bench
    at ff_hot gave the fold sink 10 mV of saturation margin (144 mV with three
-   units). Not taken. See
-   ``doc/failures/fold_sink_noise.rst``.
+   units). Not taken. See ``doc/failures/fold_sink_noise.rst``.
 
 3. The mirror as at 3607cf3 and the VBN diode at 29 units, which re-centres
    the three corners without touching the front end. Committed as 0449bd2.
