@@ -171,3 +171,27 @@ other blocks from their schematics.
      - Node A carries 1.6 to 2.5 LSB rms while CAL is high, which the DC search rule cannot see.
      - calcmp's input behind a switch closed only during CAL, with 0.2 pF on its first stage, so it decides on a band of about 200 kHz.
      - CI run of 85aeda1, noise bench: 0.063, 0.073 and 0.058 LSB rms at tt, ss_cold and ff_hot over calcmp's band (row cal_noise, at most 0.25).
+   * - 9
+     - Found after the first cut: the driver's own offset lies outside the calibration, because calcmp, not the driver, decided the balance. Taken at TOT, the threshold of 40 seeds at ss_cold spread from 0.280 to 0.608 PE.
+     - The search decides through the driver: its inverter (TRIP) stays live during calibration, CAL holds TOT low at S4, and calcmp averages TRIP over 240 ns (doc/failures/driver_offset_mismatch.rst, calcmp_trip_load.rst).
+     - Trim bench, ss_cold, 40 seeds, before and after: doc/attempts/threshold_trimmed.rst. Noise bench with CAL high: 0.144 LSB rms at ff_hot in the filter's band (9d8c5ce).
+
+Logic and flow
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 28 38
+
+   * - #
+     - What could go wrong
+     - Guard
+     - Run and figure
+   * - L1
+     - A search that decides a bit before node A and calcmp's filter have settled still passes a bench whose comparator answers at once.
+     - The logic bench runs the search in d_cosim around the channel model, with node A's settling and calcmp's 300 kohm and 0.8 pF filter between the model's CMP and the search; the planted search_wait fault decides each bit one clock after trying it.
+     - ``signoff sim signoff/channel.toml logic`` at d6cf1e0: 0 failures in 48 checks; with the fault applied to a copy, 20 of 48 fail (DONE at clock 17, 13 codes and 7 ERR levels wrong). Model and RTL only.
+   * - F1
+     - The flow's slack is read from a report of the wrong corner or without the derate, or a missing report reads as zero.
+     - flow/run.tcl takes each figure from the flow's own reports and requires it to agree with a second output: the router's count with its report, the lower corner slack with 6_report.json within 1 ps, and both derates present in 6_final.sdc; otherwise it exits 1 without figures.
+     - ``signoff sim signoff/channel.toml flow`` at 561e8f6: 0 DRC and 0 antenna violations, setup slack 34.263 and 38.176 ns and hold slack 0.565 and 0.162 ns at the slow and fast corners; eleven damaged copies of the reports each gave exit 1.

@@ -189,14 +189,39 @@ seed gave no figure. Whether 9dfd0a6 does the same at seed 1 has not been run.
 The trip sweep of seed 4 had run for 6 minutes without an answer when the
 run was stopped, so two of four seeds gave no figure.
 
+Attempt 8: the driver's inverter live during calibration
+--------------------------------------------------------
+
+Once the search decides through the driver (doc/failures/driver_offset_mismatch.rst),
+calcmp needs the driver's output while CAL is high. The NOR of S2 and CAL
+became a plain inverter (MD6 one PMOS of 3 um, MD8 0.84 um) driving TRIP,
+and CAL holds TOT low one stage later, through a NAND of TRIP and CALB at S4
+(series NMOS of 2 um, CALB from MD14/MD15). calcmp reads TRIP through one
+minimum inverter. Drawn on 9d8c5ce (``signoff run signoff/disc.toml``: DRC,
+LVS, extraction and mirror_ratio passed, 9129.5 um²). Bench runs with the
+threshold taken where TOT rises (the bench no longer sets its fraction from
+node A's trip), extracted disc and DAC array:
+
+======= ======== ====== ====== ====== ==== ==========
+Corner  delay_ns front  node A driver code revision
+======= ======== ====== ====== ====== ==== ==========
+ss_cold 5.55     2.55   1.27   1.73   14   9d8c5ce
+tt      4.57     2.45   1.25   0.88   18   477deb7
+ff_hot  4.69     2.83   1.27   0.60   22   9d8c5ce
+======= ======== ====== ====== ====== ==== ==========
+
+The single PMOS lifts TRIP sooner than the series pair lifted S3, which pays
+for the NAND at S4 and for calcmp's inverter. Kept. The row is still missed at
+ss_cold, where the front end alone takes 2.55 ns.
+
 Summary
 -------
 
-The row is still missed at ss_cold. The best drawn figure that keeps the
-trimmed threshold is 5.60 ns (attempt 7, 8c8f656), but with that driver the
-trim bench's trip sweep hung on two of four seeds at ss_cold, so the drawing
-and schematic are back at the driver of 9dfd0a6, and attempt 7 stays on its
-revision until the hang is traced. Faster drivers were found (5.07 ns in
+The row is still missed at ss_cold. The drawn driver of attempt 8 gives
+5.55 ns there with the threshold taken where TOT rises, and it is the one in
+the design. Attempt 7 (5.60 ns, 8c8f656) was set aside because the trim
+bench's old dc trip sweep hung on its seeds; that sweep has since been
+replaced by ramps (doc/failures/trim_sweep_hang.rst). Faster drivers were found (5.07 ns in
 attempt 4, 5.17 ns in attempt 5), but their speed came partly from TOT
 flipping before node A reached VTGT, or from a tail that moved the threshold
 that the trim bench reports.
@@ -205,7 +230,8 @@ Two findings bound what the driver alone can do. Node A falls at only about
 0.07 V/ns through VTGT at 1 PE, set by the DIN current's slope and node A's
 capacitance, so the OTA sees a few millivolts when it must act, and its
 output current is small. The front share (2.5 to 2.9 ns) and the node A share
-(1.1 to 1.25 ns) together already take 3.7 to 4 ns of the 5 ns. And the
-driver's DC offset against node A's trip, which no row holds yet, is 5 to 7%
-of the trip current on 9dfd0a6 and grows with any change that raises the
-OTA's transconductance without its DC gain.
+(1.1 to 1.25 ns) together already take 3.7 to 4 ns of the 5 ns. The
+driver's DC offset against node A's trip, 5 to 7% of the trip current on
+9dfd0a6, no longer moves the threshold once the search decides through the
+driver, but its random part still bounds how far node A's rest may come
+towards VTGT (doc/failures/driver_offset_mismatch.rst).

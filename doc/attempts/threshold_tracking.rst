@@ -168,3 +168,13 @@ A gain correction that is flat in frequency, so that the noise band at ff_hot
 does not widen, has not been found in the gm block, the mirror or the DAC
 reference. The 40-seed rows (gain_ratio, threshold_trimmed) were not run for
 any attempt.
+
+After the calibration through the driver
+----------------------------------------
+
+Since 9d8c5ce the search decides through the driver, so the threshold at TOT
+is 25 codes of the driver's own trip and the figure of the row is
+``threshold_pe`` again. Trim bench at 477deb7 (29 units, no mismatch):
+0.505, 0.526 and 0.550 PE at ss_cold, tt and ff_hot, balance and code 39/14,
+43/18 and 47/22. That is the continuous ratio of attempt 3 within the code
+rounding, and ff_hot misses by 4.8%.

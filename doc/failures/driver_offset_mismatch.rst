@@ -17,7 +17,21 @@ the trip node A moves only some 40 mV per uA because the rest clamp still
 conducts there, so the driver's random offset becomes a large share of the
 threshold current.
 
-Not fixed. The row stays on the pending list. Ways out are a calibration that
-decides through the driver itself, or a driver of far lower offset together
-with a steeper node A at the trip (a rest clamp further from VTGT), both of
-which cost delay.
+Fix: the search decides through the driver. S2 drives an inverter (TRIP)
+that stays live while CAL is high, CAL holds TOT low one stage later, and
+calcmp averages TRIP over 240 ns into CMP, keeping its half-LSB source on
+node A (doc/failures/calcmp_trip_load.rst tells how TRIP came to be the tap).
+The balance is then taken at the driver's own trip, so its offset cancels in
+the threshold. The DAC reference moved from 28 to 29 units, because the
+systematic 5 to 7% that the driver used to take off the threshold is no
+longer there.
+
+What remains is the range of that offset. In a few seeds the driver trips
+80 to 95 mV above VTGT, close to the rest clamp's level, where the clamp
+carries several microamperes. The balance then moves down by that current
+(to 18 in seed 28 of ``signoff sim signoff/channel.toml trim --corner
+ss_cold --samples 40`` at 9d8c5ce), and the code saturates at 0
+with ERR set. The first run of the driver calibration (05e8f16, calcmp on S2
+through a copy of the NOR) gave 39 of 40 seeds within 5% (0.487 to
+0.530 PE, mean 0.506), and the run of the final driver is given in
+doc/attempts/threshold_trimmed.rst.
