@@ -37,7 +37,8 @@ D, MS1, MS0, MS1, D     the sinks, with a dummy finger (gate, source and drain o
                         same x
 MC0                     node A cascode, straight under PM1's right drain strip
 MD0, MD1, MDN0, MDN1,   driver pair and its NMOS half, under the PMOS half
-MD8, MD9, MD11, MD13
+MD8, MD15, MD17, MD11,
+MD13
 MDT (two cells)         driver tail
 ======================= ==========================================================
 
@@ -83,7 +84,7 @@ drawn as 14 fingers of equal width. The finger count of MS0 is another
 Routing
 -------
 
-Node A and the driver's nets (DA, DV, S2, DN, S3, S4, TOT) leave their drains
+Node A and the driver's nets (DA, DV, S2, DN, TRIP, S4, TOT, CALB) leave their drains
 in metal3 straight to the middle channel, where their gates are, so that none
 of them crosses a row. A metal3 drop that would meet another moves aside
 along a short metal2 jog inside its row. A diode's drain joins its own gate
@@ -109,6 +110,7 @@ A     metal3       middle channel, left end of its track (MR2)
 VTGT  metal3       middle channel, left end of its track
 CAL   metal2       middle channel, left end of its track
 TOT   metal3       middle channel, left end of its track
+TRIP  metal3       middle channel, left end of its track
 IDAC  metal2       lower channel, left end of its track (MS1)
 IBIAS metal2       middle channel, left end of its track (MB0)
 VDD   metal1       VDD bar
@@ -187,3 +189,14 @@ and the rest in the driver, whose small devices (W 0.5 um to 4 um) now drive
 corners on the extracted netlist, and at ss_cold on the schematic too. The
 search's balance code moves up by 1 to 6 codes on the extracted netlist, which
 has not been traced in full.
+
+Driver since 9d8c5ce
+--------------------
+
+The driver's NOR of S2 and CAL is now an inverter (MD6, MD8) whose output
+TRIP is a port for calcmp, and CAL holds TOT low at S4 through a NAND of TRIP
+and CALB (MD10 and MD16 in the PMOS row, MD11 over MD17 in the NMOS row, CALB
+from MD14 and MD15). The cell grew to 9129.5 um² (disc.area_um2), and
+``signoff run signoff/disc.toml`` on 9d8c5ce passed DRC, LVS, the extraction
+and mirror_ratio. The figures of the tables above are those of the earlier
+drawings and were not run again.
