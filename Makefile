@@ -5,9 +5,9 @@ CORNER ?= tt
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist logic layout png channel bench crossings test tcltest logictest signoff check clean
+.PHONY: all netlist logic layout model png channel bench crossings test tcltest logictest signoff check clean
 
-all: netlist logic layout
+all: netlist logic layout model
 
 # leaf cells from xschem
 netlist: $(NETLISTS)
@@ -23,6 +23,13 @@ logic: build/logic/search.vvp
 build/logic/search.vvp: rtl/search.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# channel model for ngspice
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # drawn blocks, from their Magic scripts
 layout: build/layout/dac_array.gds build/layout/disc.gds

@@ -1,0 +1,235 @@
+source [file join [file dirname [info script]] .. tcl bench.tcl]
+
+set setup [bench::environment]
+set vdd [dict get $setup vdd]
+set dir [dict get $setup dir]
+set header [dict get $setup header]
+set half [expr {0.5 * $vdd}]
+set vtgt $half
+
+set osdi [file join $bench::root build model channel.osdi]
+if {![file readable $osdi]} {
+    error "model: no compiled model $osdi (make model)"
+}
+
+# I_0 is found by its nets like the other discriminator devices
+dict set bench::disc_devices base {sky130_fd_pr__nfet_01v8 idac ibias vss}
+
+# first point of a rising or falling crossing of level, by linear interpolation
+proc crossing {scale values level} {
+    measure::first_crossing $scale $values $level either
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# node A held at a voltage: the driver's trip, then the currents at node A there
+set force_deck [bench::core_deck $setup $header model_forced {} rest [list "Vforce xdut.a 0 dc $vtgt"]]
+set session [bench::dc_session $force_deck]
+set pm0 [bench::disc_vectors pm0 id]
+set pm1 [bench::disc_vectors pm1 id]
+set cascode [bench::disc_vectors cascode id]
+set base [bench::disc_vectors base id]
+set currents [list i(vforce) {*}$pm0 {*}$pm1 {*}$cascode {*}$base]
+
+proc total {data vectors index} {
+    set sum 0.0
+    foreach vector $vectors {
+        set sum [expr {$sum + abs([lindex [dict get $data $vector] $index])}]
+    }
+    return $sum
+}
+
+proc trip_voltage {session vdd output cal code} {
+    bench::set_mode $session $cal $vdd
+    bench::set_code $session $code $vdd
+    set from [expr {0.5 * $vdd - 0.15}]
+    set to [expr {0.5 * $vdd + 0.15}]
+    set data [bench::Sweep $session "vforce $from $to 2m" [list v($output) v(xdut.xdac.xref.vr)]]
+    bench::Running $data
+    crossing [dict get $data sweep] [dict get $data v($output)] [expr {0.5 * $vdd}]
+}
+
+proc code_sweep {session vdd cal level vectors} {
+    bench::set_mode $session $cal $vdd
+    spice::alter $session vforce dc=$level
+    set data [bench::Sweep $session "vcode 0 63 1" [list {*}$vectors v(xdut.xdac.xref.vr)]]
+    bench::Running $data
+    if {[llength [dict get $data sweep]] != 64} {
+        error "model: the code sweep gave [llength [dict get $data sweep]] points, not 64"
+    }
+    return $data
+}
+
+# TOT's trip with CAL low, CMP's with CAL high, at a code near the middle
+set trip_tot [trip_voltage $session $vdd tot 0 32]
+set trip_cmp [trip_voltage $session $vdd cmp 1 32]
+
+# dac table and node A current at TOT's trip
+set low [code_sweep $session $vdd 0 $trip_tot $currents]
+set table {}
+set rest {}
+for {set code 0} {$code < 64} {incr code} {
+    set dac [expr {[total $low $cascode $code] - [total $low $base $code]}]
+    lappend table $dac
+    lappend rest [expr {[lindex [dict get $low i(vforce)] $code] + $dac}]
+}
+set i_rest [mean $rest]
+set rest_spread [expr {[tcl::mathfunc::max {*}$rest] - [tcl::mathfunc::min {*}$rest]}]
+set i_zero [total $low $base 32]
+set pm1_trip [total $low $pm1 32]
+set pm_ratio [expr {$pm1_trip / [total $low $pm0 32]}]
+
+# the extra current at CMP's trip with CAL high, calcmp's half LSB among it
+set high [code_sweep $session $vdd 1 $trip_cmp [list i(vforce)]]
+set i_cal [mean [lmap current [dict get $high i(vforce)] dac $table {expr {$current + $dac - $i_rest}}]]
+
+# mirror ratio at TOT's trip, from DIN to node A
+bench::set_mode $session 0 $vdd
+spice::alter $session vforce dc=$trip_tot
+bench::set_code $session 32 $vdd
+set data [bench::Sweep $session "iinject 0 8u 1u" [list i(vforce) v(xdut.xdac.xref.vr)]]
+bench::Running $data
+set injected [dict get $data i(vforce)]
+set mirror [expr {([lindex $injected 0] - [lindex $injected end]) / ([lindex [dict get $data sweep] end] - [lindex [dict get $data sweep] 0])}]
+spice::close $session
+
+set linearity [measure::dac_linearity $table]
+set lsb [dict get $linearity lsb]
+
+# transistors: the search's code, then TOT's first rise on a ramp, as in trim
+set session [bench::dc_session [bench::core_deck $setup $header model_threshold {} rest]]
+set rule [bench::rule_sweep $session $vdd]
+set code [dict get $rule code]
+set balance [dict get $rule balance]
+set guess [expr {($i_rest - [lindex $table $code]) / $mirror}]
+set trip [bench::trip_sweep $session $vdd $code [expr {0.7 * $guess}] [expr {1.3 * $guess}]]
+set threshold [dict get $trip current]
+
+# a step of DIN current to 1.5 times the threshold, for node A's lag and the driver's rise
+set step [expr {1.5 * $threshold}]
+set start 100e-9
+spice::send $session "alter @iramp\[pwl\] = \[ 0 0 $start 0 [expr {$start + 0.1e-9}] $step 1 $step \]"
+set data [bench::Record $session "tran 0.05n [expr {$start + 200e-9}] 0 0.05n" step [list v(tot) v(xdut.a)]]
+spice::send $session "alter @iramp\[pwl\] = \[ 0 0 1 0 \]"
+spice::close $session
+set times [dict get $data time]
+set rise [measure::first_crossing $times [dict get $data v(tot)] $half rise $start]
+set rise_low [measure::first_crossing $times [dict get $data v(tot)] [expr {0.1 * $vdd}] rise $start]
+set rise_high [measure::first_crossing $times [dict get $data v(tot)] [expr {0.9 * $vdd}] rise $start]
+set tau_driver [expr {($rise_high - $rise_low) / log(9.0)}]
+set tau_node_a [expr {max($rise - $start - $tau_driver * log(2.0), 1e-12) / log(3.0)}]
+
+# front end: INP to DIN, PRE low, the current into DIN as PM0's small-signal current
+set ac_deck [bench::core_deck $setup $header model_front_end {} rest [list "Iac 0 term dc 0 ac 1m"]]
+set session [bench::pulse_session $ac_deck]
+spice::send $session "alter @vpre\[pwl\] = \[ 0 0 1 0 \]"
+spice::op $session 1
+set mout [spice::value $session v(xdut.mout)]
+set vmid [spice::value $session v(vmid)]
+if {abs($mout - $vmid) > 0.05} {
+    error "model: MOUT sits at $mout V, not at VMID ($vmid V), with PRE low"
+}
+set conductance [spice::value $session "[bench::disc_sum pm0 gm] + [bench::disc_sum pm0 gds]"]
+spice::send $session "save v(xdut.din) v(inp) v(inn)"
+spice::send $session "ac dec 40 1k 10g"
+spice::send $session "let response = mag(v(xdut.din) / (v(inn) - v(inp))) * $conductance"
+set file [file join $dir front_end.txt]
+spice::send $session "wrdata $file response"
+spice::close $session
+set data [measure::read_wrdata $file {response}]
+set frequencies [dict get $data time]
+set response [dict get $data response]
+set gain [tcl::mathfunc::max {*}$response]
+set peak [lsearch -exact -real $response $gain]
+set corner [expr {$gain / sqrt(2.0)}]
+set f_low [crossing [lrange $frequencies 0 $peak] [lrange $response 0 $peak] $corner]
+set f_high [crossing [lrange $frequencies $peak end] [lrange $response $peak end] $corner]
+set tau_front [expr {1.0 / (2 * acos(-1) * $f_high)}]
+set tau_coupling [expr {1.0 / (2 * acos(-1) * $f_low)}]
+
+# model parameters
+set parameters [dict create lsb $lsb i_rest $i_rest i_cal $i_cal i_din 0 mirror $mirror gain $gain \
+    tau_front $tau_front tau_coupling $tau_coupling tau_node_a $tau_node_a tau_driver $tau_driver \
+    i_soft [expr {1e-3 * $lsb}] vth $half]
+for {set index 0} {$index < 64} {incr index} {
+    dict set parameters dac$index [lindex $table $index]
+}
+set file [file join $dir model_parameters.spice]
+set out [open $file w]
+puts $out ".model channel channel_model"
+dict for {name value} $parameters {
+    puts $out "+ $name=$value"
+}
+close $out
+
+# model deck: ideal levels, the input at its bias
+set deck [file join $dir model_run.sp]
+set out [open $deck w]
+puts $out "model_run"
+puts $out ".include $file"
+puts $out "Vdd vdd 0 $vdd"
+puts $out "Vinp inp 0 0.5"
+puts $out "Vinn inn 0 0.5"
+puts $out "Vcal cal 0 0"
+for {set bit 0} {$bit < 6} {incr bit} {
+    puts $out "Vcode$bit code$bit 0 0"
+}
+puts $out "Nchannel inp inn code0 code1 code2 code3 code4 code5 cal tot cmp vdd 0 channel"
+puts $out ".end"
+close $out
+set session [spice::open $deck "osdi [file normalize $osdi]"]
+
+proc model_code {session vdd code} {
+    for {set bit 0} {$bit < 6} {incr bit} {
+        spice::alter $session vcode$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]
+    }
+}
+
+proc model_cmp {session vdd code} {
+    model_code $session $vdd $code
+    spice::op $session
+    expr {[spice::value $session v(cmp)] > 0.5 * $vdd}
+}
+
+proc model_tot {session vdd current} {
+    spice::send $session "altermod channel i_din=$current"
+    spice::op $session
+    expr {[spice::value $session v(tot)] - 0.5 * $vdd}
+}
+
+# model: the search's rule over CMP, then the DIN current at which TOT rises
+spice::alter $session vcal dc=$vdd
+set model_rule [measure::search_rule [list model_cmp $session $vdd] $bench::ofs]
+spice::alter $session vcal dc=0
+set model_code [dict get $model_rule code]
+model_code $session $vdd $model_code
+set model_threshold [measure::root [list model_tot $session $vdd] 0 [expr {64 * $lsb / $mirror}] [expr {1e-4 * $lsb}] 80]
+spice::close $session
+
+bench::report threshold_error_pct [expr {100.0 * abs($model_threshold / $threshold - 1)}]
+bench::report model_threshold_ua [expr {$model_threshold * 1e6}]
+bench::report threshold_ua [expr {$threshold * 1e6}]
+bench::report model_dac_dnl_lsb [dict get $linearity dnl_max]
+bench::report model_dac_inl_lsb [dict get $linearity inl_max]
+bench::report model_balance [dict get $model_rule balance]
+bench::report balance $balance
+bench::report model_code $model_code
+bench::report code $code
+bench::report lsb_na [expr {$lsb * 1e9}]
+bench::report i_rest_lsb [expr {$i_rest / $lsb}]
+bench::report i_rest_spread_lsb [expr {$rest_spread / $lsb}]
+bench::report i_cal_lsb [expr {$i_cal / $lsb}]
+bench::report base_ua [expr {$i_zero * 1e6}]
+bench::report pm1_trip_ua [expr {$pm1_trip * 1e6}]
+bench::report pm1_node_a_trip_ua [expr {abs([dict get $trip pm1_id]) * 1e6}]
+bench::report pm_ratio $pm_ratio
+bench::report mirror $mirror
+bench::report trip_tot_mv [expr {($trip_tot - $vtgt) * 1e3}]
+bench::report trip_cmp_mv [expr {($trip_cmp - $vtgt) * 1e3}]
+bench::report gain_ua_per_mv [expr {$gain * 1e3}]
+bench::report front_end_mhz [expr {$f_high * 1e-6}]
+bench::report coupling_khz [expr {$f_low * 1e-3}]
+bench::report tau_node_a_ns [expr {$tau_node_a * 1e9}]
+bench::report tau_driver_ns [expr {$tau_driver * 1e9}]
