@@ -46,23 +46,36 @@ proc trip_voltage {session vdd output cal code} {
     bench::set_code $session $code $vdd
     set from [expr {0.5 * $vdd - 0.15}]
     set to [expr {0.5 * $vdd + 0.15}]
-    set data [bench::Sweep $session "vforce $from $to 2m" [list v($output) v(xdut.xdac.xref.vr)]]
+    set data [bench::Sweep $session "vforce $to $from -2m" [list v($output) v(xdut.xdac.xref.vr)]]
     bench::Running $data
-    crossing [dict get $data sweep] [dict get $data v($output)] [expr {0.5 * $vdd}]
+    crossing [lreverse [dict get $data sweep]] [lreverse [dict get $data v($output)]] [expr {0.5 * $vdd}]
 }
 
+# The driver is metastable with node A held at its trip, where a dc sweep got
+# no answer in 600 s, so the currents are swept 15 mV either side and taken
+# at the trip by interpolation.
 proc code_sweep {session vdd cal level vectors} {
     bench::set_mode $session $cal $vdd
-    spice::alter $session vforce dc=$level
-    set data [bench::Sweep $session "vcode 0 63 1" [list {*}$vectors v(xdut.xdac.xref.vr)]]
-    bench::Running $data
-    if {[llength [dict get $data sweep]] != 64} {
-        error "model: the code sweep gave [llength [dict get $data sweep]] points, not 64"
+    set sides {}
+    foreach offset {-0.015 0.015} {
+        spice::alter $session vforce dc=[expr {$level + $offset}]
+        set data [bench::Sweep $session "vcode 0 63 1" [list {*}$vectors v(xdut.xdac.xref.vr)]]
+        bench::Running $data
+        if {[llength [dict get $data sweep]] != 64} {
+            error "model: the code sweep gave [llength [dict get $data sweep]] points, not 64"
+        }
+        lappend sides $data
     }
-    return $data
+    lassign $sides below above
+    set result [dict create sweep [dict get $below sweep]]
+    foreach vector $vectors {
+        dict set result $vector [lmap a [dict get $below $vector] b [dict get $above $vector] {expr {0.5 * ($a + $b)}}]
+    }
+    return $result
 }
 
-# TOT's trip with CAL low, CMP's with CAL high, at a code near the middle
+# TOT's trip with CAL low, CMP's with CAL high, at a code near the middle, as
+# node A falls
 set trip_tot [trip_voltage $session $vdd tot 0 32]
 set trip_cmp [trip_voltage $session $vdd cmp 1 32]
 
@@ -87,7 +100,7 @@ set i_cal [mean [lmap current [dict get $high i(vforce)] dac $table {expr {$curr
 
 # mirror ratio at TOT's trip, from DIN to node A
 bench::set_mode $session 0 $vdd
-spice::alter $session vforce dc=$trip_tot
+spice::alter $session vforce dc=[expr {$trip_tot + 0.015}]
 bench::set_code $session 32 $vdd
 set data [bench::Sweep $session "iinject 0 8u 1u" [list i(vforce) v(xdut.xdac.xref.vr)]]
 bench::Running $data
@@ -121,33 +134,36 @@ set rise_high [measure::first_crossing $times [dict get $data v(tot)] [expr {0.9
 set tau_driver [expr {($rise_high - $rise_low) / log(9.0)}]
 set tau_node_a [expr {max($rise - $start - $tau_driver * log(2.0), 1e-12) / log(3.0)}]
 
-# front end: INP to DIN, PRE low, the current into DIN as PM0's small-signal current
-set ac_deck [bench::core_deck $setup $header model_front_end {} rest [list "Iac 0 term dc 0 ac 1m"]]
-set session [bench::pulse_session $ac_deck]
-spice::send $session "alter @vpre\[pwl\] = \[ 0 0 1 0 \]"
-spice::op $session 1
-set mout [spice::value $session v(xdut.mout)]
-set vmid [spice::value $session v(vmid)]
-if {abs($mout - $vmid) > 0.05} {
-    error "model: MOUT sits at $mout V, not at VMID ($vmid V), with PRE low"
-}
-set conductance [spice::value $session "[bench::disc_sum pm0 gm] + [bench::disc_sum pm0 gds]"]
-spice::send $session "save v(xdut.din) v(inp) v(inn)"
-spice::send $session "ac dec 40 1k 10g"
-spice::send $session "let response = mag(v(xdut.din) / (v(inn) - v(inp))) * $conductance"
-set file [file join $dir front_end.txt]
-spice::send $session "wrdata $file response"
+# Front end: a 1 mV step at the termination, PRE released as in a pulse run.
+# An .ac run can't serve, because its operating point with PRE low has MOUT
+# near ground, so the gain and both time constants come from the step of
+# PM0's current.
+set start 0.5e-6
+set stop [expr {$start + 4e-6}]
+set step_deck [bench::core_deck $setup $header model_front_end {} [list term [list 0 0 $start 0 [expr {$start + 0.1e-9}] -1e-3]]]
+set session [bench::pulse_session $step_deck]
+bench::set_code $session $code $vdd
+set data [bench::Record $session "tran 0.1n $stop 0 0.5n" front_end [list v(inp) v(inn) {*}$pm0]]
 spice::close $session
-set data [measure::read_wrdata $file {response}]
-set frequencies [dict get $data time]
-set response [dict get $data response]
-set gain [tcl::mathfunc::max {*}$response]
-set peak [lsearch -exact -real $response $gain]
-set corner [expr {$gain / sqrt(2.0)}]
-set f_low [crossing [lrange $frequencies 0 $peak] [lrange $response 0 $peak] $corner]
-set f_high [crossing [lrange $frequencies $peak end] [lrange $response $peak end] $corner]
-set tau_front [expr {1.0 / (2 * acos(-1) * $f_high)}]
-set tau_coupling [expr {1.0 / (2 * acos(-1) * $f_low)}]
+set times [dict get $data time]
+set index [lsearch -bisect -real $times $start]
+set settled [lsearch -bisect -real $times [expr {$start + 20e-9}]]
+set din {}
+for {set point 0} {$point < [llength $times]} {incr point} {
+    lappend din [total $data $pm0 $point]
+}
+set din_rest [lindex $din $index]
+set din [lmap value $din {expr {$din_rest - $value}}]
+set input [lmap p [dict get $data v(inp)] n [dict get $data v(inn)] {expr {$p - $n}}]
+set input_step [expr {[lindex $input $index] - [lindex $input $settled]}]
+set peak [tcl::mathfunc::max {*}[lrange $din $index end]]
+set peak_index [lsearch -exact -real [lrange $din $index end] $peak]
+set peak_time [lindex $times [expr {$index + $peak_index}]]
+set gain [expr {$peak / $input_step}]
+set rise_low [measure::first_crossing $times $din [expr {0.1 * $peak}] rise $start]
+set rise_high [measure::first_crossing $times $din [expr {0.9 * $peak}] rise $start]
+set tau_front [expr {($rise_high - $rise_low) / log(9.0)}]
+set tau_coupling [expr {[measure::first_crossing $times $din [expr {$peak / exp(1.0)}] fall $peak_time] - $peak_time}]
 
 # model parameters
 set parameters [dict create lsb $lsb i_rest $i_rest i_cal $i_cal i_din 0 mirror $mirror gain $gain \
@@ -229,7 +245,7 @@ bench::report mirror $mirror
 bench::report trip_tot_mv [expr {($trip_tot - $vtgt) * 1e3}]
 bench::report trip_cmp_mv [expr {($trip_cmp - $vtgt) * 1e3}]
 bench::report gain_ua_per_mv [expr {$gain * 1e3}]
-bench::report front_end_mhz [expr {$f_high * 1e-6}]
-bench::report coupling_khz [expr {$f_low * 1e-3}]
+bench::report tau_front_ns [expr {$tau_front * 1e9}]
+bench::report tau_coupling_us [expr {$tau_coupling * 1e6}]
 bench::report tau_node_a_ns [expr {$tau_node_a * 1e9}]
 bench::report tau_driver_ns [expr {$tau_driver * 1e9}]
