@@ -15,14 +15,48 @@ if {![file readable $osdi]} {
 # I_0 is found by its nets like the other discriminator devices
 dict set bench::disc_devices base {sky130_fd_pr__nfet_01v8 idac ibias vss}
 
-# first point of a rising or falling crossing of level, by linear interpolation
-proc crossing {scale values level} {
-    measure::first_crossing $scale $values $level either
-}
-
 proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
+
+# transistors: the search's code, then TOT's first rise on a ramp, as in trim
+set session [bench::dc_session [bench::core_deck $setup $header model_threshold {} rest]]
+set rule [bench::rule_sweep $session $vdd]
+set code [dict get $rule code]
+set balance [dict get $rule balance]
+set trip [bench::trip_sweep $session $vdd $code 1e-6 12e-6]
+set threshold [dict get $trip current]
+
+# node A where TOT rises with CAL low, and where CMP falls with CAL high at the
+# balance code, on slow ramps of DIN current. calcmp's filter delays CMP by
+# some 250 ns, which is 2 mV of node A on the first ramp, so a second ramp a
+# tenth as steep gives CMP's trip.
+set data [bench::Ramp $session $vdd [expr {$threshold - 0.3e-6}] [expr {$threshold + 0.3e-6}] {v(tot) v(xdut.a)}]
+set trip_tot [measure::value_at [dict get $data sweep] [dict get $data v(xdut.a)] \
+    [measure::first_crossing [dict get $data sweep] [dict get $data v(tot)] $half rise]]
+bench::set_mode $session 1 $vdd
+bench::set_code $session $balance $vdd
+set data [bench::Ramp $session $vdd 0 1.5e-6 {v(cmp) v(xdut.a)}]
+set fall [measure::first_crossing [dict get $data sweep] [dict get $data v(cmp)] $half fall]
+set data [bench::Ramp $session $vdd [expr {max($fall - 0.12e-6, 0)}] [expr {$fall + 0.03e-6}] {v(cmp) v(xdut.a)}]
+set trip_cmp [measure::value_at [dict get $data sweep] [dict get $data v(xdut.a)] \
+    [measure::first_crossing [dict get $data sweep] [dict get $data v(cmp)] $half fall]]
+bench::set_mode $session 0 $vdd
+bench::set_code $session $code $vdd
+
+# a step of DIN current to 1.5 times the threshold, for node A's lag and the driver's rise
+set step [expr {1.5 * $threshold}]
+set start 100e-9
+spice::send $session "alter @iramp\[pwl\] = \[ 0 0 $start 0 [expr {$start + 0.1e-9}] $step 1 $step \]"
+set data [bench::Record $session "tran 0.05n [expr {$start + 200e-9}] 0 0.05n" step [list v(tot) v(xdut.a)]]
+spice::send $session "alter @iramp\[pwl\] = \[ 0 0 1 0 \]"
+spice::close $session
+set times [dict get $data time]
+set rise [measure::first_crossing $times [dict get $data v(tot)] $half rise $start]
+set rise_low [measure::first_crossing $times [dict get $data v(tot)] [expr {0.1 * $vdd}] rise $start]
+set rise_high [measure::first_crossing $times [dict get $data v(tot)] [expr {0.9 * $vdd}] rise $start]
+set tau_driver [expr {($rise_high - $rise_low) / log(9.0)}]
+set tau_node_a [expr {max($rise - $start - $tau_driver * log(2.0), 1e-12) / log(3.0)}]
 
 # node A held at a voltage: the driver's trip, then the currents at node A there
 set force_deck [bench::core_deck $setup $header model_forced {} rest [list "Vforce xdut.a 0 dc $vtgt"]]
@@ -41,23 +75,14 @@ proc total {data vectors index} {
     return $sum
 }
 
-proc trip_voltage {session vdd output cal code} {
-    bench::set_mode $session $cal $vdd
-    bench::set_code $session $code $vdd
-    set from [expr {0.5 * $vdd - 0.15}]
-    set to [expr {0.5 * $vdd + 0.15}]
-    set data [bench::Sweep $session "vforce $to $from -2m" [list v($output) v(xdut.xdac.xref.vr)]]
-    bench::Running $data
-    crossing [lreverse [dict get $data sweep]] [lreverse [dict get $data v($output)]] [expr {0.5 * $vdd}]
-}
-
 # The driver is metastable with node A held at its trip, where a dc sweep got
-# no answer in 600 s, so the currents are swept 15 mV either side and taken
-# at the trip by interpolation.
+# no answer in 600 s, so the currents are swept 15 and 5 mV below the trip and
+# extrapolated to it. The rest clamp already carries a few LSB there and rises
+# faster than linearly with node A, so both points stay on the low side.
 proc code_sweep {session vdd cal level vectors} {
     bench::set_mode $session $cal $vdd
     set sides {}
-    foreach offset {-0.015 0.015} {
+    foreach offset {-0.015 -0.005} {
         spice::alter $session vforce dc=[expr {$level + $offset}]
         set data [bench::Sweep $session "vcode 0 63 1" [list {*}$vectors v(xdut.xdac.xref.vr)]]
         bench::Running $data
@@ -66,33 +91,31 @@ proc code_sweep {session vdd cal level vectors} {
         }
         lappend sides $data
     }
-    lassign $sides below above
-    set result [dict create sweep [dict get $below sweep]]
+    lassign $sides far near
+    set result [dict create sweep [dict get $near sweep]]
     foreach vector $vectors {
-        dict set result $vector [lmap a [dict get $below $vector] b [dict get $above $vector] {expr {0.5 * ($a + $b)}}]
+        dict set result $vector [lmap a [dict get $far $vector] b [dict get $near $vector] {expr {1.5 * $b - 0.5 * $a}}]
     }
     return $result
 }
 
-# TOT's trip with CAL low, CMP's with CAL high, at a code near the middle, as
-# node A falls
-set trip_tot [trip_voltage $session $vdd tot 0 32]
-set trip_cmp [trip_voltage $session $vdd cmp 1 32]
-
 # dac table and node A current at TOT's trip
+# I_0 is taken at code 0, so the table also holds I_0's own small change with
+# the IDAC node's voltage
 set low [code_sweep $session $vdd 0 $trip_tot $currents]
+set i_zero [total $low $base 0]
 set table {}
 set rest {}
-for {set code 0} {$code < 64} {incr code} {
-    set dac [expr {[total $low $cascode $code] - [total $low $base $code]}]
+for {set entry 0} {$entry < 64} {incr entry} {
+    set dac [expr {[total $low $cascode $entry] - $i_zero}]
     lappend table $dac
-    lappend rest [expr {[lindex [dict get $low i(vforce)] $code] + $dac}]
+    lappend rest [expr {[lindex [dict get $low i(vforce)] $entry] + $dac}]
 }
 set i_rest [mean $rest]
 set rest_spread [expr {[tcl::mathfunc::max {*}$rest] - [tcl::mathfunc::min {*}$rest]}]
-set i_zero [total $low $base 32]
 set pm1_trip [total $low $pm1 32]
 set pm_ratio [expr {$pm1_trip / [total $low $pm0 32]}]
+set leak [expr {$pm1_trip - [total $low $cascode 32] - [lindex [dict get $low i(vforce)] 32]}]
 
 # the extra current at CMP's trip with CAL high, calcmp's half LSB among it
 set high [code_sweep $session $vdd 1 $trip_cmp [list i(vforce)]]
@@ -100,7 +123,7 @@ set i_cal [mean [lmap current [dict get $high i(vforce)] dac $table {expr {$curr
 
 # mirror ratio at TOT's trip, from DIN to node A
 bench::set_mode $session 0 $vdd
-spice::alter $session vforce dc=[expr {$trip_tot + 0.015}]
+spice::alter $session vforce dc=[expr {$trip_tot - 0.01}]
 bench::set_code $session 32 $vdd
 set data [bench::Sweep $session "iinject 0 8u 1u" [list i(vforce) v(xdut.xdac.xref.vr)]]
 bench::Running $data
@@ -110,29 +133,6 @@ spice::close $session
 
 set linearity [measure::dac_linearity $table]
 set lsb [dict get $linearity lsb]
-
-# transistors: the search's code, then TOT's first rise on a ramp, as in trim
-set session [bench::dc_session [bench::core_deck $setup $header model_threshold {} rest]]
-set rule [bench::rule_sweep $session $vdd]
-set code [dict get $rule code]
-set balance [dict get $rule balance]
-set guess [expr {($i_rest - [lindex $table $code]) / $mirror}]
-set trip [bench::trip_sweep $session $vdd $code [expr {0.7 * $guess}] [expr {1.3 * $guess}]]
-set threshold [dict get $trip current]
-
-# a step of DIN current to 1.5 times the threshold, for node A's lag and the driver's rise
-set step [expr {1.5 * $threshold}]
-set start 100e-9
-spice::send $session "alter @iramp\[pwl\] = \[ 0 0 $start 0 [expr {$start + 0.1e-9}] $step 1 $step \]"
-set data [bench::Record $session "tran 0.05n [expr {$start + 200e-9}] 0 0.05n" step [list v(tot) v(xdut.a)]]
-spice::send $session "alter @iramp\[pwl\] = \[ 0 0 1 0 \]"
-spice::close $session
-set times [dict get $data time]
-set rise [measure::first_crossing $times [dict get $data v(tot)] $half rise $start]
-set rise_low [measure::first_crossing $times [dict get $data v(tot)] [expr {0.1 * $vdd}] rise $start]
-set rise_high [measure::first_crossing $times [dict get $data v(tot)] [expr {0.9 * $vdd}] rise $start]
-set tau_driver [expr {($rise_high - $rise_low) / log(9.0)}]
-set tau_node_a [expr {max($rise - $start - $tau_driver * log(2.0), 1e-12) / log(3.0)}]
 
 # Front end: a 1 mV step at the termination, PRE released as in a pulse run.
 # An .ac run can't serve, because its operating point with PRE low has MOUT
@@ -240,6 +240,7 @@ bench::report i_cal_lsb [expr {$i_cal / $lsb}]
 bench::report base_ua [expr {$i_zero * 1e6}]
 bench::report pm1_trip_ua [expr {$pm1_trip * 1e6}]
 bench::report pm1_node_a_trip_ua [expr {abs([dict get $trip pm1_id]) * 1e6}]
+bench::report node_a_leak_lsb [expr {$leak / $lsb}]
 bench::report pm_ratio $pm_ratio
 bench::report mirror $mirror
 bench::report trip_tot_mv [expr {($trip_tot - $vtgt) * 1e3}]
