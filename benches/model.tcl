@@ -27,20 +27,29 @@ set balance [dict get $rule balance]
 set trip [bench::trip_sweep $session $vdd $code 1e-6 12e-6]
 set threshold [dict get $trip current]
 
-# node A where TOT rises with CAL low, and where CMP falls with CAL high at the
+# Node A where TOT rises with CAL low, and where CMP falls with CAL high at the
 # balance code, on slow ramps of DIN current. calcmp's filter delays CMP by
-# some 250 ns, which is 2 mV of node A on the first ramp, so a second ramp a
-# tenth as steep gives CMP's trip.
+# some 250 ns, 2 mV of node A on a ramp of 1.5 uA in 10 us, so CMP's trip is
+# taken on two ramps from zero of different slopes and extrapolated to a ramp
+# of zero slope. A ramp that starts near the trip can start with CMP low.
 set data [bench::Ramp $session $vdd [expr {$threshold - 0.3e-6}] [expr {$threshold + 0.3e-6}] {v(tot) v(xdut.a)}]
 set trip_tot [measure::value_at [dict get $data sweep] [dict get $data v(xdut.a)] \
     [measure::first_crossing [dict get $data sweep] [dict get $data v(tot)] $half rise]]
 bench::set_mode $session 1 $vdd
 bench::set_code $session $balance $vdd
-set data [bench::Ramp $session $vdd 0 1.5e-6 {v(cmp) v(xdut.a)}]
-set fall [measure::first_crossing [dict get $data sweep] [dict get $data v(cmp)] $half fall]
-set data [bench::Ramp $session $vdd [expr {max($fall - 0.12e-6, 0)}] [expr {$fall + 0.03e-6}] {v(cmp) v(xdut.a)}]
-set trip_cmp [measure::value_at [dict get $data sweep] [dict get $data v(xdut.a)] \
-    [measure::first_crossing [dict get $data sweep] [dict get $data v(cmp)] $half fall]]
+set slopes {}
+set trips {}
+set top 1.5e-6
+for {set pass 0} {$pass < 2} {incr pass} {
+    set data [bench::Ramp $session $vdd 0 $top {v(cmp) v(xdut.a)}]
+    set fall [measure::first_crossing [dict get $data sweep] [dict get $data v(cmp)] $half fall]
+    lappend slopes $top
+    lappend trips [measure::value_at [dict get $data sweep] [dict get $data v(xdut.a)] $fall]
+    set top [expr {$fall + 0.03e-6}]
+}
+lassign $slopes steep shallow
+lassign $trips trip_steep trip_shallow
+set trip_cmp [expr {$trip_shallow + ($trip_shallow - $trip_steep) * $shallow / ($steep - $shallow)}]
 bench::set_mode $session 0 $vdd
 bench::set_code $session $code $vdd
 
