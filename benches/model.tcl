@@ -130,14 +130,17 @@ set leak [expr {$pm1_trip - [total $low $cascode 32] - [lindex [dict get $low i(
 set high [code_sweep $session $vdd 1 $trip_cmp [list i(vforce)]]
 set i_cal [mean [lmap current [dict get $high i(vforce)] dac $table {expr {$current + $dac - $i_rest}}]]
 
-# mirror ratio at TOT's trip, from DIN to node A
+# Mirror ratio at TOT's trip, from DIN to node A. At ss_cold the first two
+# points of this sweep lie off the line (0.76 and 0.91 for the first two steps
+# against 0.98 after), which the ramps with node A free do not show, so the
+# slope is taken from 2 uA on.
 bench::set_mode $session 0 $vdd
 spice::alter $session vforce dc=[expr {$trip_tot - 0.01}]
 bench::set_code $session 32 $vdd
-set data [bench::Sweep $session "iinject 0 8u 1u" [list i(vforce) v(xdut.xdac.xref.vr)]]
+set data [bench::Sweep $session "iinject 0 10u 1u" [list i(vforce) v(xdut.xdac.xref.vr)]]
 bench::Running $data
 set injected [dict get $data i(vforce)]
-set mirror [expr {([lindex $injected 0] - [lindex $injected end]) / ([lindex [dict get $data sweep] end] - [lindex [dict get $data sweep] 0])}]
+set mirror [expr {([lindex $injected 2] - [lindex $injected end]) / ([lindex [dict get $data sweep] end] - [lindex [dict get $data sweep] 2])}]
 spice::close $session
 
 set linearity [measure::dac_linearity $table]

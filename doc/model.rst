@@ -79,7 +79,11 @@ Parameters
 The bench holds node A with a voltage source 15 and 5 mV below the trip and
 extrapolates each current to the trip, because the driver is metastable with
 node A exactly there. The trips themselves are the voltages of node A where
-TOT rises and where CMP falls on slow ramps of DIN current.
+TOT rises (CAL low) and where CMP falls (CAL high, balance code) on slow ramps
+of DIN current with node A free. calcmp's filter delays CMP, so its trip is
+taken on two ramps of different slopes and extrapolated to zero slope. CMP's
+trip lies about 2 mV above TOT's, because calcmp and the driver's output stage
+switch at different levels of TRIP.
 
 ================ ====== ==================================================================
 Parameter        Unit   Source in the model bench
@@ -92,7 +96,8 @@ Parameter        Unit   Source in the model bench
                         current at the trip)
 ``i_cal``        A      the same with CAL high at CMP's trip, less ``i_rest``
                         (calcmp's half LSB and the shift of the trip)
-``mirror``       1      fall of node A's current over 0 to 8 uA into DIN, at the trip
+``mirror``       1      fall of node A's current over 2 to 10 uA into DIN, 10 mV below
+                        TOT's trip
 ``gain``         A/V    peak of PM0's current step over the INP step, for a 1 mV step
                         at the termination
 ``tau_front``    s      10 to 90% rise of that current step over ln 9

@@ -26,6 +26,9 @@ tt sits within 0.1 LSB of the next code, so 1 mV of node A decides it.
 Cause: the driver is metastable with node A held at its trip, the clamp's
 current is not linear in node A, and calcmp's filter delays CMP on a ramp.
 
-Fix: the trips come from ramps with node A free, CMP's from a second ramp a
-tenth as steep around the first crossing, and the held sweeps stay on the low
-side of the trip.
+A second ramp for CMP from 0.12 uA below the first crossing started with CMP
+already low at ss_cold, 4.5 mV above the trip, and found no crossing.
+
+Fix: the trips come from ramps with node A free, CMP's from two ramps from
+zero of different slopes extrapolated to zero slope, and the held sweeps stay
+on the low side of the trip.
