@@ -20,7 +20,8 @@ proc mean {values} {
 }
 
 # transistors: the search's code, then TOT's first rise on a ramp, as in trim
-set session [bench::dc_session [bench::core_deck $setup $header model_threshold {} rest]]
+# Istep stays open (zero current) until the step at the end
+set session [bench::dc_session [bench::core_deck $setup $header model_threshold {} rest [list "Istep xdut.a 0 pwl(0 0 1 0)"]]]
 set rule [bench::rule_sweep $session $vdd]
 set code [dict get $rule code]
 set balance [dict get $rule balance]
@@ -53,19 +54,20 @@ set trip_cmp [expr {$trip_shallow + ($trip_shallow - $trip_steep) * $shallow / (
 bench::set_mode $session 0 $vdd
 bench::set_code $session $code $vdd
 
-# a step of DIN current to 1.5 times the threshold, for node A's lag and the driver's rise
+# A step of current out of node A to 1.5 times the threshold there, for node
+# A's lag and the driver's rise. A step into DIN would first charge C_C.
 set step [expr {1.5 * $threshold}]
 set start 100e-9
-spice::send $session "alter @iramp\[pwl\] = \[ 0 0 $start 0 [expr {$start + 0.1e-9}] $step 1 $step \]"
+spice::send $session "alter @istep\[pwl\] = \[ 0 0 $start 0 [expr {$start + 0.1e-9}] $step 1 $step \]"
 set data [bench::Record $session "tran 0.05n [expr {$start + 200e-9}] 0 0.05n" step [list v(tot) v(xdut.a)]]
-spice::send $session "alter @iramp\[pwl\] = \[ 0 0 1 0 \]"
+spice::send $session "alter @istep\[pwl\] = \[ 0 0 1 0 \]"
 spice::close $session
 set times [dict get $data time]
 set rise [measure::first_crossing $times [dict get $data v(tot)] $half rise $start]
 set rise_low [measure::first_crossing $times [dict get $data v(tot)] [expr {0.1 * $vdd}] rise $start]
 set rise_high [measure::first_crossing $times [dict get $data v(tot)] [expr {0.9 * $vdd}] rise $start]
 set tau_driver [expr {($rise_high - $rise_low) / log(9.0)}]
-set tau_node_a [expr {max($rise - $start - $tau_driver * log(2.0), 1e-12) / log(3.0)}]
+set delay [expr {$rise - $start - $tau_driver * log(2.0)}]
 
 # node A held at a voltage: the driver's trip, then the currents at node A there
 set force_deck [bench::core_deck $setup $header model_forced {} rest [list "Vforce xdut.a 0 dc $vtgt"]]
@@ -142,6 +144,9 @@ bench::Running $data
 set injected [dict get $data i(vforce)]
 set mirror [expr {([lindex $injected 2] - [lindex $injected end]) / ([lindex [dict get $data sweep] end] - [lindex [dict get $data sweep] 2])}]
 spice::close $session
+
+# node A starts mirror times the threshold above its trip
+set tau_node_a [expr {max($delay, 1e-12) / log(1.5 / (1.5 - $mirror))}]
 
 set linearity [measure::dac_linearity $table]
 set lsb [dict get $linearity lsb]
