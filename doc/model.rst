@@ -95,15 +95,17 @@ Parameter        Unit   Source in the model bench
                         mean over the 64 codes (PM1 less I_0, less the rest clamp's
                         current at the trip)
 ``i_cal``        A      the same with CAL high at CMP's trip, less ``i_rest``
-                        (calcmp's half LSB and the shift of the trip)
+                        (calcmp's source and the shift of the trip, about 1.1 LSB
+                        in all where half an LSB was planned)
 ``mirror``       1      fall of node A's current over 2 to 10 uA into DIN, 10 mV below
                         TOT's trip
 ``gain``         A/V    peak of PM0's current step over the INP step, for a 1 mV step
                         at the termination
 ``tau_front``    s      10 to 90% rise of that current step over ln 9
 ``tau_coupling`` s      time from its peak to 1/e of it
-``tau_node_a``   s      delay of TOT for a step of DIN current to 1.5 times the
-                        threshold, less the driver's part, over ln 3
+``tau_node_a``   s      delay of TOT for a step of current out of node A to 1.5
+                        times the threshold, less the driver's part, over
+                        ln(1.5 / (1.5 - ``mirror``))
 ``tau_driver``   s      10 to 90% rise of TOT in that step over ln 9
 ``i_din``        A      DC current into DIN from a bench, 0 in use
 ``i_soft``       A      width of the tanh stages, set to 0.001 LSB
@@ -149,18 +151,45 @@ The bench also prints the parameters in readable units.
 Agreement
 ---------
 
-Run with ``signoff sim signoff/channel.toml model --corner CORNER -j 2`` on
-revision REVISION, with the discriminator and the DAC array extracted and the
-other blocks as schematics, without mismatch.
+Each corner was run with ``signoff sim signoff/channel.toml model --corner
+CORNER -j 2`` on revision ffd8bd5, with the discriminator and the DAC array
+extracted (capacitance only) and the other blocks as schematics, without
+mismatch. Thresholds are DC currents into DIN.
 
-======= ========== ========== ========= ======== ========== =======
-Corner  Transistor Model      Error     Balance  Code       DNL
-        (uA)       (uA)       (%)       (both)   (both)     (LSB)
-======= ========== ========== ========= ======== ========== =======
-tt
-ss_cold
-ff_hot
-======= ========== ========== ========= ======== ========== =======
+======= ========== ========== ======= ======= ====== ======== =======
+Corner  Transistor Model      Error   Balance Code   LSB      DNL
+        (uA)       (uA)       (%)     (both)  (both) (nA)     (LSB)
+======= ========== ========== ======= ======= ====== ======== =======
+tt      7.414      7.432      0.23    43      18     293.0    0.039
+ss_cold 6.611      6.609      0.03    39      14     264.2    0.029
+ff_hot  8.187      8.194      0.08    47      22     329.2    0.016
+======= ========== ========== ======= ======= ====== ======== =======
+
+The parameters of the same runs:
+
+================ ========== ========== ==========
+Parameter        tt         ss_cold    ff_hot
+================ ========== ========== ==========
+``i_rest``       42.89 LSB  38.35 LSB  46.54 LSB
+``i_cal``        1.06 LSB   1.10 LSB   1.05 LSB
+``mirror``       0.982      0.974      0.985
+``gain``         12.27 mA/V 12.27 mA/V 13.42 mA/V
+``tau_front``    2.37 ns    2.86 ns    2.64 ns
+``tau_coupling`` 0.303 us   0.224 us   0.290 us
+``tau_node_a``   2.15 ns    3.41 ns    1.78 ns
+``tau_driver``   0.055 ns   0.073 ns   0.049 ns
+================ ========== ========== ==========
+
+At TOT's trip the current at node A other than PM1 and the cascode is 6.7 LSB
+at tt, 5.5 LSB at ss_cold and 7.7 LSB at ff_hot (code 32), far above the
+0.02 LSB planned for the rest clamp's leakage at VTGT. It is part of
+``i_rest`` and so does not move the agreement, but it makes the rest current
+depend on node A's trip voltage.
+
+With the planted fault of the seven-unit MSB cell applied to a copy of
+revision 547377b (the same bench with node A's lag taken from a step into
+DIN), the model bench at tt gave a table DNL of 0.957 LSB, which
+fails model_dac_dnl, and 0.24% on model_agreement.
 
 The records that are too long for CI (TOT width against PE in fine steps,
 calibration yield over many seeds) are not built on the model yet.
