@@ -59,7 +59,7 @@ tcltest:
 	tclsh tests/tcl/all.tcl
 
 logictest:
-	tclsh tests/logic/run.tcl
+	tclsh tests/logic/run.tcl unit
 
 signoff: all
 	signoff run signoff/channel.toml
