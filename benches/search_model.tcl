@@ -164,8 +164,17 @@ foreach case $cases {
     set data [file join $work $name.txt]
     file delete $data
     write_deck $deck $data $balance $ofs
-    if {[catch {exec ngspice -b $deck >[file join $work $name.log] 2>@1} message]} {
+    set log [file join $work $name.log]
+    if {[catch {exec ngspice -b $deck >$log 2>@1} message]} {
         error "search_model: ngspice failed on $name: $message"
+    }
+
+    # ngspice goes on after most errors, and Icarus reports a time reversal only in the log
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {[regexp -line -nocase {^.*(error|time reversal|aborted|timestep too small|no such vector).*$} $text line]} {
+        error "search_model: $name: $line"
     }
     lassign [outcome [measure::read_wrdata $data]] clock code err
 
