@@ -140,9 +140,9 @@ synchroniser still holds from before the trial. The ``[[fault]]`` entry
 ``search_wait`` rebuilds with ``make logic`` and must fail logic_failures.
 
 In a copy of the project at d6cf1e0 with the patch applied and ``make logic``
-run, the same command gave 20 failures in 48 checks (92 s). DONE rose at clock 17
-in every case, 13 of the 16 codes and 7 of the ERR levels were wrong, and the
-cases at balances 47.49, 62.51 and 62.7 passed by chance. The reset test in
+run, the same command gave 20 failures in 48 checks (92 s). DONE rose at
+clock 17 in every case, 13 of the 16 codes and 7 of the ERR levels were
+wrong, and the cases at balances 47.49, 62.51 and 62.7 passed by chance. The reset test in
 the same run counted 2 unknown outputs, because the patched search decides
 its bits before that bench's node A drives CMP.
 
