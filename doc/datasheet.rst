@@ -193,6 +193,13 @@ pass DRC and LVS in signoff/disc.toml and signoff/dac_array.toml.
 
 .. image:: dac_array_layout.png
 
+Model, logic and flow
+---------------------
+
+The Verilog-A model of the channel and its agreement with the transistors are
+described in model.rst, the search's bench around that model in logic.rst,
+and the search through the stock OpenROAD flow in flow.rst.
+
 Input clamp
 -----------
 

@@ -176,8 +176,8 @@ other blocks from their schematics.
      - The search decides through the driver: its inverter (TRIP) stays live during calibration, CAL holds TOT low at S4, and calcmp averages TRIP over 240 ns (doc/failures/driver_offset_mismatch.rst, calcmp_trip_load.rst).
      - Trim bench, ss_cold, 40 seeds, before and after: doc/attempts/threshold_trimmed.rst. Noise bench with CAL high: 0.144 LSB rms at ff_hot in the filter's band (9d8c5ce).
 
-Logic and flow
---------------
+Model, logic and flow
+---------------------
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,10 @@ Logic and flow
      - What could go wrong
      - Guard
      - Run and figure
+   * - M1
+     - The model agrees with the transistors only because its threshold is 25 times an LSB fitted to them, so a slip in the DAC array or in node A's currents would not move it.
+     - The model reads the DAC's current at all 64 codes, the rest, calibration and trip currents at node A and the front end from block runs at the same corner; the seven-unit MSB cell fault is planted a second time against the model's own DAC DNL row.
+     - ``signoff sim signoff/channel.toml model --corner tt`` at ed9bd8f: model threshold 7.351 uA against 7.353 uA on transistors (0.03%), same balance 43 and code 18. With the MSB fault applied to a copy of 547377b, the model's DNL was 0.957 LSB (row model_dac_dnl fails) and the agreement stayed 0.24%.
    * - L1
      - A search that decides a bit before node A and calcmp's filter have settled still passes a bench whose comparator answers at once.
      - The logic bench runs the search in d_cosim around the channel model, with node A's settling and calcmp's 300 kohm and 0.8 pF filter between the model's CMP and the search; the planted search_wait fault decides each bit one clock after trying it.
