@@ -21,43 +21,47 @@ PMT -> 30 m cable -> 50 ohm -> 1 kohm -> INP --+-- gm ------ OUT --> mirror 1:20
 
 ## Results
 
-Figures from the whole `.ci/run` of revision a741af9 in a clean clone (`signoff run` on each
-configuration in signoff/, 19 passed, 0 failed, 33 minutes on 8 cores). The discriminator and the DAC
-unit array are drawn in Magic (layout/), pass DRC and LVS in `signoff/disc.toml` and
-`signoff/dac_array.toml` (both SIGNOFF PASS), and are simulated extracted in every channel bench; the
-other blocks are schematics. The channel configuration ends SIGNOFF OPEN: every row that fails stands in
-`signoff/pending`. The full table, by corner, is in doc/datasheet.rst (doc/results.rst, generated from that
-run by doc/results.py).
+Figures from the whole `.ci/run` of revision 988f3c4 in a clean clone (`signoff run` on each
+configuration in signoff/, 19 passed, 0 failed, 40 minutes on 8 cores, ten over the 30 that the
+specification aims at). The discriminator and the DAC unit array are drawn in Magic (layout/), pass DRC
+and LVS in `signoff/disc.toml` and `signoff/dac_array.toml` (both SIGNOFF PASS), and are simulated
+extracted in every channel bench; the other blocks are schematics. The channel configuration ends
+SIGNOFF OPEN: every row that fails stands in `signoff/pending`. The full table, by corner, is in
+doc/datasheet.rst (doc/results.rst, generated from that run by doc/results.py).
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Threshold after trim, seeds within 5% of 0.5 PE, ss_cold | 10 of 40 (0.280 to 0.608 PE), threshold at TOT's first rise | 39 of 40 | missed (pending): the driver's offset is outside the calibration |
-| Threshold without mismatch, tt and ff_hot | 0.495 and 0.543 PE | 0.475 to 0.525 (own row) | missed at ff_hot (pending) |
-| DAC monotonic, DNL, INL, 40 seeds, three corners | 0.141 / 0.134 LSB worst | 0.5 / 0.25 LSB | met, extracted array |
+| Threshold after trim, seeds within 5% of 0.5 PE, ss_cold | 37 of 40 (0.350 to 0.532 PE), threshold at TOT's first rise | 39 of 40 | missed (pending): in one seed the driver's offset puts its trip near the rest clamp |
+| Threshold without mismatch, tt and ff_hot | 0.526 and 0.550 PE | 0.475 to 0.525 (own row) | missed (pending) |
+| DAC monotonic, DNL, INL, 40 seeds, three corners | 0.178 / 0.116 LSB worst | 0.5 / 0.25 LSB | met, extracted array |
 | Calibration cycles, 1 PE fires, 0.3 PE quiet, ERR low | 122, 1, 0, 0 at every corner | 128 | met |
 | Pulses after DONE other than the test pulses | 0 at every corner | 0 (own row) | met |
 | Power at tt | 2.37 mW | 2.5 mW | met |
-| Delay, 1 PE | 4.57 tt, 5.71 ss_cold, 4.68 ff_hot ns | 5 ns | missed at ss_cold (pending) |
-| Input noise | 9.99 tt, 9.33 ss_cold, 10.01 ff_hot % | 10% | missed at ff_hot (pending) |
-| Node A noise in calcmp's band, CAL high | 0.052 to 0.062 LSB rms | 0.25 (own row) | met |
+| Delay, 1 PE | 4.57 tt, 5.55 ss_cold, 4.69 ff_hot ns | 5 ns | missed at ss_cold (pending) |
+| Input noise | 10.00 tt, 9.36 ss_cold, 10.01 ff_hot % | 10% | missed at ff_hot (pending) |
+| Node A noise in the decision filter's band, CAL high | 0.033 to 0.144 LSB rms | 0.25 (own row) | met |
 | TOT one pulse each, widths rising, 1 to 4000 PE | one pulse each at every corner | | met |
 | Overload recovery | 1.5 us | 1 us (own row) | missed (pending) |
 | Least phase margin | 73.9 deg (ff_hot) | 60 deg | met |
 | Bias start-up | 12.1 us (tt) | 20 us | met |
 | INP at 4000 PE | 0.031 V above VSS at least | within the rails (own rows) | met |
 | PRE release, ss_cold, 10 seeds | no false pulse, one pulse at 1 PE | own rows | met |
-| Least seed's front-end gain | 0.889 of nominal | 0.85 (own row) | met |
-| Logic bench, reset test | 0 failures, 8451 checks, 0 unknown | | met |
-| Model agreement, flow rows | not built | | pending |
+| Least seed's front-end gain | 0.930 of nominal | 0.85 (own row) | met |
+| Model threshold against the transistors' | 0.03 to 0.05% | 3% | met (model, with block runs at each corner) |
+| Model's DAC DNL | 0.039 LSB worst | 0.5 LSB (own row) | met |
+| Logic bench around the model, reset test | 0 failures in 48 checks, 0 unknown | | met |
+| Search through the OpenROAD flow | 0 DRC, 0 antenna; setup 34.263 / 38.176 ns, hold 0.565 / 0.162 ns (slow / fast) | 0, 0, slack at least 0 | met |
 
-Planted faults caught in that run: the seven-unit MSB cell (dac_dnl), calcmp's inputs swapped
-(calibration_in_range) and a DAC unit drawn as a dummy (LVS). Attempts on the rows that are still missed are
-recorded in doc/attempts/.
+Planted faults caught in that run: the seven-unit MSB cell (dac_dnl, and the model's DAC DNL), the
+decision path's last inverter taking its input one stage early (calibration_in_range), a search that
+decides one clock after each trial (logic_failures), and a DAC unit drawn as a dummy (LVS). Attempts
+on the rows that are still missed are recorded in doc/attempts/.
 
 ## Set-up and use
 
 The machine needs ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog,
-xschem, Tcl 8.6 with tcllib, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command
+xschem, Magic, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, the SKY130 PDK
+under `$PDK_ROOT`, and the sign-off command
 `signoff`, which judges every row of the specification. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
