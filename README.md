@@ -38,7 +38,7 @@ doc/datasheet.rst (doc/results.rst, generated from that run by doc/results.py).
 | Pulses after DONE other than the test pulses | 0 at every corner | 0 (own row) | met |
 | Power at tt | 2.37 mW | 2.5 mW | met |
 | Delay, 1 PE | 4.57 tt, 5.55 ss_cold, 4.69 ff_hot ns | 5 ns | missed at ss_cold (pending) |
-| Input noise | 10.00 tt, 9.36 ss_cold, 10.01 ff_hot % | 10% | missed at ff_hot (pending) |
+| Input noise | 9.996 tt, 9.36 ss_cold, 10.01 ff_hot % | 10% | missed at ff_hot (pending) |
 | Node A noise in the decision filter's band, CAL high | 0.033 to 0.144 LSB rms | 0.25 (own row) | met |
 | TOT one pulse each, widths rising, 1 to 4000 PE | one pulse each at every corner | | met |
 | Overload recovery | 1.5 us | 1 us (own row) | missed (pending) |
