@@ -58,12 +58,12 @@ foreach {- corner check value} [regexp -all -inline -line {^(\w+) (setup|hold) (
         [slurp $reports/6_corner_slack.rpt]] {
     set slack($check,$corner) $value
 }
+set metrics [slurp $logs/6_report.json]
 foreach check {setup hold} {
     foreach corner {slow fast} {
         if {![info exists slack($check,$corner)]} { fail "no $check slack at $corner in 6_corner_slack.rpt" }
     }
     # the flow's own worst over both corners must be the lesser of the two
-    set metrics [slurp $logs/6_report.json]
     if {![regexp "\"finish__timing__${check}__ws\": (\[-0-9.e+\]+)" $metrics -> worst]} {
         fail "no $check slack in 6_report.json"
     }
