@@ -12,9 +12,6 @@ if {![file readable $osdi]} {
     error "model: no compiled model $osdi (make model)"
 }
 
-# I_0 is found by its nets like the other discriminator devices
-dict set bench::disc_devices base {sky130_fd_pr__nfet_01v8 idac ibias vss}
-
 proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }

@@ -12,6 +12,7 @@ namespace eval bench {
         pm0 {sky130_fd_pr__pfet_01v8 din din vdd}
         pm1 {sky130_fd_pr__pfet_01v8 a din vdd}
         cascode {sky130_fd_pr__nfet_01v8 a vbc idac}
+        base {sky130_fd_pr__nfet_01v8 idac ibias vss}
     }
 }
 
