@@ -61,7 +61,7 @@ xdut inp inn clk rstn ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 vref vtgt vmid tot done err 
 xload tot 0 0 vdd vdd tot_buffered sky130_fd_sc_hd__buf_4
 Cload tot 0 50f
 
-.tran 0.1n {tstop} 0 0.5n
+.tran 0.1n {tstop} 0 2n
 
 .control
 save v(vdd) v(tot) v(done) v(err) v(rstn) v(inp) i(vip) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(time_small) v(time_large) v(time_stop)
