@@ -16,7 +16,7 @@ spice::close $session
 
 proc run {name pulses stop} {
     global setup vdd code
-    set termination [bench::termination $setup $pulses $stop ${name}_termination]
+    set termination [bench::termination $setup $pulses $stop]
     set session [bench::pulse_session [bench::core_deck $setup [dict get $setup header] $name {} [list term $termination]]]
     bench::set_code $session $code $vdd
     spice::send $session "save v(tot)"

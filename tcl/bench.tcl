@@ -224,26 +224,42 @@ proc bench::pulse_deck {setup name pulses} {
 }
 
 # The Thevenin voltage at the termination above its rest level, behind 25 ohm,
-# for the pulses: the loaded voltage plus 25 ohm times the current into INP's
-# series resistor. Every point of a pwl is a breakpoint, so it is replayed on a
-# 0.5 ns grid from just before the first pulse arrives, and on a 1 ns grid from
-# 100 ns later.
-proc bench::termination {setup pulses stop {name termination}} {
-    set session [spice::open [pulse_deck $setup $name $pulses]]
-    set file [file join [dict get $setup dir] $name.txt]
-    spice::send $session "tran 0.05n $stop 0 0.1n"
+# for one photoelectron at 50 ns: the loaded voltage plus 25 ohm times the
+# current into INP's series resistor. The cable and the termination are linear
+# and time-invariant, so one simulation per bench serves every later call, as
+# long as it lasts as long as the longest call needs.
+proc bench::Response {setup length} {
+    variable response
+    if {[info exists response] && [lindex [dict get $response times] end] >= $length} {
+        return $response
+    }
+    set session [spice::open [pulse_deck $setup response {{1 50e-9}}]]
+    set file [file join [dict get $setup dir] response.txt]
+    spice::send $session "tran 0.05n $length 0 0.1n"
     spice::send $session "let open = v(xinput.term) - v(xinput.bias) + 25 * (v(xinput.term) - v(inp)) / 1k"
     spice::send $session "wrdata $file open"
     spice::close $session
     set data [measure::read_wrdata $file {open}]
-    set times [dict get $data time]
     set rest [lindex [dict get $data open] 0]
-    set volts [lmap level [dict get $data open] {expr {$level - $rest}}]
+    set response [dict create times [dict get $data time] \
+        volts [lmap level [dict get $data open] {expr {$level - $rest}}]]
+    return $response
+}
+
+# The voltage for the pulses, each a list of {pe time}, as a pwl of {time
+# volts} pairs: the response scaled and shifted for each pulse and summed. Every
+# point of a pwl is a breakpoint, so it is replayed on a 0.5 ns grid from just
+# before the first pulse arrives, and on a 1 ns grid from 100 ns later.
+proc bench::termination {setup pulses stop} {
+    set first [tcl::mathfunc::min {*}[lmap pulse $pulses {lindex $pulse 1}]]
+    set response [Response $setup [expr {$stop - $first + 50e-9}]]
+    set times [dict get $response times]
+    set volts [dict get $response volts]
     set peak [measure::max_abs $volts]
     set start 0
     foreach time $times level $volts {
         if {abs($level) > 1e-6 * $peak} {
-            set start [expr {max($time - 1e-9, 0)}]
+            set start [expr {max($time + $first - 50e-9 - 1e-9, 0)}]
             break
         }
     }
@@ -254,8 +270,22 @@ proc bench::termination {setup pulses stop {name termination}} {
         }
         set step [expr {$time < $start + 100e-9 ? 0.5e-9 : 1e-9}]
     }
+    set levels [lrepeat [llength $grid] 0.0]
+    foreach pulse $pulses {
+        lassign $pulse pe time
+        set shift [expr {$time - 50e-9}]
+        set index 0
+        while {$index < [llength $grid] && [lindex $grid $index] - $shift < [lindex $times 0]} {
+            incr index
+        }
+        set shifted [lmap point [lrange $grid $index end] {expr {$point - $shift}}]
+        foreach level [measure::resample $times $volts $shifted] {
+            lset levels $index [expr {[lindex $levels $index] + $pe * $level}]
+            incr index
+        }
+    }
     set points {0 0}
-    foreach time $grid level [measure::resample $times $volts $grid] {
+    foreach time $grid level $levels {
         lappend points $time $level
     }
     return $points
@@ -299,7 +329,7 @@ proc bench::dc_session {deck} {
 # a fresh session whose first transient starts from 100 us after power-up, so
 # that no earlier analysis can leave the MOUT servo in another state
 proc bench::pulse_session {deck} {
-    spice::open $deck "optran 0 0 0 50n 100u 0"
+    spice::open $deck "optran 0 0 0 500n 100u 0"
 }
 
 # one analysis with its vectors written to the run folder and read back, keyed
@@ -370,10 +400,10 @@ proc bench::rule_sweep {session vdd} {
 # dc state), and near the trip point one such fallback ran for more than
 # 10 minutes, so the trip is found on a ramp instead. Node A lags the ramp by
 # some 35 ns, so a second, narrower ramp over 10 us around the first crossings
-# brings the error to 15 nA at most.
-proc bench::Ramp {session vdd from to vectors} {
+# brings the error to 15 nA at most. A first ramp wider than 0.5 uA only
+# places the second, and takes 2.5 us.
+proc bench::Ramp {session vdd from to vectors {duration 10e-6}} {
     set settle 0.2e-6
-    set duration 10e-6
     set stop [expr {$settle + $duration}]
     spice::send $session "alter @vpre\[pwl\] = \[ 0 $vdd 1 $vdd \]"
     spice::send $session "alter @iramp\[pwl\] = \[ 0 $from $settle $from $stop $to \]"
@@ -415,7 +445,8 @@ proc bench::trip_sweep {session vdd code low high} {
     set fine 0
     for {set pass 0} {$pass < 3 && [llength $ranges] > 0} {incr pass} {
         set ranges [lassign $ranges from to]
-        set data [Ramp $session $vdd $from $to $vectors]
+        set duration [expr {$fine || $to - $from <= 0.5e-6 ? 10e-6 : 2.5e-6}]
+        set data [Ramp $session $vdd $from $to $vectors $duration]
         Running $data
         set currents [dict get $data sweep]
         if {[catch {measure::first_crossing $currents [dict get $data v(tot)] [expr {0.5 * $vdd}] rise} current]} {
