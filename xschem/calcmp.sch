@@ -4,107 +4,152 @@ K {}
 V {}
 S {}
 E {}
-T {placed by xschem/import_netlist.tcl} -160 -180 0 0 0.25 0.25 {}
-C {ipin.sym} -120 0 0 0 {name=p1 lab=A}
-C {ipin.sym} -120 40 0 0 {name=p2 lab=TRIP}
-C {ipin.sym} -120 80 0 0 {name=p3 lab=CAL}
-C {opin.sym} -120 120 0 0 {name=p4 lab=CMP}
-C {ipin.sym} -120 160 0 0 {name=p5 lab=IBIAS}
-C {iopin.sym} -120 200 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -120 240 0 0 {name=p7 lab=VSS}
-T {power switch} 160 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB0 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220.0 -30.0 0 1 {name=l1 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 180.0 0.0 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 220.0 30.0 0 1 {name=l3 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 220.0 0.0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {5 uA input diode} 290 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=MB1 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220.0 90.0 0 1 {name=l5 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 180.0 120.0 0 0 {name=l6 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 220.0 150.0 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220.0 120.0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {cuts all bias after calibration} 290 110 0 0 0.2 0.2 {}
-T {decision filter} 860 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MF0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920.0 30.0 0 1 {name=l9 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 880.0 0.0 0 0 {name=l10 sig_type=std_logic lab=TRIP}
-C {lab_pin.sym} 920.0 -30.0 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920.0 0.0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {least load on trip} 990 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 120 0 0 {name=MF1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920.0 90.0 0 1 {name=l13 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 880.0 120.0 0 0 {name=l14 sig_type=std_logic lab=TRIP}
-C {lab_pin.sym} 920.0 150.0 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920.0 120.0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 240 0 0 {name=RF W=0.35 L=330 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900.0 270.0 0 0 {name=l17 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 900.0 210.0 0 0 {name=l18 sig_type=std_logic lab=TF}
-C {lab_pin.sym} 880.0 240.0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {300 kohm} 990 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 360 0 0 {name=CF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900.0 330.0 0 0 {name=l20 sig_type=std_logic lab=TF}
-C {lab_pin.sym} 900.0 390.0 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {0.8 pF, 240 ns averages the driver's decisions} 990 350 0 0 0.2 0.2 {}
-T {decision stages} 1560 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MF3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620.0 30.0 0 1 {name=l22 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1580.0 0.0 0 0 {name=l23 sig_type=std_logic lab=TF}
-C {lab_pin.sym} 1620.0 -30.0 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620.0 0.0 0 1 {name=l25 sig_type=std_logic lab=VDD}
-T {long, little current while tf sits mid-rail} 1690 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=MF4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620.0 90.0 0 1 {name=l26 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1580.0 120.0 0 0 {name=l27 sig_type=std_logic lab=TF}
-C {lab_pin.sym} 1620.0 150.0 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620.0 120.0 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 240 0 0 {name=MF5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620.0 270.0 0 1 {name=l30 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 1580.0 240.0 0 0 {name=l31 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1620.0 210.0 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620.0 240.0 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 360 0 0 {name=MF6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620.0 330.0 0 1 {name=l34 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 1580.0 360.0 0 0 {name=l35 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1620.0 390.0 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620.0 360.0 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {half-lsb source} 2260 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=MH0 L=4 W=15.4 nf=2 mult=1 ad=2.233 pd=15.98 as=4.466 ps=31.96 nrd=0.01883 nrs=0.01883 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320.0 30.0 0 1 {name=l38 sig_type=std_logic lab=PH}
-C {lab_pin.sym} 2280.0 0.0 0 0 {name=l39 sig_type=std_logic lab=PH}
-C {lab_pin.sym} 2320.0 -30.0 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320.0 0.0 0 1 {name=l41 sig_type=std_logic lab=VDD}
-T {30.8 units of the output} 2390 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 120 0 0 {name=MH1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320.0 90.0 0 1 {name=l42 sig_type=std_logic lab=PH}
-C {lab_pin.sym} 2280.0 120.0 0 0 {name=l43 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 2320.0 150.0 0 1 {name=l44 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 2320.0 120.0 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {5 uA} 2390 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 240 0 0 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320.0 210.0 0 1 {name=l46 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 2280.0 240.0 0 0 {name=l47 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 2320.0 270.0 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320.0 240.0 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 360 0 0 {name=MH3 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320.0 390.0 0 1 {name=l50 sig_type=std_logic lab=A}
-C {lab_pin.sym} 2280.0 360.0 0 0 {name=l51 sig_type=std_logic lab=PH}
-C {lab_pin.sym} 2320.0 330.0 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320.0 360.0 0 1 {name=l53 sig_type=std_logic lab=VDD}
-T {ibcal / 30.8, half an lsb} 2390 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 480 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320.0 510.0 0 1 {name=l54 sig_type=std_logic lab=PH}
-C {lab_pin.sym} 2280.0 480.0 0 0 {name=l55 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 2320.0 450.0 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320.0 480.0 0 1 {name=l57 sig_type=std_logic lab=VDD}
-T {shuts the source hard off} 2390 470 0 0 0.2 0.2 {}
-T {wire load} 2960 -120 0 0 0.4 0.4 {}
-C {capa.sym} 3000 0 0 0 {name=Cw_a m=1 value=5f}
-C {lab_pin.sym} 3000.0 -30.0 0 0 {name=l58 sig_type=std_logic lab=A}
-C {lab_pin.sym} 3000.0 30.0 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {capa.sym} 3000 120 0 0 {name=Cw_trip m=1 value=2f}
-C {lab_pin.sym} 3000.0 90.0 0 0 {name=l60 sig_type=std_logic lab=TRIP}
-C {lab_pin.sym} 3000.0 150.0 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {capa.sym} 3000 240 0 0 {name=Cw_cmp m=1 value=5f}
-C {lab_pin.sym} 3000.0 210.0 0 0 {name=l62 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 3000.0 270.0 0 0 {name=l63 sig_type=std_logic lab=VSS}
+N 20 -200 0 -200 {lab=TRIP}
+N 0 -200 0 -50 {lab=TRIP}
+N 0 -50 0 100 {lab=TRIP}
+N 0 100 20 100 {lab=TRIP}
+N 60 -170 60 -110 {lab=TB}
+N 60 -110 60 -50 {lab=TB}
+N 60 -50 60 70 {lab=TB}
+N 60 -230 60 -300 {lab=VDD}
+N 60 130 60 300 {lab=VSS}
+N -100 -50 -60 -50 {lab=TRIP}
+N -60 -50 0 -50 {lab=TRIP}
+N 60 -50 130 -50 {lab=TB}
+N 300 -200 280 -200 {lab=TF}
+N 280 -200 280 -50 {lab=TF}
+N 280 -50 280 100 {lab=TF}
+N 280 100 300 100 {lab=TF}
+N 340 -170 340 -110 {lab=X2}
+N 340 -110 340 -50 {lab=X2}
+N 340 -50 340 70 {lab=X2}
+N 340 -230 340 -300 {lab=VDD}
+N 340 130 340 300 {lab=VSS}
+N 190 -50 240 -50 {lab=TF}
+N 240 -50 280 -50 {lab=TF}
+N 240 -50 240 -30 {lab=TF}
+N 440 -200 420 -200 {lab=X2}
+N 420 -200 420 -50 {lab=X2}
+N 420 -50 420 100 {lab=X2}
+N 420 100 440 100 {lab=X2}
+N 480 -170 480 -50 {lab=CMP}
+N 480 -50 480 70 {lab=CMP}
+N 480 -230 480 -300 {lab=VDD}
+N 480 130 480 300 {lab=VSS}
+N 340 -50 420 -50 {lab=X2}
+N 480 -50 560 -50 {lab=CMP}
+N 560 -50 600 -50 {lab=CMP}
+N 780 100 800 100 {lab=IBIAS}
+N 800 100 860 100 {lab=IBIAS}
+N 800 100 800 40 {lab=IBIAS}
+N 800 40 740 40 {lab=IBIAS}
+N 740 40 740 70 {lab=IBIAS}
+N 660 40 740 40 {lab=IBIAS}
+N 740 130 740 150 {lab=NB}
+N 740 150 740 170 {lab=NB}
+N 900 130 900 150 {lab=NH}
+N 900 150 900 170 {lab=NH}
+N 900 -170 900 -140 {lab=PH}
+N 900 -140 900 -120 {lab=PH}
+N 900 -120 900 -60 {lab=PH}
+N 900 -60 900 70 {lab=PH}
+N 940 -200 960 -200 {lab=PH}
+N 960 -200 960 -140 {lab=PH}
+N 960 -140 900 -140 {lab=PH}
+N 960 -200 1020 -200 {lab=PH}
+N 760 -170 760 -120 {lab=PH}
+N 760 -120 900 -120 {lab=PH}
+N 1060 -170 1060 -50 {lab=A}
+N 1060 -50 1120 -50 {lab=A}
+N 1120 -50 1160 -50 {lab=A}
+N 700 200 660 200 {lab=CAL}
+N 900 -230 900 -300 {lab=VDD}
+N 1060 -230 1060 -300 {lab=VDD}
+N 760 -230 760 -300 {lab=VDD}
+N 740 230 740 300 {lab=VSS}
+N 900 230 900 300 {lab=VSS}
+N -100 -300 60 -300 {lab=VDD}
+N 60 -300 340 -300 {lab=VDD}
+N 340 -300 480 -300 {lab=VDD}
+N 480 -300 760 -300 {lab=VDD}
+N 760 -300 900 -300 {lab=VDD}
+N 900 -300 1060 -300 {lab=VDD}
+N 1060 -300 1160 -300 {lab=VDD}
+N -100 300 60 300 {lab=VSS}
+N 60 300 340 300 {lab=VSS}
+N 340 300 480 300 {lab=VSS}
+N 480 300 740 300 {lab=VSS}
+N 740 300 900 300 {lab=VSS}
+N 900 300 1160 300 {lab=VSS}
+N 60 -200 60 -230 {lab=VDD}
+N 60 100 60 130 {lab=VSS}
+N 340 -200 340 -230 {lab=VDD}
+N 340 100 340 130 {lab=VSS}
+N 480 -200 480 -230 {lab=VDD}
+N 480 100 480 130 {lab=VSS}
+N 740 200 740 230 {lab=VSS}
+N 900 200 900 230 {lab=VSS}
+N 900 -200 900 -230 {lab=VDD}
+N 1060 -200 1060 -230 {lab=VDD}
+N 760 -200 760 -230 {lab=VDD}
+T {decision filter} -100 -400 0 0 0.4 0.4 {}
+T {decision stages} 300 -400 0 0 0.4 0.4 {}
+T {half-lsb source, power switch} 660 -400 0 0 0.4 0.4 {}
+T {capacitors cw_* are wire loads} -100 340 0 0 0.3 0.3 {}
+T {5 uA input diode} 746 131 0 0 0.2 0.2 {}
+T {cuts all bias after
+calibration} 746 231 0 0 0.2 0.2 {}
+T {least load on trip} 66 -169 0 0 0.2 0.2 {}
+T {300 kohm} 166 -19 0 0 0.2 0.2 {}
+T {0.8 pF, 240 ns averages
+the driver's decisions} 246 31 0 0 0.2 0.2 {}
+T {long, little current
+while tf sits mid-rail} 346 -169 0 0 0.2 0.2 {}
+T {30.8 units of the output} 906 -169 0 0 0.2 0.2 {}
+T {5 uA} 906 131 0 0 0.2 0.2 {}
+T {ibcal / 30.8, half an
+lsb} 1066 -169 0 0 0.2 0.2 {}
+T {shuts the source hard
+off} 766 -169 0 0 0.2 0.2 {}
+C {ipin.sym} 1160 -50 2 0 {name=p1 lab=A}
+C {ipin.sym} -100 -50 0 0 {name=p2 lab=TRIP}
+C {ipin.sym} 660 200 0 0 {name=p3 lab=CAL}
+C {opin.sym} 600 -50 0 0 {name=p4 lab=CMP}
+C {ipin.sym} 660 40 0 0 {name=p5 lab=IBIAS}
+C {iopin.sym} -100 -300 2 0 {name=p6 lab=VDD}
+C {iopin.sym} -100 300 2 0 {name=p7 lab=VSS}
+C {lab_wire.sym} 60 -110 0 0 {name=l1 sig_type=std_logic lab=TB}
+C {lab_wire.sym} 240 -50 0 0 {name=l2 sig_type=std_logic lab=TF}
+C {lab_wire.sym} 340 -110 0 0 {name=l3 sig_type=std_logic lab=X2}
+C {lab_wire.sym} 740 150 0 0 {name=l4 sig_type=std_logic lab=NB}
+C {lab_wire.sym} 900 150 0 0 {name=l5 sig_type=std_logic lab=NH}
+C {lab_wire.sym} 900 -60 0 0 {name=l6 sig_type=std_logic lab=PH}
+C {lab_pin.sym} 860 200 0 0 {name=l7 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 720 -200 0 0 {name=l8 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 1160 -300 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1160 300 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -60 10 3 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 160 -70 1 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 30 3 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 10 3 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 100 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 10 3 0 {name=l17 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 760 100 0 1 {name=MB0 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MB1 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 40 -200 0 0 {name=MF0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 100 0 0 {name=MF1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 160 -50 1 0 {name=RF W=0.35 L=330 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=CF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 0 {name=MF3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 0 {name=MF4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -200 0 0 {name=MF5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MF6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -200 0 1 {name=MH0 L=4 W=15.4 nf=2 mult=1 ad=2.233 pd=15.98 as=4.466 ps=31.96 nrd=0.01883 nrs=0.01883 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=MH1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=MH3 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -200 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {capa.sym} 1120 -20 0 0 {name=Cw_a m=1 value=5f}
+C {capa.sym} -60 -20 0 0 {name=Cw_trip m=1 value=2f}
+C {capa.sym} 560 -20 0 0 {name=Cw_cmp m=1 value=5f}

@@ -40,7 +40,7 @@ for cell in $cells; do
     rm -f "$report"
     netgen -batch lvs "$out/old/$cell.spice $cell" "$out/new/$cell.spice $cell" "$setup" "$report" \
         >"$out/$cell.netgen.log" 2>&1
-    verdict=$(grep -E '^(Final result: )?Circuits match uniquely|Netlists do not match|Circuits match with' "$report" | tail -1)
+    verdict=$(grep '^Final result' "$report" | tail -1)
     lvs=FAIL
     if grep -q 'Circuits match uniquely' "$report" && ! grep -qi 'property errors were found' "$report" \
         && ! grep -q 'Netlists do not match' "$report"; then
