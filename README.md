@@ -74,7 +74,7 @@ signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pendin
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the six leaf cells (gm, mirror, disc, dac_array, dac_ref, calcmp), first placed from netlists by import_netlist.tcl |
+| xschem/ | the six leaf cells (gm, mirror, disc, dac_array, dac_ref, calcmp) and the script that compares them with an older revision |
 | spice/ | the SPICE levels: dac, channel, and the co-simulation wrapper of the search |
 | rtl/ | the search logic in SystemVerilog |
 | model/ | the Verilog-A channel model, compiled by OpenVAF |
