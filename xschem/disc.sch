@@ -195,6 +195,11 @@ N 1560 240 1800 240 {lab=VSS}
 N 1800 240 2020 240 {lab=VSS}
 N 2020 240 2340 240 {lab=VSS}
 N 2340 240 2400 240 {lab=VSS}
+N 920 -40 1020 -40 {lab=VSS}
+N 1020 -40 1120 -40 {lab=VSS}
+N -100 -40 -30 -40 {lab=VSS}
+N 440 -40 510 -40 {lab=VSS}
+N 2020 -40 2090 -40 {lab=VSS}
 N -420 100 -420 130 {lab=VSS}
 N -260 100 -260 130 {lab=VSS}
 N -260 -300 -260 -330 {lab=VDD}
@@ -285,17 +290,16 @@ C {lab_wire.sym} 1800 -30 0 0 {name=l11 sig_type=std_logic lab=CALB}
 C {lab_wire.sym} 2240 -150 0 0 {name=l12 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 2400 -400 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2400 240 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -100 -40 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 100 0 0 {name=l16 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 400 -40 0 0 {name=l17 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 440 -40 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 400 100 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 620 100 0 0 {name=l20 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 920 -40 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 -40 0 1 {name=l22 sig_type=std_logic lab=VTGT}
-C {lab_pin.sym} 1120 -40 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -40 1 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -30 -40 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 510 -40 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2090 -40 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 100 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 400 -40 0 0 {name=l20 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 400 100 0 0 {name=l21 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 620 100 0 0 {name=l22 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1160 -40 0 1 {name=l23 sig_type=std_logic lab=VTGT}
 C {lab_pin.sym} 980 100 0 0 {name=l24 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 2020 -40 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -400 100 0 1 {name=MB0 L=4 W=16 nf=4 mult=1 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -240 -300 0 1 {name=MB1 L=2 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -280 100 0 0 {name=MB2 L=4 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
