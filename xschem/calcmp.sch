@@ -57,22 +57,22 @@ N 940 -200 960 -200 {lab=PH}
 N 960 -200 960 -140 {lab=PH}
 N 960 -140 900 -140 {lab=PH}
 N 960 -200 1020 -200 {lab=PH}
-N 760 -170 760 -120 {lab=PH}
-N 760 -120 900 -120 {lab=PH}
+N 700 -170 700 -120 {lab=PH}
+N 700 -120 900 -120 {lab=PH}
 N 1060 -170 1060 -50 {lab=A}
 N 1060 -50 1120 -50 {lab=A}
 N 1120 -50 1160 -50 {lab=A}
 N 700 200 660 200 {lab=CAL}
 N 900 -230 900 -300 {lab=VDD}
 N 1060 -230 1060 -300 {lab=VDD}
-N 760 -230 760 -300 {lab=VDD}
+N 700 -230 700 -300 {lab=VDD}
 N 740 230 740 300 {lab=VSS}
 N 900 230 900 300 {lab=VSS}
 N -100 -300 60 -300 {lab=VDD}
 N 60 -300 340 -300 {lab=VDD}
 N 340 -300 480 -300 {lab=VDD}
-N 480 -300 760 -300 {lab=VDD}
-N 760 -300 900 -300 {lab=VDD}
+N 480 -300 700 -300 {lab=VDD}
+N 700 -300 900 -300 {lab=VDD}
 N 900 -300 1060 -300 {lab=VDD}
 N 1060 -300 1160 -300 {lab=VDD}
 N -100 300 60 300 {lab=VSS}
@@ -81,6 +81,8 @@ N 340 300 480 300 {lab=VSS}
 N 480 300 740 300 {lab=VSS}
 N 740 300 900 300 {lab=VSS}
 N 900 300 1160 300 {lab=VSS}
+N 740 100 670 100 {lab=VSS}
+N 900 100 970 100 {lab=VSS}
 N 60 -200 60 -230 {lab=VDD}
 N 60 100 60 130 {lab=VSS}
 N 340 -200 340 -230 {lab=VDD}
@@ -91,7 +93,7 @@ N 740 200 740 230 {lab=VSS}
 N 900 200 900 230 {lab=VSS}
 N 900 -200 900 -230 {lab=VDD}
 N 1060 -200 1060 -230 {lab=VDD}
-N 760 -200 760 -230 {lab=VDD}
+N 700 -200 700 -230 {lab=VDD}
 T {decision filter} -100 -400 0 0 0.4 0.4 {}
 T {decision stages} 300 -400 0 0 0.4 0.4 {}
 T {half-lsb source, power switch} 660 -400 0 0 0.4 0.4 {}
@@ -110,7 +112,7 @@ T {5 uA} 906 131 0 0 0.2 0.2 {}
 T {ibcal / 30.8, half an
 lsb} 1066 -169 0 0 0.2 0.2 {}
 T {shuts the source hard
-off} 766 -169 0 0 0.2 0.2 {}
+off} 706 -169 0 0 0.2 0.2 {}
 C {ipin.sym} 1160 -50 2 0 {name=p1 lab=A}
 C {ipin.sym} -100 -50 0 0 {name=p2 lab=TRIP}
 C {ipin.sym} 660 200 0 0 {name=p3 lab=CAL}
@@ -125,15 +127,15 @@ C {lab_wire.sym} 740 150 0 0 {name=l4 sig_type=std_logic lab=NB}
 C {lab_wire.sym} 900 150 0 0 {name=l5 sig_type=std_logic lab=NH}
 C {lab_wire.sym} 900 -60 0 0 {name=l6 sig_type=std_logic lab=PH}
 C {lab_pin.sym} 860 200 0 0 {name=l7 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 720 -200 0 0 {name=l8 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 660 -200 0 0 {name=l8 sig_type=std_logic lab=CAL}
 C {lab_pin.sym} 1160 -300 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1160 300 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -60 10 3 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 160 -70 1 0 {name=l12 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 30 3 0 {name=l13 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 560 10 3 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 100 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 900 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 670 100 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 970 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -60 10 3 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 160 -70 1 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 30 3 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 10 3 0 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 10 3 0 {name=l17 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 760 100 0 1 {name=MB0 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MB1 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -149,7 +151,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 920 -200 0 1 {name=MH0 L=4 W=15.4 nf=2 mult=1 ad=
 C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=MH1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=MH3 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 740 -200 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -200 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {capa.sym} 1120 -20 0 0 {name=Cw_a m=1 value=5f}
 C {capa.sym} -60 -20 0 0 {name=Cw_trip m=1 value=2f}
 C {capa.sym} 560 -20 0 0 {name=Cw_cmp m=1 value=5f}

@@ -52,6 +52,7 @@ N -900 260 -900 500 {lab=VSS}
 N -1220 230 -1220 390 {lab=VBNC}
 N -1220 390 -1200 390 {lab=VBNC}
 N -900 -250 -800 -250 {lab=VBPC}
+N -20 -350 60 -350 {lab=X2}
 N -600 -240 -500 -240 {lab=IN}
 N -500 -240 -400 -240 {lab=IN}
 N -400 -240 -280 -240 {lab=IN}
@@ -84,33 +85,33 @@ N -100 80 -60 80 {lab=SKG}
 N -20 110 -20 500 {lab=VSS}
 N 80 -180 80 -150 {lab=MOUT}
 N 80 -240 80 -280 {lab=DOUT}
-N 160 -180 160 -150 {lab=MOUT}
-N 160 -240 160 -280 {lab=DOUT}
-N 240 -180 240 -150 {lab=MOUT}
-N 240 -240 240 -280 {lab=DOUT}
-N 320 -180 320 -150 {lab=MOUT}
-N 320 -240 320 -280 {lab=DOUT}
-N 400 -180 400 -150 {lab=MOUT}
-N 400 -240 400 -280 {lab=DOUT}
+N 180 -180 180 -150 {lab=MOUT}
+N 180 -240 180 -280 {lab=DOUT}
+N 280 -180 280 -150 {lab=MOUT}
+N 280 -240 280 -280 {lab=DOUT}
+N 380 -180 380 -150 {lab=MOUT}
+N 380 -240 380 -280 {lab=DOUT}
 N 480 -180 480 -150 {lab=MOUT}
 N 480 -240 480 -280 {lab=DOUT}
-N 80 -280 160 -280 {lab=DOUT}
-N 160 -280 240 -280 {lab=DOUT}
-N 240 -280 320 -280 {lab=DOUT}
-N 320 -280 400 -280 {lab=DOUT}
-N 400 -280 480 -280 {lab=DOUT}
-N 480 -280 840 -280 {lab=DOUT}
+N 580 -180 580 -150 {lab=MOUT}
+N 580 -240 580 -280 {lab=DOUT}
+N 80 -280 180 -280 {lab=DOUT}
+N 180 -280 280 -280 {lab=DOUT}
+N 280 -280 380 -280 {lab=DOUT}
+N 380 -280 480 -280 {lab=DOUT}
+N 480 -280 580 -280 {lab=DOUT}
+N 580 -280 1140 -280 {lab=DOUT}
 N -20 -150 80 -150 {lab=MOUT}
-N 80 -150 160 -150 {lab=MOUT}
-N 160 -150 240 -150 {lab=MOUT}
-N 240 -150 320 -150 {lab=MOUT}
-N 320 -150 400 -150 {lab=MOUT}
-N 400 -150 480 -150 {lab=MOUT}
+N 80 -150 180 -150 {lab=MOUT}
+N 180 -150 280 -150 {lab=MOUT}
+N 280 -150 380 -150 {lab=MOUT}
+N 380 -150 480 -150 {lab=MOUT}
 N 480 -150 520 -150 {lab=MOUT}
-N 520 -150 620 -150 {lab=MOUT}
-N 620 -150 720 -150 {lab=MOUT}
-N 720 -150 820 -150 {lab=MOUT}
-N 820 -150 840 -150 {lab=MOUT}
+N 520 -150 580 -150 {lab=MOUT}
+N 580 -150 760 -150 {lab=MOUT}
+N 760 -150 880 -150 {lab=MOUT}
+N 880 -150 1040 -150 {lab=MOUT}
+N 1040 -150 1140 -150 {lab=MOUT}
 N 160 30 160 60 {lab=VTRIM}
 N 160 60 160 120 {lab=VTRIM}
 N 300 30 300 60 {lab=VTRIM_N}
@@ -133,9 +134,9 @@ N 580 60 640 60 {lab=OA}
 N 640 60 640 30 {lab=OA}
 N 640 60 640 90 {lab=OA}
 N 640 90 640 120 {lab=OA}
-N 580 0 580 -80 {lab=OA}
-N 580 -80 220 -80 {lab=OA}
-N 220 -80 220 0 {lab=OA}
+N 580 0 580 -100 {lab=OA}
+N 580 -100 220 -100 {lab=OA}
+N 220 -100 220 0 {lab=OA}
 N 220 0 200 0 {lab=OA}
 N 520 -150 520 150 {lab=MOUT}
 N 520 150 500 150 {lab=MOUT}
@@ -172,22 +173,22 @@ N 120 375 120 390 {lab=CI}
 N 40 375 40 390 {lab=CI}
 N 40 450 40 500 {lab=VSS}
 N 120 450 120 500 {lab=VSS}
-N 720 -150 720 -120 {lab=MOUT}
-N 720 -60 720 -35 {lab=RP_M}
-N 720 -35 720 -10 {lab=RP_M}
-N 720 50 720 100 {lab=VMID}
-N 720 100 720 150 {lab=VMID}
-N 720 150 680 150 {lab=VMID}
-N 900 100 820 100 {lab=VMID}
-N 820 100 720 100 {lab=VMID}
-N 820 -70 820 -150 {lab=MOUT}
-N 820 -10 820 100 {lab=VMID}
-N 640 200 720 200 {lab=OT}
-N 720 200 720 220 {lab=OT}
-N 720 280 720 290 {lab=TB}
-N 720 290 720 300 {lab=TB}
-N 760 250 900 250 {lab=PRE}
-N 720 360 720 500 {lab=VSS}
+N 880 -150 880 -120 {lab=MOUT}
+N 880 -60 880 -35 {lab=RP_M}
+N 880 -35 880 -10 {lab=RP_M}
+N 880 50 880 100 {lab=VMID}
+N 880 100 880 150 {lab=VMID}
+N 880 150 680 150 {lab=VMID}
+N 1140 100 1040 100 {lab=VMID}
+N 1040 100 880 100 {lab=VMID}
+N 1040 -70 1040 -150 {lab=MOUT}
+N 1040 -10 1040 100 {lab=VMID}
+N 640 200 880 200 {lab=OT}
+N 880 200 880 220 {lab=OT}
+N 880 280 880 290 {lab=TB}
+N 880 290 880 300 {lab=TB}
+N 920 250 1140 250 {lab=PRE}
+N 880 360 880 500 {lab=VSS}
 N -1600 -500 -1300 -500 {lab=VDD}
 N -1300 -500 -1160 -500 {lab=VDD}
 N -1160 -500 -1040 -500 {lab=VDD}
@@ -195,7 +196,7 @@ N -1040 -500 -900 -500 {lab=VDD}
 N -900 -500 -400 -500 {lab=VDD}
 N -400 -500 -280 -500 {lab=VDD}
 N -280 -500 -20 -500 {lab=VDD}
-N -20 -500 900 -500 {lab=VDD}
+N -20 -500 1140 -500 {lab=VDD}
 N -1600 500 -1460 500 {lab=VSS}
 N -1460 500 -1300 500 {lab=VSS}
 N -1300 500 -1160 500 {lab=VSS}
@@ -208,10 +209,13 @@ N 40 500 120 500 {lab=VSS}
 N 120 500 160 500 {lab=VSS}
 N 160 500 300 500 {lab=VSS}
 N 300 500 550 500 {lab=VSS}
-N 550 500 720 500 {lab=VSS}
-N 720 500 900 500 {lab=VSS}
+N 550 500 880 500 {lab=VSS}
+N 880 500 1140 500 {lab=VSS}
 N -760 -220 -760 -250 {lab=VDD}
 N -760 -250 -760 -280 {lab=VDD}
+N -280 -100 -210 -100 {lab=VSS}
+N -20 -40 50 -40 {lab=VSS}
+N 1040 -40 1110 -40 {lab=VSS}
 N -1460 230 -1460 260 {lab=VSS}
 N -1300 230 -1300 260 {lab=VSS}
 N -1300 -400 -1300 -430 {lab=VDD}
@@ -232,7 +236,7 @@ N 300 150 300 180 {lab=VSS}
 N 460 0 460 -30 {lab=VDD}
 N 640 0 640 -30 {lab=VDD}
 N 550 410 550 440 {lab=VSS}
-N 720 330 720 360 {lab=VSS}
+N 880 330 880 360 {lab=VSS}
 T {reference,
 wide-swing} -1600 -620 0 0 0.4 0.4 {}
 T {bias branches} -1340 -620 0 0 0.4 0.4 {}
@@ -243,7 +247,7 @@ the mirror input} -560 -620 0 0 0.4 0.4 {}
 T {fixed sink, 25 units of ibias} -200 620 0 0 0.4 0.4 {}
 T {coupling} 60 -620 0 0 0.4 0.4 {}
 T {servo amplifier} 200 -620 0 0 0.4 0.4 {}
-T {precharge switch} 680 -620 0 0 0.4 0.4 {}
+T {precharge switch} 840 -620 0 0 0.4 0.4 {}
 T {capacitors cw_* are wire loads} -1600 560 0 0 0.3 0.3 {}
 T {same density as the sink
 cascode} -1454 131 0 0 0.2 0.2 {}
@@ -284,7 +288,7 @@ T {40 kohm degeneration, 0
 to 20 ua} -274 41 0 0 0.2 0.2 {}
 T {six of 2.5 pf, c_c 15 pf} 86 -179 0 0 0.2 0.2 {}
 T {120 kohm in all, damps
-the normal loop} 726 -59 0 0 0.2 0.2 {}
+the normal loop} 886 -59 0 0 0.2 0.2 {}
 T {low vt keeps the tail in
 saturation} 646 181 0 0 0.2 0.2 {}
 T {output at half, slews
@@ -293,20 +297,20 @@ T {small gate, little
 charge kicked at release} 306 181 0 0 0.2 0.2 {}
 T {three in series, about 7
 na} 556 281 0 0 0.2 0.2 {}
-T {5 ua while pre is high} 726 361 0 0 0.2 0.2 {}
+T {5 ua while pre is high} 886 361 0 0 0.2 0.2 {}
 T {80 kohm, zero near 400
 khz for the preset loop} 46 361 0 0 0.2 0.2 {}
 T {integrator, slews 0.25
 v/us in preset} 46 451 0 0 0.2 0.2 {}
 T {about 4 kohm, so a servo
 offset leaves little
-current} 826 -9 0 0 0.2 0.2 {}
+current} 1046 -9 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -240 0 0 {name=p1 lab=IN}
-C {opin.sym} 840 -150 0 0 {name=p2 lab=MOUT}
-C {opin.sym} 840 -280 0 0 {name=p3 lab=DOUT}
+C {opin.sym} 1140 -150 0 0 {name=p2 lab=MOUT}
+C {opin.sym} 1140 -280 0 0 {name=p3 lab=DOUT}
 C {ipin.sym} -1580 40 0 0 {name=p4 lab=IBIAS}
-C {ipin.sym} 900 100 2 0 {name=p5 lab=VMID}
-C {ipin.sym} 900 250 2 0 {name=p6 lab=PRE}
+C {ipin.sym} 1140 100 2 0 {name=p5 lab=VMID}
+C {ipin.sym} 1140 250 2 0 {name=p6 lab=PRE}
 C {iopin.sym} -1600 -500 2 0 {name=p7 lab=VDD}
 C {iopin.sym} -1600 500 2 0 {name=p8 lab=VSS}
 C {lab_wire.sym} -1460 165 0 0 {name=l1 sig_type=std_logic lab=REF_S}
@@ -332,44 +336,44 @@ C {lab_pin.sym} 460 -30 1 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 640 -30 1 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} -200 250 0 0 {name=l22 sig_type=std_logic lab=VTRIM}
 C {lab_wire.sym} 80 375 0 0 {name=l23 sig_type=std_logic lab=CI}
-C {lab_wire.sym} 720 -35 0 0 {name=l24 sig_type=std_logic lab=RP_M}
-C {lab_pin.sym} 780 -40 0 0 {name=l25 sig_type=std_logic lab=PRE}
-C {lab_wire.sym} 720 290 0 0 {name=l26 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 900 -500 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 500 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 880 -35 0 0 {name=l24 sig_type=std_logic lab=RP_M}
+C {lab_pin.sym} 1000 -40 0 0 {name=l25 sig_type=std_logic lab=PRE}
+C {lab_wire.sym} 880 290 0 0 {name=l26 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 1140 -500 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1140 500 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1160 420 3 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -760 -220 1 0 {name=l30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -1420 100 0 1 {name=l31 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} -1460 100 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -1340 230 0 0 {name=l33 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} -1080 -400 0 0 {name=l34 sig_type=std_logic lab=VPB}
-C {lab_pin.sym} -940 230 0 0 {name=l35 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} -440 -400 0 0 {name=l36 sig_type=std_logic lab=VPB}
-C {lab_pin.sym} -320 -300 0 0 {name=l37 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} -280 -300 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -300 0 1 {name=l39 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} -20 -300 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -280 -100 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -260 10 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -500 -180 3 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -220 -350 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 40 -350 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -60 -40 0 0 {name=l46 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} -20 -40 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -120 200 3 0 {name=l48 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} -140 170 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 -90 3 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 150 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 150 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 550 250 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 550 330 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 60 330 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -60 310 3 0 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 -90 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 20 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 -40 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 250 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 330 0 1 {name=l61 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -210 -100 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 50 -40 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1110 -40 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1420 100 0 1 {name=l34 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} -1460 100 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1340 230 0 0 {name=l36 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -1080 -400 0 0 {name=l37 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} -940 230 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -440 -400 0 0 {name=l39 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} -320 -300 0 0 {name=l40 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} -280 -300 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -300 0 1 {name=l42 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} -20 -300 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -260 10 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -500 -180 3 0 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -340 -350 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 -350 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -60 -40 0 0 {name=l48 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} -120 200 3 0 {name=l49 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -140 170 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 -90 3 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 150 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 150 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 550 250 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 550 330 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 330 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -60 310 3 0 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 -90 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 20 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 250 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 330 0 1 {name=l61 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} -1440 100 0 1 {name=Mref_c L=0.5 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1480 230 0 0 {name=Mref L=2 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1320 230 0 0 {name=Mpb_n L=2 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -393,13 +397,13 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 -400 0 0 {name=Msrc L=2 W=4 nf=1 mult=1 
 C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=Mtrim L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -280 10 2 0 {name=Rtrim W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -210 0 0 {name=Cc1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -210 0 0 {name=Cc2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -210 0 0 {name=Cc3 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -210 0 0 {name=Cc4 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -210 0 0 {name=Cc5 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -210 0 0 {name=Cc6 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 720 -90 2 0 {name=Rp W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 720 20 2 0 {name=Rp_b W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 -210 0 0 {name=Cc2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -210 0 0 {name=Cc3 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -210 0 0 {name=Cc4 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -210 0 0 {name=Cc5 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -210 0 0 {name=Cc6 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 880 -90 2 0 {name=Rp W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 20 2 0 {name=Rp_b W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 150 0 1 {name=Moa L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 150 0 1 {name=Mob L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=Mla L=4 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -411,14 +415,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 180 150 0 1 {name=Mout_bn L=1 W=0.5 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 530 250 0 0 {name=Mot L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 530 330 0 0 {name=Mot_b L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 530 410 0 0 {name=Mot_c L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 740 330 0 1 {name=Mtb L=2 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 740 250 0 1 {name=Mtb_sw L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 330 0 1 {name=Mtb L=2 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 1 {name=Mtb_sw L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 40 330 2 0 {name=Rci W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 420 0 0 {name=Ci1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 420 0 0 {name=Ci2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -40 0 0 {name=Mpre L=0.5 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -40 0 0 {name=Mpre L=0.5 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {capa.sym} -500 -210 0 0 {name=Cw_in m=1 value=20f}
-C {capa.sym} -250 -350 3 0 {name=Cw_x1 m=1 value=5f}
-C {capa.sym} 10 -350 3 0 {name=Cw_x2 m=1 value=20f}
-C {capa.sym} 620 -120 0 0 {name=Cw_mout m=1 value=30f}
+C {capa.sym} -310 -350 1 0 {name=Cw_x1 m=1 value=5f}
+C {capa.sym} 90 -350 3 0 {name=Cw_x2 m=1 value=20f}
+C {capa.sym} 760 -120 0 0 {name=Cw_mout m=1 value=30f}
 C {capa.sym} -60 280 0 0 {name=Cw_trim m=1 value=10f}
