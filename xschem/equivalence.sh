@@ -1,6 +1,4 @@
 #!/bin/sh
-# Compares the leaf schematics with those of an older revision: netgen LVS on the
-# two netlists, then the netlists line by line after sorting.
 # usage: sh xschem/equivalence.sh REVISION [CELL...]
 set -u
 
