@@ -65,6 +65,7 @@ Cload tot 0 50f
 
 .control
 save v(vdd) v(tot) v(done) v(err) v(rstn) v(inp) i(vip) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(time_small) v(time_large) v(time_stop)
+save v(xdut.xcore.a) v(vtgt) v(xdut.xcore.xcalcmp.tf) v(xdut.cal) v(xdut.cmp)
 run
 let tsmall = v(time_small)[0]
 let tlarge = v(time_large)[0]
@@ -119,5 +120,12 @@ echo "power_mw = $&power_mw"
 echo "peak_1pe_mv = $&peak_1pe_mv"
 echo "code = $&code"
 echo "err = $&err"
+
+* search waveforms for the datasheet
+let cut-tstart = t_reset - 300n
+let cut-tstop = t_done + 700n
+cutout
+set wr_singlescale
+wrdata search.txt v(xdut.xcore.a) v(vtgt) v(xdut.xcore.xcalcmp.tf) v(xdut.cal) v(xdut.cmp) v(done) v(rstn) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
 .endc
 .end

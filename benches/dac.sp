@@ -90,5 +90,10 @@ echo "full_scale_ua = $&full_scale_ua"
 echo "monotonic = $&monotonic"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "inl_max_lsb = $&inl_max_lsb"
+
+* code sweep for the datasheet
+let codes = vector(64)
+setscale codes
+wrdata dac_codes.txt idac inl
 .endc
 .end

@@ -59,6 +59,7 @@ set gain_mid = $&gain_mid
 
 noise v(xdut.din) iac dec 20 10k 500meg 1
 setplot noise2
+wrdata noise_din.txt noise1.onoise_spectrum
 let noise_uv_rms = 1e6*onoise_total/$gain_mid
 let noise_pct_of_pe = 100*noise_uv_rms/(1000*$peak_mv)
 echo "noise_uv_rms = $&noise_uv_rms"
