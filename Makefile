@@ -5,7 +5,7 @@ CORNER ?= tt
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist logic layout model png channel bench crossings test tcltest logictest signoff check clean
+.PHONY: all netlist logic layout model png channel bench crossings test tcltest logictest signoff check datasheet clean
 
 all: netlist logic layout model
 
@@ -60,6 +60,13 @@ bench: all
 CROSSINGS := ss_cold_rc_typical,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_rc_high,ss_cold_rc_low
 crossings: all
 	signoff sim signoff/crossings.toml frontend trim --corner $(CROSSINGS) --samples 0 -j 2 --out build/sim/crossings
+
+# datasheet curves from a run's folders, outside CI
+RUNS ?= build/signoff/channel
+MODEL_TOT ?= build/records/tot_width.csv
+PLOT_CORNERS ?= tt,ss_cold,ff_hot
+datasheet:
+	python3 doc/plots.py --model $(MODEL_TOT) --corners $(PLOT_CORNERS) $(RUNS)
 
 # tests
 tcltest:

@@ -61,7 +61,8 @@ on the rows that are still missed are recorded in doc/attempts/.
 
 The machine needs ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog,
 xschem, Magic, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, the SKY130 PDK
-under `$PDK_ROOT`, and the sign-off command
+under `$PDK_ROOT`, matplotlib for the datasheet's curves (`python3 -m pip install matplotlib`, from
+PyPI), and the sign-off command
 `signoff`, which judges every row of the specification. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
@@ -69,6 +70,8 @@ signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pendin
     make check       # Tcl unit tests, the Icarus logic benches, and signoff run
 
 `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner while designing.
+`make datasheet RUNS=build/signoff/channel` draws the datasheet's curves (doc/*.png) from the run
+folders of a whole run with doc/plots.py; it is not part of `all` or CI.
 
 ## Layout of the repository
 
