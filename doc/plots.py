@@ -420,6 +420,7 @@ def main():
         if corner not in COLOURS:
             parser.error(f"corner {corner} is not one of {', '.join(CORNERS)}")
     out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
 
     try:
         plot_tot(roots, out, Path(arguments.model))

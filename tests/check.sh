@@ -17,6 +17,7 @@ step() {
 step build make all
 step tcltest make tcltest
 step logictest make logictest
+step plots python3 tests/cases/plots/check.py build/plots_check
 step signoff make signoff
 cat build/log/signoff.log
 step dac_array signoff run signoff/dac_array.toml

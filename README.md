@@ -71,7 +71,8 @@ signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pendin
 
 `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner while designing.
 `make datasheet RUNS=build/signoff/channel` draws the datasheet's curves (doc/*.png) from the run
-folders of a whole run with doc/plots.py; it is not part of `all` or CI.
+folders of a whole run with doc/plots.py. It is not part of `all` or CI, which runs only the script's
+test on a made-up case (tests/cases/plots/).
 
 ## Layout of the repository
 
