@@ -182,6 +182,64 @@ driver, that offset and the driver's random offset are part of the balance
 and cancel in the threshold. On so slow a ramp TOT chatters for a few hundred
 nanoseconds near the threshold, because the driver has no hysteresis.
 
+Curves
+------
+
+The curves below come from ``signoff sim`` runs of revision ade513c, one bench
+at a time and without mismatch.
+
+doc/plots.py draws them from the benches' run folders (``make datasheet
+RUNS=build/signoff/channel`` for a whole run). Every bench simulates the
+discriminator and the DAC unit array from their extracted layouts and the
+other blocks from their schematics.
+
+.. figure:: tot_width.png
+
+   TOT width against pulse size at tt. The points are the transistors (tot
+   bench, one transient for each size from the same operating point at the
+   searched code). The line is the channel model's TOT record when it is
+   present, and the legend says so when it is not.
+
+.. figure:: dac_code.png
+
+   DAC current against code at tt, ss_cold and ff_hot, and its DNL and INL
+   at tt against the end-point line (dac bench, each code held 500 ns and
+   sampled at nine tenths of it). The DAC sinks this current from node A, so
+   the threshold at DIN is (balance - code) LSB. Where a run holds mismatch
+   seeds and no plain corner, as in the whole run, every seed is drawn.
+
+.. figure:: delay_walk.png
+
+   Delay and time walk against pulse size at tt, ss_cold and ff_hot. The
+   pulses are the tot bench's, and the delay runs from INP crossing the
+   threshold to TOT at mid-swing, with the threshold at INP taken from the
+   delay bench (its threshold fraction of its 1 PE peak). The squares are the
+   delay bench's own 1 PE figures. Walk is the time of TOT's rise after that
+   for 4000 PE.
+
+.. figure:: noise.png
+
+   Input-referred noise at tt (noise bench, a .noise estimate). The density
+   is the output noise at DIN divided by the mid-band gain from INP to DIN.
+   The rising curve is its rms from 10 kHz up to each frequency as a share of
+   the 1 PE peak at INP, and it ends at the bench's figure (limit 10%,
+   dotted).
+
+.. figure:: calibration.png
+
+   Calibration at tt (channel bench, whole channel with the search logic in
+   d_cosim): node A against VTGT, the output of calcmp's filter (TF), the DAC
+   code, and CAL and DONE, from RSTN rising. Each bit is tried for 16 clocks,
+   MSB first, and the code then drops by OFS (25) to the threshold code. The
+   spikes on the code last at most 32 ps, where several bits change together.
+
+.. figure:: recovery.png
+
+   Overload recovery at tt (recovery bench): TOT for a 4000 PE pulse alone
+   and with a 1 PE pulse at each delay that the bench's bisection tried. The
+   bars mark where the bench counts TOT's pulses, and the 1 PE pulse counts
+   as recovered when exactly one falls there and none without it.
+
 Layout
 ------
 

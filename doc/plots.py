@@ -17,12 +17,9 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import matplotlib.ticker  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
+from matplotlib.figure import Figure
+from matplotlib.ticker import FormatStrFormatter, NullFormatter
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -127,25 +124,28 @@ def crossing(times, values, level, direction, start=0.0):
 def save(fig, out, name):
     path = out / name
     fig.savefig(path, dpi=DPI)
-    plt.close(fig)
     print(f"{path}: {path.stat().st_size // 1024} kB")
 
 
 # TOT width against PE
 
 def read_model(path):
+    """PE and the model's width in ns, the first two columns unless a header
+    names the model's column."""
     points = []
+    column = 1
     with open(path, newline="") as handle:
-        for row in csv.reader(handle):
+        for number, row in enumerate(csv.reader(handle)):
             if not row or not row[0].strip():
                 continue
-            try:
-                pe, width = float(row[0]), float(row[1])
-            except (ValueError, IndexError):
-                if points:
-                    raise Missing(f"{path}: unreadable row {row}")
+            if number == 0 and not re.match(r"^[-+0-9.]", row[0].strip()):
+                named = [index for index, name in enumerate(row) if "model" in name.lower()]
+                column = named[0] if named else 1
                 continue
-            points.append((pe, width))
+            try:
+                points.append((float(row[0]), float(row[column])))
+            except (ValueError, IndexError):
+                raise Missing(f"{path}: unreadable row {number + 1}: {','.join(row)}")
     if not points:
         raise Missing(f"{path} holds no points")
     return np.array(points)
@@ -164,7 +164,8 @@ def tot_widths(run):
 def plot_tot(roots, out, model):
     sizes, widths = tot_widths(corner_folder(roots, "tot", "tt"))
 
-    fig, axis = plt.subplots(figsize=(6.4, 4.0))
+    fig = Figure(figsize=(6.4, 4.0))
+    axis = fig.subplots()
     if model.is_file():
         curve = read_model(model)
         axis.plot(curve[:, 0], curve[:, 1], color="tab:gray", label="model")
@@ -194,22 +195,21 @@ def dac_codes(run):
 
 def plot_dac(roots, out, corners):
     codes = np.arange(64)
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True,
-                                      gridspec_kw={"height_ratios": [3, 2]})
+    fig = Figure(figsize=(6.4, 5.6))
+    top, bottom = fig.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
     for corner in corners:
         runs = corner_runs(roots, "dac", corner, samples=True)
         width = 1.5 if len(runs) == 1 else 0.5
+        name = corner if len(runs) == 1 else f"{corner}, {len(runs)} seeds"
         for index, run in enumerate(runs):
             idac, dnl, inl = dac_codes(run)
-            label = corner if index == 0 else None
-            top.plot(codes, idac * 1e6, color=COLOURS[corner], linewidth=width, label=label)
+            top.plot(codes, idac * 1e6, color=COLOURS[corner], linewidth=width,
+                     label=name if index == 0 else None)
             if corner == "tt":
                 bottom.plot(codes[1:], dnl, color="tab:purple", linewidth=width,
                             label="DNL" if index == 0 else None)
                 bottom.plot(codes, inl, color="tab:orange", linewidth=width,
                             label="INL" if index == 0 else None)
-        if len(runs) > 1:
-            top.plot([], [], " ", label=f"{corner}: {len(runs)} seeds")
     top.set_ylabel("DAC current (µA)")
     top.grid(True, alpha=0.3)
     top.legend(loc="upper left")
@@ -226,12 +226,12 @@ def plot_dac(roots, out, corners):
 
 def threshold_drop(run):
     """INP's fall at the threshold: the delay bench's threshold fraction of its 1 PE peak."""
-    fraction = figure(figures(run, "command.log"), "threshold_fraction", run / "command.log")
+    values = figures(run, "command.log")
+    fraction = figure(values, "threshold_fraction", run / "command.log")
     data = wrdata(run / "delay.txt", ["inp", "a", "tot", "pm0"])
     times, inp = data["scale"], data["inp"]
     rest = np.searchsorted(times, 190e-9)
-    return fraction * (inp[rest] - inp[rest:].min()), figure(
-        figures(run, "command.log"), "delay_ns", run / "command.log")
+    return fraction * (inp[rest] - inp[rest:].min()), figure(values, "delay_ns", run / "command.log")
 
 
 def edges(run, pe, drop, half):
@@ -248,7 +248,8 @@ def edges(run, pe, drop, half):
 
 
 def plot_delay(roots, out, corners):
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    fig = Figure(figsize=(6.4, 5.6))
+    top, bottom = fig.subplots(2, 1, sharex=True)
     for corner in corners:
         run = corner_folder(roots, "tot", corner)
         drop, bench_delay = threshold_drop(corner_folder(roots, "delay", corner))
@@ -302,12 +303,13 @@ def plot_noise(roots, out):
     density = data["onoise"] / gain
     running = np.sqrt(noise_power(frequency, density ** 2)) / (peak_mv * 1e-3) * 100
 
-    fig, axis = plt.subplots(figsize=(6.4, 4.0))
+    fig = Figure(figsize=(6.4, 4.0))
+    axis = fig.subplots()
     axis.loglog(frequency, density * 1e9, color="tab:blue")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel(r"Noise at INP (nV/$\sqrt{\mathrm{Hz}}$)", color="tab:blue")
-    axis.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
-    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(NullFormatter())
     axis.grid(True, which="both", alpha=0.3)
     total = axis.twinx()
     total.semilogx(frequency, running, color="tab:red")
@@ -339,8 +341,8 @@ def plot_calibration(roots, out):
     window = (times >= start - 0.3e-6) & (times <= done + 0.7e-6)
     micro = (times[window] - start) * 1e6
 
-    fig, axes = plt.subplots(4, 1, figsize=(6.4, 6.4), sharex=True,
-                             gridspec_kw={"height_ratios": [3, 2, 2, 2]})
+    fig = Figure(figsize=(6.4, 6.4))
+    axes = fig.subplots(4, 1, sharex=True, gridspec_kw={"height_ratios": [3, 2, 2, 2]})
     axes[0].plot(micro, data["a"][window], color="tab:blue", linewidth=0.8, label="node A")
     axes[0].plot(micro, data["vtgt"][window], color="black", linestyle=":", label="VTGT")
     axes[0].set_ylabel("V")
@@ -355,7 +357,7 @@ def plot_calibration(roots, out):
     axes[3].plot(micro, data["done"][window], color="tab:red", label="DONE")
     axes[3].set_ylabel("V")
     axes[3].legend(loc="center", ncol=2)
-    axes[3].set_xlabel("Time from RSTN rising (us)")
+    axes[3].set_xlabel("Time from RSTN rising (µs)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
     fig.tight_layout()
@@ -373,11 +375,12 @@ def plot_recovery(roots, out):
         raise Missing(f"{run / 'command.log'} prints no pulses_at_NNNns")
     runs = sorted((int(name[10:-2]), run / f"recovery_{name[10:]}.txt") for name in tried)
 
-    fig, axis = plt.subplots(figsize=(6.4, 1.2 + 0.75 * (len(runs) + 1)))
+    fig = Figure(figsize=(6.4, 1.2 + 0.75 * (len(runs) + 1)))
+    axis = fig.subplots()
     ticks = []
     offset = 0.0
     traces = [("4000 PE alone", None, alone)]
-    traces += [(f"1 PE {delay / 1000:g} us later", delay,
+    traces += [(f"1 PE {delay / 1000:g} µs later", delay,
                 wrdata(path, ["tot"])) for delay, path in runs]
     for label, delay, data in reversed(traces):
         axis.plot(data["scale"] * 1e6, data["tot"] / supply + offset, color="tab:blue",
@@ -398,7 +401,7 @@ def plot_recovery(roots, out):
     axis.set_ylabel("TOT, 0 to VDD")
     axis.set_yticks([tick for tick, _ in ticks])
     axis.set_yticklabels([label for _, label in ticks])
-    axis.set_xlabel("Time (us), 4000 PE pulse leaving the anode at 0.05 us")
+    axis.set_xlabel("Time (µs), 4000 PE pulse leaving the anode at 0.05 µs")
     axis.set_xlim(0, max(data["scale"][-1] for _, _, data in traces) * 1e6)
     axis.grid(True, axis="x", alpha=0.3)
     fig.tight_layout()
@@ -419,6 +422,8 @@ def main():
     for corner in corners:
         if corner not in COLOURS:
             parser.error(f"corner {corner} is not one of {', '.join(CORNERS)}")
+    if "tt" not in corners:
+        parser.error("the corners must include tt")
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
 
