@@ -206,7 +206,8 @@ other blocks from their schematics.
    at tt against the end-point line (dac bench, each code held 500 ns and
    sampled at nine tenths of it). The DAC sinks this current from node A, so
    the threshold at DIN is (balance - code) LSB. Where a run holds mismatch
-   seeds and no plain corner, as in the whole run, every seed is drawn.
+   seeds and no plain corner, as a whole run does, every seed's current is
+   drawn and the DNL and INL show the seeds' range at each code.
 
 .. figure:: delay_walk.png
 

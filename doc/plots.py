@@ -201,15 +201,25 @@ def plot_dac(roots, out, corners):
         runs = corner_runs(roots, "dac", corner, samples=True)
         width = 1.5 if len(runs) == 1 else 0.5
         name = corner if len(runs) == 1 else f"{corner}, {len(runs)} seeds"
+        errors = []
         for index, run in enumerate(runs):
             idac, dnl, inl = dac_codes(run)
             top.plot(codes, idac * 1e6, color=COLOURS[corner], linewidth=width,
                      label=name if index == 0 else None)
-            if corner == "tt":
-                bottom.plot(codes[1:], dnl, color="tab:purple", linewidth=width,
-                            label="DNL" if index == 0 else None)
-                bottom.plot(codes, inl, color="tab:orange", linewidth=width,
-                            label="INL" if index == 0 else None)
+            errors.append((dnl, inl))
+        if corner != "tt":
+            continue
+        dnl = np.array([pair[0] for pair in errors])
+        inl = np.array([pair[1] for pair in errors])
+        if len(runs) == 1:
+            bottom.plot(codes[1:], dnl[0], color="tab:purple", label="DNL")
+            bottom.plot(codes, inl[0], color="tab:orange", label="INL")
+        else:
+            # the seeds' spread at each code, which stays readable for 40 seeds
+            bottom.fill_between(codes[1:], dnl.min(axis=0), dnl.max(axis=0), step="mid",
+                                color="tab:purple", alpha=0.5, label="DNL, seeds' range")
+            bottom.fill_between(codes, inl.min(axis=0), inl.max(axis=0), color="tab:orange",
+                                alpha=0.5, label="INL, seeds' range")
     top.set_ylabel("DAC current (µA)")
     top.grid(True, alpha=0.3)
     top.legend(loc="upper left")
