@@ -215,8 +215,9 @@ other blocks from their schematics.
    pulses are the tot bench's, and the delay runs from INP crossing the
    threshold to TOT at mid-swing, with the threshold at INP taken from the
    delay bench (its threshold fraction of its 1 PE peak). The squares are the
-   delay bench's own 1 PE figures. Walk is the time of TOT's rise after that
-   for 4000 PE.
+   delay bench's own 1 PE figures, and plots.py prints how far the tot
+   bench's 1 PE pulse lies from them. Walk is the time of TOT's rise after
+   that for 4000 PE.
 
 .. figure:: noise.png
 
@@ -232,14 +233,16 @@ other blocks from their schematics.
    d_cosim): node A against VTGT, the output of calcmp's filter (TF), the DAC
    code, and CAL and DONE, from RSTN rising. Each bit is tried for 16 clocks,
    MSB first, and the code then drops by OFS (25) to the threshold code. The
-   spikes on the code last at most 32 ps, where several bits change together.
+   short spikes on the code, some tens of picoseconds long, come from several
+   bits changing together.
 
 .. figure:: recovery.png
 
    Overload recovery at tt (recovery bench): TOT for a 4000 PE pulse alone
    and with a 1 PE pulse at each delay that the bench's bisection tried. The
-   bars mark where the bench counts TOT's pulses, and the 1 PE pulse counts
-   as recovered when exactly one falls there and none without it.
+   bars mark where the bench counts TOT's pulses. The channel has recovered
+   when exactly one pulse falls there and none falls there for the 4000 PE
+   pulse alone.
 
 Layout
 ------
