@@ -103,8 +103,10 @@ def main():
                         ("search.txt", lambda path: path.write_text("0 x\n"))):
         spoiled = fresh(work, "spoiled")
         spoil(next(spoiled.rglob(name)))
+        shutil.rmtree(work / "spoiled_out", ignore_errors=True)
         result = draw(spoiled, work / "spoiled_out")
-        check(f"{name} spoiled fails", result.returncode != 0 and name in result.stderr)
+        check(f"{name} spoiled fails and writes nothing", result.returncode != 0
+              and name in result.stderr and not list((work / "spoiled_out").glob("*.png")))
 
     result = draw(case, work / "none_out", "--corners", "tt,ss_cold")
     check("missing corner fails", result.returncode != 0 and "ss_cold" in result.stderr)
