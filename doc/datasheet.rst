@@ -60,19 +60,19 @@ VSS     supply    ground
 Conditions
 ----------
 
-=========================== ======== ======== ========
-Condition                   Minimum  Typical  Maximum
-=========================== ======== ======== ========
-Supply VDD                  1.62 V   1.8 V    1.98 V
-Temperature                 -20 C    27 C     85 C
-Clock                                20 MHz
-PMT gain                             3E6
-Charge per PE                        0.481 pC
-RSTN low after VDD settles  20 us
-Input bias (INN, termination)        0.5 V
-INP voltage                 VSS               VDD
-Time between pulses         20 us
-=========================== ======== ======== ========
+============================== ======== ======== ========
+Condition                      Minimum  Typical  Maximum
+============================== ======== ======== ========
+Supply VDD                     1.62 V   1.8 V    1.98 V
+Temperature                    -20 C    27 C     85 C
+Clock                                   20 MHz
+PMT gain                                3E6
+Charge per PE                           0.481 pC
+RSTN low after VDD settles     20 us
+Input bias (INN, termination)           0.5 V
+INP voltage                    VSS               VDD
+Time between pulses            20 us
+============================== ======== ======== ========
 
 RSTN must stay low for 20 us after VDD has reached its final value, because
 the biases take up to 15 us to come within 1% of their final values (startup
@@ -151,6 +151,21 @@ calcmp
   point does not move the balance. Sources IBCAL / 30.8, half an LSB, into
   node A while CAL is high; that bias is switched off with CAL, and the
   inverters draw no current at rest.
+
+The leaf cells are xschem schematics (xschem/), drawn with the signal from
+left to right and each device's size reason beside it. ``make equivalence``
+compares their netlists with netgen against an earlier revision
+(schematics.rst).
+
+.. figure:: gm_schematic.png
+
+   gm: input clamps, constant-gm tail bias, PMOS pair with R_D, folded sinks
+   and the gain-boosted cascode output.
+
+.. figure:: disc_schematic.png
+
+   disc: bias, PM0:PM1 input mirror and DIN sink, rest clamp, driver
+   comparing node A with VTGT, TRIP, the CAL gate and the output buffer.
 
 Results
 -------
