@@ -12,5 +12,5 @@ redrawn cells did not cover the patches.
 Fix: both patches were rewritten against the drawn schematics. msb_cell
 removes MUt6_7 with its wires and VBN label, and cmp_polarity moves the gate
 line of MF5 and MF6 from X2 to TF. Their netlists were checked after
-patching (55 unit devices in dac_array, MF5 and MF6 on TF), and the patched
+patching (MUt6_7 gone from dac_array, MF5 and MF6 on TF), and the patched
 dac_array still passes LVS against its patched layout.
