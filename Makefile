@@ -61,6 +61,25 @@ CROSSINGS := ss_cold_rc_typical,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_rc_high,s
 crossings: all
 	signoff sim signoff/crossings.toml frontend trim --corner $(CROSSINGS) --samples 0 -j 2 --out build/sim/crossings
 
+# long records on the channel model, outside CI; figures in doc/model.rst
+.PHONY: records records-model records-tot records-offset records-yield
+records: records-tot records-offset records-yield
+
+records-model: all
+	signoff sim signoff/channel.toml model --corner tt,ss_cold --samples 0 -j 2 --out build/records/model
+
+records-tot: records-model
+	signoff sim benches/records/records.toml tot_curve --corner tt --samples 0 -j 2 --out build/records/tot
+	cp build/records/tot/spec/tot_curve/tt/tot_curve.csv build/records/tot_curve.csv
+
+records-offset: records-model
+	signoff sim benches/records/records.toml offset --corner tt --samples 0 -j 2 --out build/records/offset
+	cp build/records/offset/spec/offset/tt/offset.csv build/records/offset.csv
+
+records-yield: records-model
+	signoff sim benches/records/records.toml yield --corner ss_cold --samples 0 -j 2 --out build/records/yield
+	cp build/records/yield/spec/yield/ss_cold/yield.csv build/records/yield.csv
+
 # tests
 tcltest:
 	tclsh tests/tcl/all.tcl
