@@ -23,6 +23,11 @@ for {set index 0} {$index < 12} {incr index} {
 set start 50e-9
 set stop 1.2e-6
 set analysis "tran 0.1n $stop 0 2n"
+
+# The model's TOT edge takes under 0.2 ns, so its crossing falls on the time
+# step, and on the tot bench's 2 ns step neighbours from 200 PE on gave equal
+# widths. The curve takes 0.01 ns steps, and the timed runs the bench's own.
+set fine "tran 0.1n $stop 0 0.01n"
 set termination [bench::termination $setup [list [list 1 $start]] $stop]
 
 proc width {times tot} {
@@ -43,19 +48,35 @@ set deck [records::pulse_deck $dir model_tot $card $vdd $termination $model_code
 set session [spice::open $deck "osdi [records::checked]"]
 set model_widths {}
 set model_counts {}
-set model_times {}
+set fine_time 0
 foreach pe $sizes {
     spice::alter $session vsize dc=$pe
     spice::send $session "save v(tot)"
     set begin [clock microseconds]
-    spice::send $session $analysis
-    lappend model_times [expr {([clock microseconds] - $begin) * 1e-6}]
+    spice::send $session $fine
+    set fine_time [expr {$fine_time + ([clock microseconds] - $begin) * 1e-6}]
     set file [file join $dir model_tot.txt]
     spice::send $session "wrdata $file v(tot)"
     set data [measure::read_wrdata $file {tot}]
     lassign [width [dict get $data time] [dict get $data tot]] count pulse
     lappend model_counts $count
     lappend model_widths $pulse
+    spice::send $session "destroy all"
+}
+
+# the subset again with the transistors' analysis, timed
+set model_time 0
+set coarse_widths [dict create]
+foreach index $subset {
+    spice::alter $session vsize dc=[lindex $sizes $index]
+    spice::send $session "save v(tot)"
+    set begin [clock microseconds]
+    spice::send $session $analysis
+    set model_time [expr {$model_time + ([clock microseconds] - $begin) * 1e-6}]
+    set file [file join $dir model_tot.txt]
+    spice::send $session "wrdata $file v(tot)"
+    set data [measure::read_wrdata $file {tot}]
+    dict set coarse_widths $index [lindex [width [dict get $data time] [dict get $data tot]] 1]
 }
 spice::close $session
 
@@ -70,7 +91,6 @@ bench::set_code $session $code $vdd
 set spice::timeout_ms 1500000
 set transistor_widths [dict create]
 set transistor_time 0
-set model_time 0
 foreach index $subset {
     set pe [lindex $sizes $index]
     spice::alter $session vsize dc=$pe
@@ -78,7 +98,6 @@ foreach index $subset {
     set begin [clock microseconds]
     spice::send $session $analysis
     set transistor_time [expr {$transistor_time + ([clock microseconds] - $begin) * 1e-6}]
-    set model_time [expr {$model_time + [lindex $model_times $index]}]
     set file [file join $dir transistor_tot.txt]
     spice::send $session "wrdata $file v(tot)"
     set data [measure::read_wrdata $file {tot}]
@@ -133,7 +152,16 @@ foreach index $subset {
     }
 }
 bench::report worst_difference_pct [expr {100.0 * $worst}]
-bench::report model_seconds [expr {$model_time}]
-bench::report transistor_seconds [expr {$transistor_time}]
+set step_difference 0
+foreach index $subset {
+    set coarse [dict get $coarse_widths $index]
+    set pulse [lindex $model_widths $index]
+    if {$coarse ne "" && $pulse ne ""} {
+        set step_difference [expr {max($step_difference, abs($coarse - $pulse))}]
+    }
+}
+bench::report model_step_difference_ns [expr {$step_difference * 1e9}]
+bench::report model_seconds $model_time
+bench::report transistor_seconds $transistor_time
 bench::report speed_ratio [expr {$transistor_time / $model_time}]
-bench::report model_seconds_all [tcl::mathop::+ {*}$model_times]
+bench::report model_curve_seconds $fine_time

@@ -124,6 +124,15 @@ for {set index 1} {$index <= $seeds} {incr index} {
         incr passed_own
     }
     incr errors_high $err
+
+    # Every op leaves a plot and every altermod some memory, and ngspice
+    # slows as they pile up, so a fresh session takes each hundred seeds.
+    if {$index % 100 == 0} {
+        spice::close $session
+        set session [records::dc_session $dir $card $vdd]
+    } else {
+        spice::send $session "destroy all"
+    }
     lappend results [list $index [dict get $rule balance] $code $err $pe]
     puts $table [join [list $index [dict get $rule balance] $code $err [format %.5f $pe] [format %.5f $own] $inside [format %.4f $dnl]] ,]
 }
