@@ -191,5 +191,143 @@ revision 547377b (the same bench with node A's lag taken from a step into
 DIN), the model bench at tt gave a table DNL of 0.957 LSB, which
 fails model_dac_dnl, and 0.24% on model_agreement.
 
-The records that are too long for CI (TOT width against PE in fine steps,
-calibration yield over many seeds) are not built on the model yet.
+Long records
+------------
+
+``make records`` (or ``records-tot``, ``records-offset``, ``records-yield``)
+runs these outside CI and outside ``all``. It first runs the model bench at tt
+and ss_cold into build/records/model, and the record benches
+(benches/records/records.toml, a configuration that includes
+signoff/channel.toml and that CI does not run) read the model_parameters.spice
+written there. Every figure below comes from the model with that parameter set,
+except where a column says transistors. They were made by one ``make -j2
+records`` from a clean build of revision f79ed9a, with the discriminator and
+DAC array extracted (capacitance only) and the other blocks as schematics.
+The model bench in that run gave 0.0279% and 0.0388 LSB at tt, the same
+threshold_error_pct and model_dac_dnl_lsb as the CI run of 90f0041, because
+model/channel.va is unchanged.
+
+TOT width against PE
+~~~~~~~~~~~~~~~~~~~~
+
+Bench tot_curve, tt. The model runs 200 sizes from 1 to 4000 PE, evenly
+spaced in log PE, on 0.01 ns steps; the transistors run 12 of them with the
+tot bench's deck and analysis. Both use the search's code (18 for both).
+The curve is build/records/tot_curve.csv with the columns ``pe``,
+``model_tot_ns`` and ``transistor_tot_ns`` (empty where the transistors were
+not run).
+
+========= =========== ================
+PE        Model (ns)  Transistors (ns)
+========= =========== ================
+1         10.16       12.07
+2.117     16.63       29.24
+4.484     22.00       44.22
+9.494     26.87       52.77
+20.10     31.25       66.32
+42.57     34.97       110.81
+93.97     37.99       184.93
+199.0     39.95       213.85
+421.3     41.24       232.87
+892.1     42.07       252.63
+1889      42.65       272.49
+4000      43.10       275.65
+========= =========== ================
+
+The model gives one pulse at every size and widths that rise over all 200
+points. It disagrees with the transistors: 16% short at 1 PE and up to 84%
+short at 4000 PE. The model's front end, mirror and node A are linear, so its
+width grows only with the log of the pulse height, while the transistors'
+width grows to 276 ns. The model is not to be used for TOT widths above
+1 PE until it has the transistors' large-signal behaviour.
+
+Threshold against OFS
+~~~~~~~~~~~~~~~~~~~~~
+
+Bench offset, tt. For each OFS from 0 to 63 the search logic (rtl/search.sv
+under Icarus through d_cosim) runs around the model with calcmp's filter, as
+the search_model bench does but with the tt parameter set. The threshold at
+the reached code is the DC current into DIN at which TOT rises, over the
+model's own peak DIN current for 1 PE (13.74 uA, the transistors' trim bench
+gives 13.98 uA). build/records/offset.csv holds every OFS.
+
+===== ===== === ==============
+OFS   Code  ERR Threshold (PE)
+===== ===== === ==============
+0     43    0   TOT high at rest
+1     42    0   0.0135
+10    33    0   0.2083
+20    23    0   0.4259
+24    19    0   0.5125
+25    18    0   0.5348
+26    17    0   0.5557
+30    13    0   0.6427
+40    3     0   0.8599
+43    0     0   0.9252
+44-63 0     1   0.9252
+===== ===== === ==============
+
+The step is about 0.0217 PE a code. At every OFS the logic reached DONE at
+clock 122 and the code and ERR that the search's rule gives on the model's
+operating points (balance 43), so the rule alone is faithful at tt. At OFS 0
+the code is the balance, and with CAL low the rest current is below the
+DAC's, so TOT is high without input. The transistors' threshold at OFS 25 is
+0.526 PE (trim bench, CI run of 90f0041).
+
+Calibration yield
+~~~~~~~~~~~~~~~~~
+
+Bench yield, ss_cold, 1000 seeds drawn from Tcl's generator with seed 1. Each
+seed runs the search's rule on the model's operating points (the logic agrees
+with it at every OFS above) and finds TOT's threshold at the reached code. The
+threshold is read in PE as the trim bench reads it, over the peak DIN current
+for 1 PE without mismatch (12.94 uA from the model, 13.02 uA in the trim
+bench). The spreads come from the CI run of 90f0041 at ss_cold, 40 samples:
+
+======================== ============================== ==========================
+Model parameter          Drawn from                      Sigma
+======================== ============================== ==========================
+``i_rest``               threshold_untrimmed_spread      0.2504 of the untrimmed
+                                                          threshold, 6.07 LSB
+``mirror``               pm_ratio_sigma over its mean    0.013049 / 0.98884
+``dac0``-63 scale        dac bench lsb_ua                0.002263 / 0.26533 uA
+``dac0``-63 errors       dac bench dnl_max_lsb mean      0.0118 LSB a unit, so the
+                         (0.0750 LSB)                    mean worst DNL is 0.0751
+front-end gain           front_end_gain_spread           0.04062
+======================== ============================== ==========================
+
+The DAC errors are drawn for the three binary cells (1, 2 and 4 units) and
+the seven thermometer cells of 8 units. The driver's offset (13.1% of the
+threshold in the trim bench) is not drawn on its own: the search decides
+through the driver, so it moves CMP's trip with TOT's and is already part of
+the untrimmed spread.
+
+================================================ ====================
+Figure                                           Value
+================================================ ====================
+Seeds within 5% of 0.5 PE with ERR low           966 of 1000 (96.6%)
+The same, threshold over the seed's own gain      703 of 1000
+Seeds with ERR high                              10 (balance 19 to 24)
+Threshold mean, sigma                            0.5040, 0.0118 PE
+Range                                            0.380 to 0.537 PE
+Worst seeds                                      437 (0.380 PE, ERR),
+                                                 453 (0.423, ERR),
+                                                 129 (0.438, ERR),
+                                                 399 (0.451, ERR),
+                                                 72 (0.537, code 20)
+================================================ ====================
+
+The record fails the specification's 39 of 40 (97.5%), as the transistors do
+(37 of 40). Of the 34 failing seeds, 10 have a balance below OFS 25 and 24
+lie above 0.525 PE, because the mean sits 0.8% high and the rounding to the
+code below the balance adds up to one LSB (3.8%). See
+doc/failures/calibration_yield_model.rst.
+
+Speed
+~~~~~
+
+In the same tot_curve run, the 12 transistor sizes took 274.5 s of ngspice
+transient and the model 0.52 s on the same sizes and analysis (0.1 ns step,
+2 ns largest step), a ratio of 526. The model's 200 sizes on 0.01 ns steps
+took 212 s. On the same 12 sizes the 2 ns and 0.01 ns steps differ by 0.085 ns
+at most in the model's width. Times are wall-clock on a shared machine.
