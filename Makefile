@@ -79,10 +79,29 @@ crossings: all
 
 # datasheet curves from a run's folders, outside CI
 RUNS ?= build/signoff/channel
-MODEL_TOT ?= build/records/tot_width.csv
+MODEL_TOT ?= build/records/tot_curve.csv
 PLOT_CORNERS ?= tt,ss_cold,ff_hot
 datasheet:
 	python3 doc/plots.py --model $(MODEL_TOT) --corners $(PLOT_CORNERS) $(RUNS)
+
+# long records on the channel model, outside CI; figures in doc/model.rst
+.PHONY: records records-model records-tot records-offset records-yield
+records: records-tot records-offset records-yield
+
+records-model: all
+	signoff sim signoff/channel.toml model --corner tt,ss_cold --samples 0 -j 2 --out build/records/model
+
+records-tot: records-model
+	signoff sim benches/records/records.toml tot_curve --corner tt --samples 0 -j 2 --out build/records/tot
+	cp build/records/tot/spec/tot_curve/tt/tot_curve.csv build/records/tot_curve.csv
+
+records-offset: records-model
+	signoff sim benches/records/records.toml offset --corner tt --samples 0 -j 2 --out build/records/offset
+	cp build/records/offset/spec/offset/tt/offset.csv build/records/offset.csv
+
+records-yield: records-model
+	signoff sim benches/records/records.toml yield --corner ss_cold --samples 0 -j 2 --out build/records/yield
+	cp build/records/yield/spec/yield/ss_cold/yield.csv build/records/yield.csv
 
 # tests
 tcltest:

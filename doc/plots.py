@@ -427,7 +427,7 @@ def plot_recovery(roots, out):
 def main():
     parser = argparse.ArgumentParser(description="Curves of the datasheet from run folders.")
     parser.add_argument("runs", nargs="*", default=["build/signoff/channel"])
-    parser.add_argument("--model", default="build/records/tot_width.csv",
+    parser.add_argument("--model", default="build/records/tot_curve.csv",
                         help="the model's TOT width record (pe, width in ns)")
     parser.add_argument("--corners", default=",".join(CORNERS),
                         help="corners of the DAC and delay plots")
