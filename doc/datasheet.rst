@@ -218,8 +218,10 @@ other blocks from their schematics.
 
    TOT width against pulse size at tt. The points are the transistors (tot
    bench, one transient for each size from the same operating point at the
-   searched code). The line is the channel model's TOT record when it is
-   present, and the legend says so when it is not.
+   searched code). The line is the channel model's TOT record (``make
+   records-tot``, model.rst). The model's front end and node A are linear,
+   so its width grows only with the log of the pulse height and falls short
+   of the transistors' above a few PE (43 against 276 ns at 4000 PE).
 
 .. figure:: dac_code.png
 
