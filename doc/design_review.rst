@@ -191,6 +191,10 @@ Model, logic and flow
      - The model agrees with the transistors only because its threshold is 25 times an LSB fitted to them, so a slip in the DAC array or in node A's currents would not move it.
      - The model reads the DAC's current at all 64 codes, the rest, calibration and trip currents at node A and the front end from block runs at the same corner; the seven-unit MSB cell fault is planted a second time against the model's own DAC DNL row.
      - ``signoff sim signoff/channel.toml model --corner tt`` at ed9bd8f: model threshold 7.351 uA against 7.353 uA on transistors (0.03%), same balance 43 and code 18. With the MSB fault applied to a copy of 547377b, the model's DNL was 0.957 LSB (row model_dac_dnl fails) and the agreement stayed 0.24%.
+   * - M2
+     - The model is trusted beyond what the agreement row checks: one threshold at one code says nothing of TOT widths or of the spread over seeds.
+     - The long records on the model (``make records``) compare its TOT width with the transistors' at 12 of 200 sizes, and draw its mismatch from the sigmas that the transistor benches measured.
+     - ``make records`` at f79ed9a, model with tt and ss_cold parameter sets: widths 16% short at 1 PE and 84% short at 4000 PE (the model is not fit for widths above 1 PE); 966 of 1000 seeds within 5% of 0.5 PE, short of 97.5% as the transistors' 37 of 40 are; the model runs 526 times faster than the transistors on the same sizes.
    * - L1
      - A search that decides a bit before node A and calcmp's filter have settled still passes a bench whose comparator answers at once.
      - The logic bench runs the search in d_cosim around the channel model, with node A's settling and calcmp's 300 kohm and 0.8 pF filter between the model's CMP and the search; the planted search_wait fault decides each bit one clock after trying it.
