@@ -206,8 +206,9 @@ nanoseconds near the threshold, because the driver has no hysteresis.
 Curves
 ------
 
-The curves below come from ``signoff sim`` runs of revision ade513c, one bench
-at a time and without mismatch.
+The curves below come from the whole ``signoff run`` of revision fc1c2de
+(the run that doc/results.rst gives), and the model's TOT record from ``make
+records`` at f79ed9a.
 
 doc/plots.py draws them from the benches' run folders (``make datasheet
 RUNS=build/signoff/channel`` for a whole run). Every bench simulates the

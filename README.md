@@ -21,13 +21,14 @@ PMT -> 30 m cable -> 50 ohm -> 1 kohm -> INP --+-- gm ------ OUT --> mirror 1:20
 
 ## Results
 
-Figures from the whole `.ci/run` of revision 988f3c4 in a clean clone (`signoff run` on each
-configuration in signoff/, 19 passed, 0 failed, 40 minutes on 8 cores, ten over the 30 that the
+Figures from the whole `.ci/run` of revision fc1c2de in a clean clone (`signoff run` on each
+configuration in signoff/, 20 passed, 0 failed, 49 minutes on 8 cores, against the 30 that the
 specification aims at). The discriminator and the DAC unit array are drawn in Magic (layout/), pass DRC
 and LVS in `signoff/disc.toml` and `signoff/dac_array.toml` (both SIGNOFF PASS), and are simulated
 extracted in every channel bench; the other blocks are schematics. The channel configuration ends
-SIGNOFF OPEN: every row that fails stands in `signoff/pending`. The full table, by corner, is in
-doc/datasheet.rst (doc/results.rst, generated from that run by doc/results.py).
+SIGNOFF OPEN: every row that fails stands in `signoff/pending`. The electrical table (minimum,
+typical and maximum over the corners) and the full table by corner are in doc/datasheet.rst
+(doc/results.rst, generated from that run by doc/results.py).
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
@@ -38,7 +39,7 @@ doc/datasheet.rst (doc/results.rst, generated from that run by doc/results.py).
 | Pulses after DONE other than the test pulses | 0 at every corner | 0 (own row) | met |
 | Power at tt | 2.37 mW | 2.5 mW | met |
 | Delay, 1 PE | 4.57 tt, 5.55 ss_cold, 4.69 ff_hot ns | 5 ns | missed at ss_cold (pending) |
-| Input noise | 9.996 tt, 9.36 ss_cold, 10.01 ff_hot % | 10% | missed at ff_hot (pending) |
+| Input noise | 9.996 tt, 9.358 ss_cold, 10.008 ff_hot % | 10% | missed at ff_hot (pending) |
 | Node A noise in the decision filter's band, CAL high | 0.033 to 0.144 LSB rms | 0.25 (own row) | met |
 | TOT one pulse each, widths rising, 1 to 4000 PE | one pulse each at every corner | | met |
 | Overload recovery | 1.5 us | 1 us (own row) | missed (pending) |
@@ -47,8 +48,9 @@ doc/datasheet.rst (doc/results.rst, generated from that run by doc/results.py).
 | INP at 4000 PE | 0.031 V above VSS at least | within the rails (own rows) | met |
 | PRE release, ss_cold, 10 seeds | no false pulse, one pulse at 1 PE | own rows | met |
 | Least seed's front-end gain | 0.930 of nominal | 0.85 (own row) | met |
-| Model threshold against the transistors' | 0.03 to 0.05% | 3% | met (model, with block runs at each corner) |
-| Model's DAC DNL | 0.039 LSB worst | 0.5 LSB (own row) | met |
+| Model threshold against the transistors' | 0.031 to 0.054% | 3% | met (model, with block runs at each corner) |
+| Model's DAC DNL | 0.071 LSB worst (ss_cold) | 0.5 LSB (own row) | met |
+| Model's long records (`make records`, outside CI) | TOT width 16% short of the transistors at 1 PE, 84% at 4000 PE; 966 of 1000 seeds within 5% of 0.5 PE; 526 times faster | | recorded in doc/model.rst |
 | Logic bench around the model, reset test | 0 failures in 48 checks, 0 unknown | | met |
 | Search through the OpenROAD flow | 0 DRC, 0 antenna; setup 34.263 / 38.176 ns, hold 0.565 / 0.162 ns (slow / fast) | 0, 0, slack at least 0 | met |
 
