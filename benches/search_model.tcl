@@ -2,6 +2,7 @@ package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl search.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -43,107 +44,26 @@ set cases {
     {52.49 0} {62.49 25} {62.51 25} {62.7 63}
 }
 
-# The wrapper names the image that make logic builds. The bench compiles its
-# own from rtl/search.sv, so that a patched copy runs what it patched.
-set image [file join $work search.vvp]
-exec iverilog -g2012 -o $image [file join $root rtl search.sv] 2>@1
-set in [open [file join $root spice search.sp]]
-set wrapper [read $in]
-close $in
-if {[string map [list {$ROOT/build/logic/search.vvp} $image] $wrapper] eq $wrapper} {
-    error "search_model: spice/search.sp names no \$ROOT/build/logic/search.vvp"
-}
-set wrapper [string map [list {$ROOT/build/logic/search.vvp} $image] $wrapper]
-set out [open [file join $work search_io.sp] w]
-puts -nonewline $out $wrapper
-close $out
+search::wrapper $root $work search_model
 
 proc write_deck {file data balance ofs} {
     global header cells work osdi vdd half lsb tau_node_a filter_resistance filter_capacitance
     global period release stop
-    set out [open $file w]
-    puts $out "search around the channel model, balance $balance, ofs $ofs"
-    puts $out ".include $header"
-    puts $out ".include [file join $work search_io.sp]"
-    puts $out ".include $cells"
-    puts $out "
-* supply, clock and reset
-Vdd vdd 0 $vdd
-Vclock clock_s 0 pulse(0 $vdd [expr {0.5 * $period}] 0.2n 0.2n [expr {0.5 * $period - 0.2e-9}] $period)
-Rclock clock_s clk 50
-Vreset reset_s 0 pwl(0 0 $release 0 [expr {$release + 0.2e-9}] $vdd)
-Rreset reset_s rstn 50
-"
-    puts $out "* offset pins"
-    for {set bit 0} {$bit < 6} {incr bit} {
-        if {($ofs >> $bit) & 1} {
-            puts $out "Rofs$bit vdd ofs$bit 1k"
-        } else {
-            puts $out "Rofs$bit ofs$bit 0 1k"
-        }
-    }
-
-    puts $out "
-* channel model, input at rest
-Vinput input 0 0.5
-Nchannel input input code0 code1 code2 code3 code4 code5 cal tot trip vdd 0 channel
-Ctot tot 0 50f
-
-* calcmp's filter
-Rfilter trip cmp $filter_resistance
-Cfilter cmp 0 $filter_capacitance"
     set parameters [list lsb=$lsb i_rest=[expr {$balance * $lsb}] i_cal=[expr {0.5 * $lsb}] \
         tau_node_a=$tau_node_a vth=$half]
     for {set code 0} {$code < 64} {incr code} {
         lappend parameters dac$code=[expr {$code * $lsb}]
     }
-    puts $out ".model channel channel_model"
+    set model [list ".model channel channel_model"]
     foreach parameter $parameters {
-        puts $out "+ $parameter"
+        lappend model "+ $parameter"
     }
-
-    puts $out "
-* search
-Xsearch clk rstn cmp ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 code0 code1 code2 code3 code4 code5 pre cal done err vdd 0 search_io
-
-.control
-pre_osdi $osdi
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save clk rstn done err code0 code1 code2 code3 code4 code5
-tran 0.5n $stop 0 0.5n
-wrdata $data v(clk) v(rstn) v(done) v(err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.endc
-.end"
-    close $out
-}
-
-# clock edge of DONE's rise, counted from the first edge after RSTN, then
-# code and ERR at the end of the run
-proc outcome {data} {
-    global half
-    set times [dict get $data time]
-    set reset [measure::first_crossing $times [dict get $data v(rstn)] $half rise]
-    if {[catch {measure::first_crossing $times [dict get $data v(done)] $half rise $reset} done]} {
-        set clock none
-    } else {
-        set clock 0
-        foreach crossing [measure::Crossings $times [dict get $data v(clk)] $half] {
-            lassign $crossing time sense
-            if {$sense eq "rise" && $time > $reset && $time <= $done} {
-                incr clock
-            }
-        }
-    }
-    set code 0
-    for {set bit 0} {$bit < 6} {incr bit} {
-        if {[lindex [dict get $data v(code$bit)] end] > $half} {
-            incr code [expr {1 << $bit}]
-        }
-    }
-    set err [expr {[lindex [dict get $data v(err)] end] > $half}]
-    return [list $clock $code $err]
+    search::deck $file [dict create \
+        title "search around the channel model, balance $balance, ofs $ofs" \
+        includes [list $header [file join $work search_io.sp] $cells] \
+        vdd $vdd period $period release $release ofs $ofs \
+        resistance $filter_resistance capacitance $filter_capacitance \
+        model $model osdi $osdi stop $stop data $data]
 }
 
 set failures 0
@@ -165,18 +85,7 @@ foreach case $cases {
     file delete $data
     write_deck $deck $data $balance $ofs
     set log [file join $work $name.log]
-    if {[catch {exec ngspice -b $deck >$log 2>@1} message]} {
-        error "search_model: ngspice failed on $name: $message"
-    }
-
-    # ngspice goes on after most errors, and Icarus reports a time reversal only in the log
-    set in [open $log]
-    set text [read $in]
-    close $in
-    if {[regexp -line -nocase {^.*(error|time reversal|aborted|timestep too small|no such vector).*$} $text line]} {
-        error "search_model: $name: $line"
-    }
-    lassign [outcome [measure::read_wrdata $data]] clock code err
+    lassign [search::run $deck $data $log $vdd search_model] clock code err
 
     set rounded [expr {min(63, int(floor($balance + 0.5)))}]
     set wanted_code [expr {max(0, $rounded - $ofs)}]
