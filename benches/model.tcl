@@ -129,6 +129,10 @@ set leak [expr {$pm1_trip - [total $low $cascode 32] - [lindex [dict get $low i(
 set high [code_sweep $session $vdd 1 $trip_cmp [list i(vforce)]]
 set i_cal [mean [lmap current [dict get $high i(vforce)] dac $table {expr {$current + $dac - $i_rest}}]]
 
+# calcmp's source alone: CAL high against CAL low, node A held at CMP's trip
+set low_cmp [code_sweep $session $vdd 0 $trip_cmp [list i(vforce)]]
+set i_source [mean [lmap on [dict get $high i(vforce)] off [dict get $low_cmp i(vforce)] {expr {$on - $off}}]]
+
 # Mirror ratio at TOT's trip, from DIN to node A. At ss_cold the first two
 # points of this sweep lie off the line (0.76 and 0.91 for the first two steps
 # against 0.98 after), which the ramps with node A free do not show, so the
@@ -251,6 +255,7 @@ bench::report lsb_na [expr {$lsb * 1e9}]
 bench::report i_rest_lsb [expr {$i_rest / $lsb}]
 bench::report i_rest_spread_lsb [expr {$rest_spread / $lsb}]
 bench::report i_cal_lsb [expr {$i_cal / $lsb}]
+bench::report cal_source_lsb [expr {$i_source / $lsb}]
 bench::report base_ua [expr {$i_zero * 1e6}]
 bench::report pm1_trip_ua [expr {$pm1_trip * 1e6}]
 bench::report pm1_node_a_trip_ua [expr {abs([dict get $trip pm1_id]) * 1e6}]
