@@ -148,9 +148,11 @@ calcmp
   CMP. The filter averages the driver's decisions over 240 ns, so noise at
   node A counts only over a band of 0.2 to 1 MHz. TRIP swings from rail to
   rail within a few millivolts at node A, so the inverter's own switching
-  point does not move the balance. Sources IBCAL / 30.8, half an LSB, into
-  node A while CAL is high; that bias is switched off with CAL, and the
-  inverters draw no current at rest.
+  point does not move the balance. While CAL is high a PMOS mirror of 29
+  fingers to one, all of W 0.5 um and L 4 um, sources IBCAL / 29 into node A,
+  half an LSB (0.454 to 0.534 LSB over the three corners, model bench, row
+  cal_source). That bias is switched off with CAL, and the inverters draw no
+  current at rest.
 
 The leaf cells are xschem schematics (xschem/), drawn with the signal from
 left to right and each device's size reason beside it. ``make equivalence``

@@ -175,6 +175,10 @@ other blocks from their schematics.
      - Found after the first cut: the driver's own offset lies outside the calibration, because calcmp, not the driver, decided the balance. Taken at TOT, the threshold of 40 seeds at ss_cold spread from 0.280 to 0.608 PE.
      - The search decides through the driver: its inverter (TRIP) stays live during calibration, CAL holds TOT low at S4, and calcmp averages TRIP over 240 ns (doc/failures/driver_offset_mismatch.rst, calcmp_trip_load.rst).
      - Trim bench, ss_cold, 40 seeds, before and after: doc/attempts/threshold_trimmed.rst. Noise bench with CAL high: 0.144 LSB rms at ff_hot in the filter's band (9d8c5ce).
+   * - 10
+     - calcmp's half-LSB source gave 1.2 to 1.4 LSB, a 0.5 um finger mirrored from 7.7 um fingers, so the search rounded one code high.
+     - MH0 of 29 fingers of MH3's width; own row cal_source.
+     - Model bench: 0.499, 0.454, 0.534 LSB at tt, ss_cold, ff_hot.
 
 Model, logic and flow
 ---------------------

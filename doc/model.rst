@@ -95,8 +95,7 @@ Parameter        Unit   Source in the model bench
                         mean over the 64 codes (PM1 less I_0, less the rest clamp's
                         current at the trip)
 ``i_cal``        A      the same with CAL high at CMP's trip, less ``i_rest``
-                        (calcmp's source and the shift of the trip, about 1.1 LSB
-                        in all where half an LSB was planned)
+                        (calcmp's half-LSB source and the shift of the trip)
 ``mirror``       1      fall of node A's current over 2 to 10 uA into DIN, 10 mV below
                         TOT's trip
 ``gain``         A/V    peak of PM0's current step over the INP step, for a 1 mV step
@@ -144,6 +143,9 @@ node_a_leak_lsb        current at node A other than PM1 and the cascode, at TOT'
                        (the rest clamp), code 32
 trip_tot_mv,           node A above VTGT where TOT rises and CMP falls
 trip_cmp_mv
+cal_source_lsb         current that CAL adds at node A held at CMP's trip, mean over
+                       the codes, in the table's LSB (calcmp's source), own row
+                       cal_source (0.4 to 0.6 LSB)
 ====================== ====================================================================
 
 The bench also prints the parameters in readable units.

@@ -107,10 +107,10 @@ T {0.8 pF, 240 ns averages
 the driver's decisions} 246 31 0 0 0.2 0.2 {}
 T {long, little current
 while tf sits mid-rail} 346 -169 0 0 0.2 0.2 {}
-T {30.8 units of the output} 906 -169 0 0 0.2 0.2 {}
+T {29 fingers of the output's
+width, so both share one model} 906 -169 0 0 0.2 0.2 {}
 T {5 uA} 906 131 0 0 0.2 0.2 {}
-T {ibcal / 30.8, half an
-lsb} 1066 -169 0 0 0.2 0.2 {}
+T {ibcal / 29, half an lsb} 1066 -169 0 0 0.2 0.2 {}
 T {shuts the source hard
 off} 706 -169 0 0 0.2 0.2 {}
 C {ipin.sym} 1160 -50 2 0 {name=p1 lab=A}
@@ -147,7 +147,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 0 {name=MF3 L=1 W=0.42 nf=1 mult=1 ad=
 C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 0 {name=MF4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -200 0 0 {name=MF5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MF6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -200 0 1 {name=MH0 L=4 W=15.4 nf=2 mult=1 ad=2.233 pd=15.98 as=4.466 ps=31.96 nrd=0.01883 nrs=0.01883 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -200 0 1 {name=MH0 L=4 W=14.5 nf=29 mult=1 ad=2.175 pd=23.7 as=2.175 ps=23.7 nrd=0.02 nrs=0.02 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=MH1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MH2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=MH3 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
