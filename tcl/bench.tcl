@@ -62,6 +62,35 @@ proc bench::disc_first {name parameter} {
     string cat [lindex [disc_device $name] 0] \[$parameter\]
 }
 
+# A copy of the netlist in which one device of a cell, found by its drain and
+# gate nets, takes its gate from a node of its own, so that a probe can open
+# the loop through that gate. Continuation lines are joined in the copy.
+proc bench::split_gate {text cell drain gate node} {
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string equal -nocase [lindex $words 1] $cell]}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* $first] && [llength $words] > 5
+                && [string equal -nocase [lindex $words 1] $drain]
+                && [string equal -nocase [lindex $words 2] $gate]} {
+            incr found
+            set line [join [lreplace $words 2 2 $node]]
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "bench: $found devices in $cell with drain $drain and gate $gate, not one"
+    }
+    join $lines \n
+}
+
 proc bench::environment {} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {

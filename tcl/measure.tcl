@@ -3,7 +3,8 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export dac_linearity count_pulses pulse_widths first_crossing \
-        worst max_abs min_abs read_wrdata search_rule root value_at resample
+        worst max_abs min_abs read_wrdata search_rule root value_at resample \
+        read_ac tian_loop ratio_loop phase_margin peak_gain
     variable number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 }
 
@@ -384,4 +385,171 @@ proc measure::root {probe low high tolerance count} {
         }
     }
     return [expr {($fa * $b - $fb * $a) / ($fa - $fb)}]
+}
+
+# ac vectors written by wrdata, each as its frequency, real and imaginary
+# columns; every vector comes back as a list of {re im} pairs
+proc measure::read_ac {file names} {
+    variable number
+    if {[llength $names] == 0} {
+        error "measure: read_ac needs the names of the vectors"
+    }
+    if {![file readable $file]} {
+        error "measure: no readable file $file"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+
+    set width [expr {3 * [llength $names]}]
+    set frequencies {}
+    foreach name $names {
+        set vector($name) {}
+    }
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        if {[llength $words] != $width} {
+            error "measure: $file line $line_number has [llength $words] columns, not $width"
+        }
+        foreach word $words {
+            if {![regexp $number $word]} {
+                error "measure: $file line $line_number holds \"$word\", not a number"
+            }
+        }
+        set frequency [lindex $words 0]
+        foreach {scale re im} $words name $names {
+            if {$scale != $frequency} {
+                error "measure: $file line $line_number has scale columns that differ"
+            }
+            lappend vector($name) [list $re $im]
+        }
+        lappend frequencies $frequency
+    }
+    if {[llength $frequencies] == 0} {
+        error "measure: $file holds no data"
+    }
+    set result [dict create frequency $frequencies]
+    foreach name $names {
+        dict set result $name $vector($name)
+    }
+    return $result
+}
+
+proc measure::Complex {value what} {
+    if {[llength $value] != 2} {
+        error "measure: $what holds \"$value\", not a complex pair"
+    }
+    Numbers $value $what
+}
+
+proc measure::Cadd {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc measure::Cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc measure::Cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {double($br * $br + $bi * $bi)}]
+    if {$norm == 0.0} {
+        error "measure: complex division by zero"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+
+# Loop gain from a series voltage probe and a shunt current probe at one break
+# (Tian's method). vx and vy are the probe's driving and loaded sides with the
+# voltage injected, iv the probe's current with the current injected.
+proc measure::tian_loop {vx vy iv} {
+    if {[llength $vx] != [llength $vy] || [llength $vx] != [llength $iv]} {
+        error "measure: tian_loop needs vectors of one length"
+    }
+    set loop {}
+    foreach x $vx y $vy i $iv {
+        Complex $x vx
+        Complex $y vy
+        Complex $i iv
+        set tv [Cdiv [list [expr {-[lindex $x 0]}] [expr {-[lindex $x 1]}]] $y]
+        set ti [Cdiv [list [expr {-[lindex $i 0]}] [expr {-[lindex $i 1]}]] [Cadd {1 0} $i]]
+        lappend loop [Cdiv [Cadd [Cmul $tv $ti] {-1 0}] [Cadd [Cadd $tv $ti] {2 0}]]
+    }
+    return $loop
+}
+
+# loop gain from the impedance at a node with the loop closed and opened
+proc measure::ratio_loop {open closed} {
+    if {[llength $open] != [llength $closed]} {
+        error "measure: ratio_loop needs vectors of one length"
+    }
+    lmap o $open c $closed {
+        Complex $o open
+        Complex $c closed
+        Cadd [Cdiv $o $c] {-1 0}
+    }
+}
+
+# Unity-gain frequency and phase margin at the first fall of |T| through 1,
+# interpolated in log frequency. The phase is unwrapped from the first point,
+# so a loop that passes -180 degrees before unity gain gives a negative margin.
+proc measure::phase_margin {frequencies loop} {
+    Numbers $frequencies frequencies
+    if {[llength $frequencies] != [llength $loop]} {
+        error "measure: [llength $frequencies] frequencies against [llength $loop] loop gains"
+    }
+    if {[llength $frequencies] < 2} {
+        error "measure: a loop gain needs two frequencies or more"
+    }
+    set pi [expr {acos(-1.0)}]
+    set previous {}
+    set magnitudes {}
+    set phases {}
+    foreach frequency $frequencies value $loop {
+        Complex $value loop
+        if {$frequency <= 0 || ($previous ne "" && $frequency <= $previous)} {
+            error "measure: frequencies must be positive and rising, not $frequency after $previous"
+        }
+        set previous $frequency
+        lassign $value re im
+        set phase [expr {atan2($im, $re)}]
+        if {[llength $phases]} {
+            set last [lindex $phases end]
+            set phase [expr {$phase + 2.0 * $pi * round(($last - $phase) / (2.0 * $pi))}]
+        }
+        lappend magnitudes [expr {hypot($re, $im)}]
+        lappend phases $phase
+    }
+    for {set i 0} {$i < [llength $frequencies] - 1} {incr i} {
+        set m0 [lindex $magnitudes $i]
+        set m1 [lindex $magnitudes $i+1]
+        if {$m0 >= 1.0 && $m1 < 1.0} {
+            set f0 [expr {log10([lindex $frequencies $i])}]
+            set f1 [expr {log10([lindex $frequencies $i+1])}]
+            set share [expr {$m0 == $m1 ? 0.0 : log10($m0) / (log10($m0) - log10($m1))}]
+            set phase [expr {[lindex $phases $i] + $share * ([lindex $phases $i+1] - [lindex $phases $i])}]
+            return [dict create ugf [expr {10.0 ** ($f0 + $share * ($f1 - $f0))}] \
+                pm_deg [expr {180.0 + $phase * 180.0 / $pi}]]
+        }
+    }
+    error "measure: the loop gain does not fall through 1"
+}
+
+# largest magnitude of a loop gain
+proc measure::peak_gain {loop} {
+    if {[llength $loop] == 0} {
+        error "measure: no loop gain"
+    }
+    set most 0.0
+    foreach value $loop {
+        Complex $value loop
+        set most [expr {max($most, hypot([lindex $value 0], [lindex $value 1]))}]
+    }
+    return $most
 }
