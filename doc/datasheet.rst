@@ -105,7 +105,11 @@ gm
   12-unit copy of the tail plus a fold current of twice IBIAS. The sinks are
   short so that their source resistors still degenerate them near 200 MHz, and
   an NMOS capacitor on their gate line keeps its filter corner near 200 kHz.
-  Gain-boosted NMOS cascode output on the INN side. Gm = 1 / (R_D + 2/gm).
+  Gain-boosted NMOS cascode output (L 0.25 um) on the INN side, with a
+  matching cascode to VDD on the INP side. Each booster's output carries an
+  NMOS capacitor (about 80 fF on the INP side, 60 fF on the output side) that
+  puts the booster's loop crossing below the fold node's pole.
+  Gm = 1 / (R_D + 2/gm).
   NMOS source-follower clamps from VDD hold INP and INN above VSS; the input
   network rests at the bench's input bias (0.5 V).
 

@@ -263,6 +263,14 @@ N 1020 200 1020 230 {lab=VSS}
 N 1020 40 1020 10 {lab=VDD}
 N -260 200 -260 230 {lab=VSS}
 N -260 40 -260 10 {lab=VDD}
+N -360 100 -260 100 {lab=BST1}
+N -400 70 -400 100 {lab=VSS}
+N -400 100 -400 130 {lab=VSS}
+N 1100 70 1200 70 {lab=BST2}
+N 1200 70 1200 100 {lab=BST2}
+N 1200 100 1240 100 {lab=BST2}
+N 1280 70 1280 100 {lab=VSS}
+N 1280 100 1280 130 {lab=VSS}
 T {cascode gate
 biases} -2200 -640 0 0 0.4 0.4 {}
 T {fold current
@@ -359,14 +367,20 @@ T {two fold units,
 degenerated for noise} 866 231 0 0 0.2 0.2 {}
 T {matches the output
 cascode} 46 71 0 0 0.2 0.2 {}
-T {weak inversion at the
-fold current} 726 71 0 0 0.2 0.2 {}
+T {weak inversion, short so the
+fold pole clears the booster} 726 71 0 0 0.2 0.2 {}
 T {holds f1 like f2} -254 231 0 0 0.2 0.2 {}
 T {sets the fold near 0.5 v} 1026 231 0 0 0.2 0.2 {}
 T {tail unit, 8 ua at tt at
 low vsd} -254 71 0 0 0.2 0.2 {}
 T {tail unit, 8 ua at tt at
 low vsd} 1026 71 0 0 0.2 0.2 {}
+T {80 ff, slows the
+booster below the
+fold pole} -560 131 0 0 0.2 0.2 {}
+T {60 ff, slows the
+booster below the
+fold pole} 1306 131 0 0 0.2 0.2 {}
 C {ipin.sym} -520 -130 0 0 {name=p1 lab=INP}
 C {ipin.sym} -520 -50 0 0 {name=p2 lab=INN}
 C {opin.sym} 1180 -40 0 0 {name=p3 lab=OUT}
@@ -573,8 +587,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=Msf2 L=4 W=8 nf=2 mult=1 ad=1.1
 C {sky130_fd_pr/res_high_po.sym} 860 300 2 0 {name=Rsf2a W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 860 380 2 0 {name=Rsf2b W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 860 460 2 0 {name=Rsf2c W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 20 40 0 0 {name=Mc1 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 740 40 0 1 {name=Mc2 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 20 40 0 0 {name=Mc1 L=0.25 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 40 0 1 {name=Mc2 L=0.25 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -240 200 0 1 {name=Ma1 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=Ma2 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 40 0 1 {name=Mal1 L=4 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -585,3 +599,7 @@ C {capa.sym} 180 150 0 0 {name=Cw_f1 m=1 value=15f}
 C {capa.sym} 580 150 0 0 {name=Cw_f2 m=1 value=15f}
 C {capa.sym} 1100 100 0 0 {name=Cw_bst2 m=1 value=5f}
 C {capa.sym} 1120 -10 0 0 {name=Cw_out m=1 value=10f}
+C {sky130_fd_pr/nfet_01v8.sym} -380 100 0 1 {name=Mcb1 L=2.6 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 100 0 0 {name=Mcb2 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -400 130 3 0 {name=l200 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 130 3 0 {name=l201 sig_type=std_logic lab=VSS}

@@ -108,3 +108,12 @@ At c4f8a50 the noise row is met at every corner (8.81% at tt, 8.20% at ss_cold,
 8.81% at ff_hot) and front_ns at ss_cold is 2.514 ns against 2.585 ns at
 9dfd0a6. The front-end gain at ff_hot is still 1.5% below that of 9dfd0a6, and
 threshold_tracking has not been measured for this revision.
+
+The cable of 0.125 ns sections later lowered the 1 PE peak at INP by about
+12%, and the row was missed again at ff_hot (10.008% in the CI run of
+fc1c2de). With the booster capacitors and the L 0.25 um cascodes of gm
+(doc/failures/booster_phase_margin.rst), ``signoff sim signoff/channel.toml
+noise --corner tt,ss_cold,ff_hot`` gives 9.70%, 9.07% and 9.76%, met at every
+corner. At tt the share of the fold current and the boosters fell from 6.5% to
+5.3% and that of the cascode from 0.8% to 0.6%, with the mid-band gain
+unchanged (28.26 against 28.25).
