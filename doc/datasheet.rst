@@ -47,7 +47,7 @@ INN     in        reference input, through 1 kohm to the input bias
 CLK     in        20 MHz clock for the search
 RSTN    in        reset, active low; releasing it starts the search
 OFS5:0  in        threshold offset in codes (25 for 0.5 PE)
-VREF    in        DAC reference voltage, 0.355 V through 1 kohm
+VREF    in        DAC reference voltage, 0.341 V through 1 kohm
 VTGT    in        node A target, VDD/2 through 1 kohm
 VMID    in        MOUT set point, 0.8 V through 1 kohm
 TOT     out       time over threshold, drives a sky130_fd_sc_hd__buf_4 and 50 fF
