@@ -28,11 +28,11 @@ Revision    Change                                         in window range, PE  
 9d8c5ce     driver's inverter live during calibration,     37 of 40  0.350 to 0.532    0.499  0.026   5.55 ns
             NAND at S4, calcmp on TRIP
 477deb7     as 9d8c5ce, half-LSB source at IBCAL / 30.8    37 of 40  0.350 to 0.532    0.502  0.026   5.55 ns
-VREF        half-LSB source at 0.45 to 0.53 LSB, gm         39 of 40  0.311 to 0.516    0.497  0.031   5.64 ns
-commit      boosters compensated, VREF 0.341 V
+ddc4de8     half-LSB source at 0.45 to 0.53 LSB, gm         39 of 40  0.311 to 0.516    0.497  0.031   5.64 ns
+            boosters compensated, VREF 0.341 V
 =========== ============================================== ========= ================= ====== ======= ==========
 
-The row is met at the revision that sets VREF to 0.341 V (``signoff sim
+The row is met at ddc4de8, which sets VREF to 0.341 V (``signoff sim
 signoff/channel.toml trim --corner ss_cold``, 40 seeds). At 477deb7 the
 half-LSB source was in fact 1.2 to 1.4 LSB (doc/failures/calcmp_half_lsb_source.rst),
 so the search kept one code too many for most balances and VREF 0.355 V only
