@@ -73,7 +73,7 @@ bench: all
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
 # front end and trim at the crossings of process, supply and temperature, outside CI
-CROSSINGS := ss_cold_rc_typical,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_rc_high,ss_cold_rc_low
+CROSSINGS := ss_cold_rc_typical,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_rc_high,ss_cold_rc_low,ss_hot_low_vdd
 crossings: all
 	signoff sim signoff/crossings.toml frontend trim --corner $(CROSSINGS) --samples 0 -j 2 --out build/sim/crossings
 

@@ -4,7 +4,7 @@ Crossings
 The signed-off corners pair slow devices with cold, low supply and high
 resistance, and fast devices with hot, high supply and low resistance. The
 crossings configuration (``signoff/crossings.toml``, which includes the
-channel configuration) adds five corners in which those pairings are broken,
+channel configuration) adds six corners in which those pairings are broken,
 and ``make crossings`` runs the frontend bench and the trim bench without
 mismatch at each of them. They are not part of CI and gate nothing.
 
@@ -16,13 +16,15 @@ ff_hot_low_vdd            ff      1.62      85    low        low
 ss_cold_high_vdd          ss      1.98      -20   high       high
 ff_hot_rc_high            ff      1.98      85    high       high
 ss_cold_rc_low            ss      1.62      -20   low        low
+ss_hot_low_vdd            ss      1.62      85    high       high
 ========================= ======= ========= ===== ========== ==========
 
 Results
 -------
 
 One run of ``make crossings`` on the schematic netlists at revision 54fced6
-with VREF 0.342 V. The threshold is the trim bench's nominal threshold, which
+with VREF 0.342 V. ss_hot_low_vdd was added later, for the delay, and has
+no row in this table. The threshold is the trim bench's nominal threshold, which
 lies within half an LSB (2%) of the 25-code value; the window is 0.475 to
 0.525 PE.
 
@@ -53,3 +55,16 @@ Three crossings miss the window:
 
 INP stays between 0.039 V and its 0.5 V rest at every crossing during the
 4000 PE pulse.
+
+Delay
+-----
+
+``signoff sim signoff/crossings.toml delay --corner
+ss_hot_low_vdd,ff_hot_low_vdd`` at ddc4de8 (extracted disc and DAC array,
+other blocks schematic) gives 6.25 ns at slow devices, 1.62 V and 85 C and
+5.67 ns at fast devices, 1.62 V and 85 C, against 5.64 ns at ss_cold from the
+delay bench at the same revision. At ss_hot_low_vdd every share grows (INP to
+DIN 3.25 ns, node A 1.70 ns, driver 1.30 ns). At ff_hot_low_vdd the threshold
+lies at 0.77 of the 1 PE peak, so INP to DIN takes 3.43 ns. The delay bench
+in CI runs tt, ss_cold and ff_hot only, so the worst delay of the specified
+ranges lies at a corner that CI does not run.

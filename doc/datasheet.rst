@@ -33,8 +33,12 @@ A, so the search rounds to the nearest code. CAL holds TOT low.
 The DAC reference is VREF across R_REF, built of the same res_high_po
 segments as the degeneration R_D, so the LSB scales as 1/R_D. The tails of the
 pair come from a constant-gm cell on the same segments, so gm R_D holds over
-process and temperature and Gm = 1 / (R_D + 2/gm) scales as 1/R_D too; the
-threshold in PE then tracks the transconductance.
+process and temperature to first order, and Gm = 1 / (R_D + 2/gm) scales as
+1/R_D too. The threshold in PE still moves across the corners, because the
+front-end gain rises less from ss_cold to ff_hot than the LSB does (row
+threshold_tracking in the pending list, and crossings.rst). A code holds the
+threshold only at the supply and temperature at which the search ran, so the
+search must be run again (RSTN low) after either has changed.
 
 Pins
 ----
@@ -78,6 +82,11 @@ RSTN must stay low for 20 us after VDD has reached its final value, because
 the biases take up to 15 us to come within 1% of their final values (startup
 bench) and the search starts 0.8 us after RSTN rises. The channel bench
 releases RSTN exactly 20 us after the supply ramp ends.
+
+After VDD has been below 1.62 V, RSTN must be taken low again and held low
+until 20 us after VDD is back within its range. With PRE low the MOUT servo
+restores MOUT only slowly after a supply dip, and until it has the channel can
+miss pulses. No bench runs a supply dip.
 
 Search timing
 -------------
@@ -190,10 +199,23 @@ ff_hot; at ss_cold the row is judged on 40 seeds.
 
 .. include:: results.rst
 
+The delay row is judged at tt, ss_cold and ff_hot. At slow and at fast devices
+with 1.62 V and 85 C, which the delay bench does not run, the delay is longer
+than at ss_cold (6.25 and 5.67 ns against 5.64 ns at ddc4de8, crossings.rst),
+so ss_cold's figure is not the worst case of the specified ranges.
+
 Overload recovery is the least delay after the start of a 4000 PE pulse at
 which a 1 PE pulse gives exactly one output pulse (recovery bench, delays of
 0.2 to 3 us). INP stays between VSS and VDD at every pulse size; its least
 value is at 4000 PE.
+
+The tot bench releases PRE 20 ns into each transient, and its pulse reaches
+INP 180 ns later, while DIN is still settling from the preset. Its 1 PE width
+is for that case. In use TOT is masked until CAL falls 400 ns after PRE, and
+pulses come later still, so on a settled channel the 1 PE width is longer. A
+copy of the tot bench with the pulse 3 us after PRE falls gave 14.5, 12.9 and
+13.3 ns at 1 PE at tt, ss_cold and ff_hot against the bench's 12.9, 11.8 and
+11.7 ns at ddc4de8. At 4000 PE the two agree within 2%.
 
 The cable model is 1200 lumped sections of 0.125 ns and loses 4.96, 4.98 and
 4.98 dB at 10, 30 and 100 MHz (cable bench at tt). Sections of 0.5 ns rang
@@ -225,7 +247,8 @@ other blocks from their schematics.
 
    TOT width against pulse size at tt. The points are the transistors (tot
    bench, one transient for each size from the same operating point at the
-   searched code). The line is the channel model's TOT record (``make
+   searched code, each pulse 180 ns after PRE falls). The line is the
+   channel model's TOT record (``make
    records-tot``, model.rst). The model's front end and node A are linear,
    so its width grows only with the log of the pulse height and falls short
    of the transistors' above a few PE (43 against 276 ns at 4000 PE).

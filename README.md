@@ -38,7 +38,7 @@ typical and maximum over the corners) and the full table by corner are in doc/da
 | Calibration cycles, 1 PE fires, 0.3 PE quiet, ERR low | 122, 1, 0, 0 at every corner | 128 | met |
 | Pulses after DONE other than the test pulses | 0 at every corner | 0 (own row) | met |
 | Power at tt | 2.37 mW | 2.5 mW | met |
-| Delay, 1 PE | 4.57 tt, 5.55 ss_cold, 4.69 ff_hot ns | 5 ns | missed at ss_cold (pending) |
+| Delay, 1 PE | 4.57 tt, 5.55 ss_cold, 4.69 ff_hot ns | 5 ns | missed at ss_cold (pending), and by more at slow and at fast devices with 1.62 V and 85 C (6.25 and 5.67 ns at ddc4de8), which the delay bench does not run |
 | Input noise | 9.996 tt, 9.358 ss_cold, 10.008 ff_hot % | 10% | missed at ff_hot (pending) |
 | Node A noise in the decision filter's band, CAL high | 0.033 to 0.144 LSB rms | 0.25 (own row) | met |
 | TOT one pulse each, widths rising, 1 to 4000 PE | one pulse each at every corner | | met |
