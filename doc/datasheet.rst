@@ -100,7 +100,7 @@ balance and the MOUT servo takes over from the preset switch. At clock 122 CAL
 falls and DONE rises (limit 128 clocks).
 
 TOT is not masked before CAL rises. During the supply ramp and the reset time
-the output gives a few pulses while the biases start (8, 2 and 3 at tt,
+the output gives a few pulses while the biases start (5, 2 and 3 at tt,
 ss_cold and ff_hot in the channel bench); TOT is valid from DONE.
 
 Blocks
@@ -163,8 +163,8 @@ calcmp
   rail within a few millivolts at node A, so the inverter's own switching
   point does not move the balance. While CAL is high a PMOS mirror of 29
   fingers to one, all of W 0.5 um and L 4 um, sources IBCAL / 29 into node A,
-  half an LSB (0.454 to 0.534 LSB over the three corners, model bench, row
-  cal_source). That bias is switched off with CAL, and the inverters draw no
+  half an LSB (0.46 to 0.54 LSB over the three corners in the CI run of
+  301c02d, model bench, row cal_source). That bias is switched off with CAL, and the inverters draw no
   current at rest.
 
 The leaf cells are xschem schematics (xschem/), drawn with the signal from
@@ -234,9 +234,9 @@ nanoseconds near the threshold, because the driver has no hysteresis.
 Curves
 ------
 
-The curves below come from the whole ``signoff run`` of revision fc1c2de
+The curves below come from the whole ``signoff run`` of revision 301c02d
 (the run that doc/results.rst gives), and the model's TOT record from ``make
-records`` at f79ed9a.
+records-tot`` at the same revision.
 
 doc/plots.py draws them from the benches' run folders (``make datasheet
 RUNS=build/signoff/channel`` for a whole run). Every bench simulates the
@@ -251,7 +251,7 @@ other blocks from their schematics.
    channel model's TOT record (``make
    records-tot``, model.rst). The model's front end and node A are linear,
    so its width grows only with the log of the pulse height and falls short
-   of the transistors' above a few PE (43 against 276 ns at 4000 PE).
+   of the transistors' above a few PE (44 against 286 ns at 4000 PE).
 
 .. figure:: dac_code.png
 

@@ -178,11 +178,11 @@ other blocks from their schematics.
    * - 10
      - calcmp's half-LSB source gave 1.2 to 1.4 LSB, a 0.5 um finger mirrored from 7.7 um fingers, so the search rounded one code high.
      - MH0 of 29 fingers of MH3's width; own row cal_source.
-     - Model bench: 0.499, 0.454, 0.534 LSB at tt, ss_cold, ff_hot.
+     - CI run of 301c02d, model bench: 0.519, 0.460, 0.544 LSB at tt, ss_cold, ff_hot.
    * - 11
      - gm's two gain-boost loops had 40 to 52 degrees, and the stability bench did not open them.
      - NMOS capacitors on the booster outputs, cascodes at L 0.25 um; both loops in the stability bench.
-     - Stability bench: least 63.5 degrees (ff_hot).
+     - CI run of 301c02d, stability bench: least 63.4 degrees (ff_hot).
 
 Model, logic and flow
 ---------------------

@@ -153,18 +153,18 @@ The bench also prints the parameters in readable units.
 Agreement
 ---------
 
-Each corner was run with ``signoff sim signoff/channel.toml model --corner
-CORNER -j 2`` on revision ffd8bd5, with the discriminator and the DAC array
-extracted (capacitance only) and the other blocks as schematics, without
-mismatch. Thresholds are DC currents into DIN.
+The figures below are the model bench's in the whole CI run of revision
+301c02d, with the discriminator and the DAC array extracted (capacitance only)
+and the other blocks as schematics, without mismatch. Thresholds are DC
+currents into DIN.
 
 ======= ========== ========== ======= ======= ====== ======== =======
 Corner  Transistor Model      Error   Balance Code   LSB      DNL
         (uA)       (uA)       (%)     (both)  (both) (nA)     (LSB)
 ======= ========== ========== ======= ======= ====== ======== =======
-tt      7.414      7.432      0.23    43      18     293.0    0.039
-ss_cold 6.611      6.609      0.03    39      14     264.2    0.029
-ff_hot  8.187      8.194      0.08    47      22     329.2    0.016
+tt      7.070      7.081      0.15    43      18     281.5    0.038
+ss_cold 6.593      6.592      0.02    38      13     253.8    0.033
+ff_hot  8.050      8.058      0.10    46      21     316.5    0.016
 ======= ========== ========== ======= ======= ====== ======== =======
 
 The parameters of the same runs:
@@ -172,21 +172,22 @@ The parameters of the same runs:
 ================ ========== ========== ==========
 Parameter        tt         ss_cold    ff_hot
 ================ ========== ========== ==========
-``i_rest``       42.89 LSB  38.35 LSB  46.54 LSB
-``i_cal``        1.06 LSB   1.10 LSB   1.05 LSB
-``mirror``       0.982      0.974      0.985
-``gain``         12.27 mA/V 12.27 mA/V 13.42 mA/V
-``tau_front``    2.37 ns    2.86 ns    2.64 ns
-``tau_coupling`` 0.303 us   0.224 us   0.290 us
-``tau_node_a``   2.15 ns    3.41 ns    1.78 ns
-``tau_driver``   0.055 ns   0.073 ns   0.049 ns
+``i_rest``       42.68 LSB  38.33 LSB  46.05 LSB
+``i_cal``        0.54 LSB   0.51 LSB   0.56 LSB
+``mirror``       0.982      0.975      0.983
+``gain``         12.41 mA/V 12.25 mA/V 13.50 mA/V
+``tau_front``    2.52 ns    2.96 ns    2.78 ns
+``tau_coupling`` 0.304 us   0.235 us   0.298 us
+``tau_node_a``   1.93 ns    2.98 ns    1.62 ns
+``tau_driver``   0.054 ns   0.073 ns   0.048 ns
 ================ ========== ========== ==========
 
-At TOT's trip the current at node A other than PM1 and the cascode is 6.7 LSB
-at tt, 5.5 LSB at ss_cold and 7.7 LSB at ff_hot (code 32), far above the
-0.02 LSB planned for the rest clamp's leakage at VTGT. It is part of
-``i_rest`` and so does not move the agreement, but it makes the rest current
-depend on node A's trip voltage.
+calcmp's source alone (``cal_source_lsb``) is 0.52, 0.46 and 0.54 LSB at tt,
+ss_cold and ff_hot. At TOT's trip the current at node A other than PM1 and
+the cascode is 7.0 LSB at tt, 5.7 LSB at ss_cold and 8.2 LSB at ff_hot (code
+32), far above the 0.02 LSB planned for the rest clamp's leakage at VTGT. It
+is part of ``i_rest`` and so does not move the agreement, but it makes the
+rest current depend on node A's trip voltage.
 
 With the planted fault of the seven-unit MSB cell applied to a copy of
 revision 547377b (the same bench with node A's lag taken from a step into

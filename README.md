@@ -21,8 +21,8 @@ PMT -> 30 m cable -> 50 ohm -> 1 kohm -> INP --+-- gm ------ OUT --> mirror 1:20
 
 ## Results
 
-Figures from the whole `.ci/run` of revision fc1c2de in a clean clone (`signoff run` on each
-configuration in signoff/, 20 passed, 0 failed, 49 minutes on 8 cores, against the 30 that the
+Figures from the whole `.ci/run` of revision 301c02d in a clean clone (`signoff run` on each
+configuration in signoff/, 20 passed, 0 failed, 38 minutes on 8 cores, against the 30 that the
 specification aims at). The discriminator and the DAC unit array are drawn in Magic (layout/), pass DRC
 and LVS in `signoff/disc.toml` and `signoff/dac_array.toml` (both SIGNOFF PASS), and are simulated
 extracted in every channel bench; the other blocks are schematics. The channel configuration ends
@@ -32,24 +32,25 @@ typical and maximum over the corners) and the full table by corner are in doc/da
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Threshold after trim, seeds within 5% of 0.5 PE, ss_cold | 37 of 40 (0.350 to 0.532 PE), threshold at TOT's first rise | 39 of 40 | missed (pending): in one seed the driver's offset puts its trip near the rest clamp |
-| Threshold without mismatch, tt and ff_hot | 0.526 and 0.550 PE | 0.475 to 0.525 (own row) | missed (pending) |
-| DAC monotonic, DNL, INL, 40 seeds, three corners | 0.178 / 0.116 LSB worst | 0.5 / 0.25 LSB | met, extracted array |
+| Threshold after trim, seeds within 5% of 0.5 PE, ss_cold | 39 of 40 (0.489 to 0.516 PE; seed 21 at 0.311 PE, its driver tripping near the rest clamp), threshold at TOT's first rise | 39 of 40 | met |
+| Threshold without mismatch, tt and ff_hot | 0.509 and 0.555 PE | 0.475 to 0.525 (own row) | missed at ff_hot (pending) |
+| DAC monotonic, DNL, INL, 40 seeds, three corners | 0.179 / 0.118 LSB worst | 0.5 / 0.25 LSB | met, extracted array |
 | Calibration cycles, 1 PE fires, 0.3 PE quiet, ERR low | 122, 1, 0, 0 at every corner | 128 | met |
 | Pulses after DONE other than the test pulses | 0 at every corner | 0 (own row) | met |
-| Power at tt | 2.37 mW | 2.5 mW | met |
-| Delay, 1 PE | 4.57 tt, 5.55 ss_cold, 4.69 ff_hot ns | 5 ns | missed at ss_cold (pending), and by more at slow and at fast devices with 1.62 V and 85 C (6.25 and 5.67 ns at ddc4de8), which the delay bench does not run |
-| Input noise | 9.996 tt, 9.358 ss_cold, 10.008 ff_hot % | 10% | missed at ff_hot (pending) |
-| Node A noise in the decision filter's band, CAL high | 0.033 to 0.144 LSB rms | 0.25 (own row) | met |
+| Power at tt | 2.31 mW | 2.5 mW | met |
+| Delay, 1 PE | 4.64 tt, 5.64 ss_cold, 4.85 ff_hot ns | 5 ns | missed at ss_cold (pending), and by more at slow and at fast devices with 1.62 V and 85 C (6.25 and 5.67 ns at ddc4de8, doc/crossings.rst), which the delay bench does not run |
+| Input noise | 9.643 tt, 9.056 ss_cold, 9.691 ff_hot % | 10% | met |
+| Node A noise in the decision filter's band, CAL high | 0.034 to 0.153 LSB rms | 0.25 (own row) | met |
 | TOT one pulse each, widths rising, 1 to 4000 PE | one pulse each at every corner | | met |
 | Overload recovery | 1.5 us | 1 us (own row) | missed (pending) |
-| Least phase margin | 73.9 deg (ff_hot) | 60 deg | met |
-| Bias start-up | 12.1 us (tt) | 20 us | met |
-| INP at 4000 PE | 0.031 V above VSS at least | within the rails (own rows) | met |
+| Least phase margin (reference OTA, constant-gm cell, both gain boosters of gm, MOUT servo) | 63.4 deg (ff_hot, output booster) | 60 deg | met |
+| Bias start-up | 12.2 us (tt) | 20 us | met |
+| INP at 4000 PE | 0.028 V above VSS at least | within the rails (own rows) | met |
 | PRE release, ss_cold, 10 seeds | no false pulse, one pulse at 1 PE | own rows | met |
-| Least seed's front-end gain | 0.930 of nominal | 0.85 (own row) | met |
-| Model threshold against the transistors' | 0.031 to 0.054% | 3% | met (model, with block runs at each corner) |
-| Model's DAC DNL | 0.071 LSB worst (ss_cold) | 0.5 LSB (own row) | met |
+| Least seed's front-end gain | 0.926 of nominal | 0.85 (own row) | met |
+| Model threshold against the transistors' | 0.022 to 0.145% | 3% | met (model, with block runs at each corner) |
+| calcmp's half-LSB source | 0.460 to 0.544 LSB | 0.4 to 0.6 LSB (own row) | met |
+| Model's DAC DNL | 0.038 LSB worst (tt) | 0.5 LSB (own row) | met |
 | Model's long records (`make records`, outside CI) | TOT width 16% short of the transistors at 1 PE, 84% at 4000 PE; 966 of 1000 seeds within 5% of 0.5 PE; 526 times faster | | recorded in doc/model.rst |
 | Logic bench around the model, reset test | 0 failures in 48 checks, 0 unknown | | met |
 | Search through the OpenROAD flow | 0 DRC, 0 antenna; setup 34.263 / 38.176 ns, hold 0.565 / 0.162 ns (slow / fast) | 0, 0, slack at least 0 | met |
