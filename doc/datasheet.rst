@@ -164,7 +164,7 @@ calcmp
   point does not move the balance. While CAL is high a PMOS mirror of 29
   fingers to one, all of W 0.5 um and L 4 um, sources IBCAL / 29 into node A,
   half an LSB (0.46 to 0.54 LSB over the three corners in the CI run of
-  301c02d, model bench, row cal_source). That bias is switched off with CAL, and the inverters draw no
+  301c02d, model bench on the schematic of calcmp, row cal_source). That bias is switched off with CAL, and the inverters draw no
   current at rest.
 
 The leaf cells are xschem schematics (xschem/), drawn with the signal from

@@ -113,7 +113,8 @@ The cable of 0.125 ns sections later lowered the 1 PE peak at INP by about
 12%, and the row was missed again at ff_hot (10.008% in the CI run of
 fc1c2de). With the booster capacitors and the L 0.25 um cascodes of gm
 (doc/failures/booster_phase_margin.rst), ``signoff sim signoff/channel.toml
-noise --corner tt,ss_cold,ff_hot`` gives 9.70%, 9.07% and 9.76%, met at every
-corner. At tt the share of the fold current and the boosters fell from 6.5% to
+noise --corner tt,ss_cold,ff_hot`` at 7aa1b50 gives 9.70%, 9.07% and 9.76%,
+met at every corner, and the CI run of 301c02d (VREF 0.341 V) 9.64%, 9.06%
+and 9.69%. At tt the share of the fold current and the boosters fell from 6.5% to
 5.3% and that of the cascode from 0.8% to 0.6%, with the mid-band gain
 unchanged (28.26 against 28.25).

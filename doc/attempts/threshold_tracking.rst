@@ -180,8 +180,8 @@ is 25 codes of the driver's own trip and the figure of the row is
 rounding, and ff_hot misses by 4.8%.
 
 With calcmp's source at half an LSB (doc/failures/calcmp_half_lsb_source.rst),
-the gm boosters compensated and VREF at 0.341 V, the trim bench without
-mismatch gives 0.510, 0.509 and 0.555 PE at ss_cold, tt and ff_hot (balance
+the gm boosters compensated and VREF at 0.341 V (ddc4de8), the trim bench
+without mismatch gives 0.510, 0.509 and 0.555 PE at ss_cold, tt and ff_hot (balance
 and code 38/13, 43/18 and 46/21). ff_hot still misses by 5.6%, for the same
 reason as above: from ss_cold to ff_hot the LSB rises 25% (model bench) and
 the front-end gain 12% (12.97 to 14.51 uA/PE).

@@ -37,7 +37,7 @@ signoff/channel.toml trim --corner ss_cold``, 40 seeds). At 477deb7 the
 half-LSB source was in fact 1.2 to 1.4 LSB (doc/failures/calcmp_half_lsb_source.rst),
 so the search kept one code too many for most balances and VREF 0.355 V only
 centred that error. With the source at half an LSB and the gm boosters
-compensated, the same VREF gave 25 of 40 (0.508 to 0.534 PE apart from seed
+compensated (7aa1b50), the same VREF gave 25 of 40 (0.508 to 0.534 PE apart from seed
 21), and 0.341 V centres the 39 seeds from 0.489 to 0.516 PE. Seed 21 is the
 seed whose driver trips near the rest clamp: balance 16, code 0 with ERR set,
 0.311 PE.
