@@ -72,10 +72,13 @@ channel: all
 bench: all
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
-# front end and trim at the crossings of process, supply and temperature, outside CI
+# front end and trim at the crossings of process, supply and temperature, and
+# noise at every supply and temperature crossing of tt, ss and ff, outside CI
 CROSSINGS := ss_cold_rc_typical,ff_hot_low_vdd,ss_cold_high_vdd,ff_hot_rc_high,ss_cold_rc_low,ss_hot_low_vdd
+NOISE_CROSSINGS := tt_cold_low_vdd,tt_cold_high_vdd,tt_hot_low_vdd,tt_hot_high_vdd,ss_cold,ss_cold_high_vdd,ss_hot_low_vdd,ss_hot_high_vdd,ff_cold_low_vdd,ff_cold_high_vdd,ff_hot_low_vdd,ff_hot
 crossings: all
 	signoff sim signoff/crossings.toml frontend trim --corner $(CROSSINGS) --samples 0 -j 2 --out build/sim/crossings
+	signoff sim signoff/crossings.toml noise --corner $(NOISE_CROSSINGS) -j 4 --out build/sim/crossings_noise
 
 # datasheet curves from a run's folders, outside CI
 RUNS ?= build/signoff/channel

@@ -4,9 +4,12 @@ Crossings
 The signed-off corners pair slow devices with cold, low supply and high
 resistance, and fast devices with hot, high supply and low resistance. The
 crossings configuration (``signoff/crossings.toml``, which includes the
-channel configuration) adds six corners in which those pairings are broken,
-and ``make crossings`` runs the frontend bench and the trim bench without
-mismatch at each of them. They are not part of CI and gate nothing.
+channel configuration) adds thirteen corners in which those pairings are
+broken. ``make crossings`` runs the frontend bench and the trim bench without
+mismatch at the first six, and the noise bench at every crossing of the
+supply (1.62 and 1.98 V) and temperature (-20 and 85 C) ranges with typical,
+slow and fast devices, each with its own resistors and capacitors. They are
+not part of CI and gate nothing.
 
 ========================= ======= ========= ===== ========== ==========
 Corner                    Process VDD, V    T, C  Resistors  Capacitors
@@ -17,6 +20,13 @@ ss_cold_high_vdd          ss      1.98      -20   high       high
 ff_hot_rc_high            ff      1.98      85    high       high
 ss_cold_rc_low            ss      1.62      -20   low        low
 ss_hot_low_vdd            ss      1.62      85    high       high
+ss_hot_high_vdd           ss      1.98      85    high       high
+tt_cold_low_vdd           tt      1.62      -20   typical    typical
+tt_cold_high_vdd          tt      1.98      -20   typical    typical
+tt_hot_low_vdd            tt      1.62      85    typical    typical
+tt_hot_high_vdd           tt      1.98      85    typical    typical
+ff_cold_low_vdd           ff      1.62      -20   low        low
+ff_cold_high_vdd          ff      1.98      -20   low        low
 ========================= ======= ========= ===== ========== ==========
 
 Results
@@ -68,3 +78,26 @@ DIN 3.25 ns, node A 1.70 ns, driver 1.30 ns). At ff_hot_low_vdd the threshold
 lies at 0.77 of the 1 PE peak, so INP to DIN takes 3.43 ns. The delay bench
 in CI runs tt, ss_cold and ff_hot only, so the worst delay of the specified
 ranges lies at a corner that CI does not run.
+
+Noise
+-----
+
+The noise bench at slow devices and 85 C (``signoff sim
+signoff/crossings.toml noise --corner ss_hot_low_vdd,ss_hot_high_vdd`` at
+40950aa, extracted disc and DAC array, other blocks schematic) misses the
+10% row at both supplies.
+
+================= ========== =============== ========================
+Corner            Gain INP   Noise at INP,   Share of 1 PE peak, %
+                  to DIN     uV rms
+================= ========== =============== ========================
+ss_hot_low_vdd    26.4       138.5           10.19
+ss_hot_high_vdd   31.0       143.7           10.60
+================= ========== =============== ========================
+
+The sources of gm's output branch dominate. The output-side sink Ms2 with its
+source resistors gives 29% of the noise power at ss_hot_high_vdd and the tail
+Mt2 14%, both referred to INP through Gm = 1 / (R_D + 2/gm), which is least
+with R_D at its high corner and slow devices. The constant-gm tails carry 196
+uA there against 130 uA at ss_cold.
+
