@@ -154,7 +154,7 @@ foreach offset 1 0
   set bound_low = -1.5e-6
   set bound_high = 1.5e-6
   set step = 0
-  while $step < 24
+  while $step < 14
     let middle = ($bound_low + $bound_high)/2
     set middle = $&middle
     alter ibalance dc = $middle

@@ -129,6 +129,8 @@ N 260 -290 350 -290 {lab=S1}
 N 260 -190 350 -190 {lab=S1}
 N 410 -290 500 -290 {lab=S2}
 N 410 -190 500 -190 {lab=S2}
+N 260 -240 350 -240 {lab=S1}
+N 410 -240 500 -240 {lab=S2}
 N 260 -320 160 -320 {lab=S1}
 N 500 -320 600 -320 {lab=S2}
 N 260 -470 260 -500 {lab=VDD}
@@ -350,9 +352,8 @@ T {27 times the diode of
 the constant-gm cell,
 holds the 1 pe gain that
 the l 4 um sinks gave} 506 -99 0 0 0.2 0.2 {}
-T {two unit segments in
-parallel, gm 0.67 ma/v
-at tt} 386 -259 0 0 0.2 0.2 {}
+T {three unit segments in
+parallel, below 2/gm} 515 -228 0 0 0.2 0.2 {}
 T {12 icgm units, short
 enough that the
 degeneration holds
@@ -496,6 +497,7 @@ C {lab_pin.sym} 460 -440 0 0 {name=l105 sig_type=std_logic lab=TG}
 C {lab_pin.sym} 460 -350 0 0 {name=l106 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 380 -310 1 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 -210 1 0 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 -260 1 0 {name=l250 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 -260 3 0 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 -260 3 0 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 200 0 0 {name=l111 sig_type=std_logic lab=SG}
@@ -573,6 +575,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -130 0 0 {name=Mp1 L=0.35 W=216 nf=12 mul
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -130 0 0 {name=Mp2 L=0.35 W=216 nf=12 mult=1 ad=31.32 pd=219.48 as=36.54 ps=256.06 nrd=0.001343 nrs=0.001343 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 380 -290 1 0 {name=Rda W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 380 -190 1 0 {name=Rdb W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 -240 1 0 {name=Rdc W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 60 200 0 1 {name=Ms1 L=2 W=96 nf=12 mult=1 ad=13.92 pd=99.48 as=16.24 ps=116.06 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 40 300 2 0 {name=Rs1a W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 180 300 2 0 {name=Rs1b W=1.41 L=4.4 model=res_high_po spiceprefix=X mult=1}

@@ -242,9 +242,9 @@ wide-swing} -1600 -620 0 0 0.4 0.4 {}
 T {bias branches} -1340 -620 0 0 0.4 0.4 {}
 T {bias
 decoupling} -820 -620 0 0 0.4 0.4 {}
-T {mirror 1:20, trim into
+T {mirror 1:18, trim into
 the mirror input} -560 -620 0 0 0.4 0.4 {}
-T {fixed sink, 25 units of ibias} -200 620 0 0 0.4 0.4 {}
+T {fixed sink, 23 units of ibias} -200 620 0 0 0.4 0.4 {}
 T {coupling} 60 -620 0 0 0.4 0.4 {}
 T {servo amplifier} 200 -620 0 0 0.4 0.4 {}
 T {precharge switch} 840 -620 0 0 0.4 0.4 {}
@@ -268,7 +268,7 @@ T {mout swing couples in
 through cgd} -754 -219 0 0 0.2 0.2 {}
 T {overdrive 0.3 v for the
 input pole} -274 -369 0 0 0.2 0.2 {}
-T {1:20} -14 -369 0 0 0.2 0.2 {}
+T {1:18} -14 -369 0 0 0.2 0.2 {}
 T {small drain on mout,
 still far above 1/gm at
 din} -14 -269 0 0 0.2 0.2 {}
@@ -388,11 +388,11 @@ C {sky130_fd_pr/nfet_01v8.sym} -1180 390 0 0 {name=Mdc_bnc L=10 W=10 nf=1 mult=1
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -780 -250 0 0 {name=Mdc_bpc L=10 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -260 -400 0 1 {name=M1 L=0.35 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -300 0 0 {name=M1c L=1 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -40 -400 0 0 {name=M2 L=0.35 W=50 nf=10 mult=1 ad=7.25 pd=52.9 as=8.7 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 1 {name=M2c L=0.5 W=60 nf=10 mult=1 ad=8.7 pd=62.9 as=10.44 ps=75.48 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -40 -400 0 0 {name=M2 L=0.35 W=45 nf=18 mult=1 ad=6.525 pd=50.22 as=7.25 ps=55.8 nrd=0.00644444 nrs=0.00644444 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 1 {name=M2c L=0.5 W=54 nf=18 mult=1 ad=7.83 pd=59.22 as=8.7 ps=65.8 nrd=0.00537037 nrs=0.00537037 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -120 170 0 0 {name=Rsk W=0.35 L=330 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} -40 -40 0 0 {name=Msk_c L=0.5 W=60 nf=12 mult=1 ad=8.7 pd=63.48 as=10.15 ps=74.06 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -40 80 0 0 {name=Msk L=2 W=250 nf=25 mult=1 ad=37.7 pd=267.5 as=37.7 ps=267.5 nrd=0.00116 nrs=0.00116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -40 80 0 0 {name=Msk L=2 W=230 nf=23 mult=1 ad=34.8 pd=246.96 as=34.8 ps=246.96 nrd=0.00126087 nrs=0.00126087 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 -400 0 0 {name=Msrc L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=Mtrim L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -280 10 2 0 {name=Rtrim W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}

@@ -8,7 +8,7 @@ until node A of the current comparator balances, and the threshold is then set 2
 (0.5 PE) below that balance.
 
 ```
-PMT -> 30 m cable -> 50 ohm -> 1 kohm -> INP --+-- gm ------ OUT --> mirror 1:20 --- MOUT
+PMT -> 30 m cable -> 50 ohm -> 1 kohm -> INP --+-- gm ------ OUT --> mirror 1:18 --- MOUT
                               1 kohm -> INN --+   (PMOS pair, R_D,      (servo holds MOUT
                                                    NMOS cascode)         at VMID, PRE)
                                                                             | C_C
