@@ -70,34 +70,45 @@ Delay
 -----
 
 ``signoff sim signoff/crossings.toml delay --corner
-ss_hot_low_vdd,ff_hot_low_vdd`` at ddc4de8 (extracted disc and DAC array,
-other blocks schematic) gives 6.25 ns at slow devices, 1.62 V and 85 C and
-5.67 ns at fast devices, 1.62 V and 85 C, against 5.64 ns at ss_cold from the
-delay bench at the same revision. At ss_hot_low_vdd every share grows (INP to
-DIN 3.25 ns, node A 1.70 ns, driver 1.30 ns). At ff_hot_low_vdd the threshold
-lies at 0.77 of the 1 PE peak, so INP to DIN takes 3.43 ns. The delay bench
-in CI runs tt, ss_cold and ff_hot only, so the worst delay of the specified
-ranges lies at a corner that CI does not run.
+ss_hot_low_vdd,ff_hot_low_vdd`` at 9af31ad (extracted disc and DAC array,
+other blocks schematic) gives 6.27 ns at slow devices, 1.62 V and 85 C and
+5.71 ns at fast devices, 1.62 V and 85 C, against 5.65 ns at ss_cold from the
+delay bench in the CI run of the same revision. At ss_hot_low_vdd every share
+grows (INP to DIN 3.25 ns, node A 1.71 ns, driver 1.32 ns). At
+ff_hot_low_vdd the threshold lies at 0.76 of the 1 PE peak, so INP to DIN
+takes 3.44 ns. The delay bench in CI runs tt, ss_cold and ff_hot only, so the
+worst delay of the specified ranges lies at a corner that CI does not run.
 
 Noise
 -----
 
-The noise bench at slow devices and 85 C (``signoff sim
-signoff/crossings.toml noise --corner ss_hot_low_vdd,ss_hot_high_vdd`` at
-40950aa, extracted disc and DAC array, other blocks schematic) misses the
-10% row at both supplies.
+The table gives the noise row's figure at every crossing of supply and
+temperature with typical, slow and fast devices, each with its own resistors
+and capacitors (``signoff sim`` on signoff/crossings.toml at 9af31ad, VREF
+0.332 V, extracted disc and DAC array, other blocks schematic). It was made by
+a copy of the noise bench that ends once the figure at DIN is printed, so the
+bench's node A part (row cal_noise) was not run at these corners. The limit is
+10% of the 1 PE peak at INP.
 
-================= ========== =============== ========================
-Corner            Gain INP   Noise at INP,   Share of 1 PE peak, %
-                  to DIN     uV rms
-================= ========== =============== ========================
-ss_hot_low_vdd    26.4       138.5           10.19
-ss_hot_high_vdd   31.0       143.7           10.60
-================= ========== =============== ========================
+================= ========== =============== ============
+Corner            Gain INP   Noise at INP,   Share of 1 PE
+                  to DIN     uV rms          peak, %
+================= ========== =============== ============
+tt_cold_low_vdd   25.8       108.4           7.89
+tt_cold_high_vdd  29.5       112.8           8.21
+tt_hot_low_vdd    25.8       116.4           8.59
+tt_hot_high_vdd   33.2       118.8           8.79
+ss_cold           26.3       110.1           8.03
+ss_cold_high_vdd  28.1       118.2           8.62
+ss_hot_low_vdd    26.5       122.4           9.03
+ss_hot_high_vdd   32.1       125.5           9.28
+ff_cold_low_vdd   25.2       103.8           7.55
+ff_cold_high_vdd  30.6       107.0           7.78
+ff_hot_low_vdd    24.7       112.7           8.33
+ff_hot            33.8       115.4           8.56
+================= ========== =============== ============
 
-The sources of gm's output branch dominate. The output-side sink Ms2 with its
-source resistors gives 29% of the noise power at ss_hot_high_vdd and the tail
-Mt2 14%, both referred to INP through Gm = 1 / (R_D + 2/gm), which is least
-with R_D at its high corner and slow devices. The constant-gm tails carry 196
-uA there against 130 uA at ss_cold.
-
+The worst case is slow devices at 1.98 V and 85 C, where the constant-gm
+tails carry the most current and R_D is at its high corner. There the sinks
+with their source resistors give 28% of the noise power at INP, the two 1 kohm
+input resistors 16%, the tails 14% and R_D 4%.

@@ -202,9 +202,16 @@ ff_hot; at ss_cold the row is judged on 40 seeds.
 
 .. include:: results.rst
 
+These tables are from revision 301c02d, before R_D was reduced to three
+segments and the mirror set to 1:18. At 9af31ad the noise bench gives 8.51,
+8.03 and 8.56% of the 1 PE peak at tt, ss_cold and ff_hot (CI run), and its
+figure lies between 7.55 and 9.28% at the twelve crossings of supply and
+temperature with typical, slow and fast devices (crossings.rst). The worst
+of them is slow devices at 1.98 V and 85 C.
+
 The delay row is judged at tt, ss_cold and ff_hot. At slow and at fast devices
 with 1.62 V and 85 C, which the delay bench does not run, the delay is longer
-than at ss_cold (6.25 and 5.67 ns against 5.64 ns at ddc4de8, crossings.rst),
+than at ss_cold (6.27 and 5.71 ns against 5.65 ns at 9af31ad, crossings.rst),
 so ss_cold's figure is not the worst case of the specified ranges.
 
 Overload recovery is the least delay after the start of a 4000 PE pulse at

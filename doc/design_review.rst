@@ -183,6 +183,10 @@ other blocks from their schematics.
      - gm's two gain-boost loops had 40 to 52 degrees, and the stability bench did not open them.
      - NMOS capacitors on the booster outputs, cascodes at L 0.25 um; both loops in the stability bench.
      - CI run of 301c02d, stability bench: least 63.4 degrees (ff_hot).
+   * - 12
+     - Noise reached 10.6% at slow devices and 85 C, which no bench ran.
+     - R_D of three segments, mirror 1:18; noise at every supply and temperature crossing.
+     - 9af31ad: 7.55 to 9.28% over twelve crossings (crossings.rst).
 
 Model, logic and flow
 ---------------------

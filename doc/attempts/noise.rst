@@ -118,3 +118,7 @@ met at every corner, and the CI run of 301c02d (VREF 0.341 V) 9.64%, 9.06%
 and 9.69%. At tt the share of the fold current and the boosters fell from 6.5% to
 5.3% and that of the cascode from 0.8% to 0.6%, with the mid-band gain
 unchanged (28.26 against 28.25).
+
+The three CI corners leave out slow devices at 85 C, where the row was missed
+(10.19% at 1.62 V and 10.60% at 1.98 V at 84a435b). The fix, a smaller R_D
+with the mirror at 1:18, is in doc/failures/noise_slow_hot.rst.

@@ -28,26 +28,28 @@ and LVS in `signoff/disc.toml` and `signoff/dac_array.toml` (both SIGNOFF PASS),
 extracted in every channel bench; the other blocks are schematics. The channel configuration ends
 SIGNOFF OPEN: every row that fails stands in `signoff/pending`. The electrical table (minimum,
 typical and maximum over the corners) and the full table by corner are in doc/datasheet.rst
-(doc/results.rst, generated from that run by doc/results.py).
+(doc/results.rst, generated from that run by doc/results.py). Rows that name 9af31ad (R_D of three
+segments, mirror 1:18, VREF 0.332 V) come from the channel benches of the `.ci/run` of that revision
+in a clean clone, and doc/results.rst is not yet regenerated from it.
 
 | Row | Figure | Limit | Status |
 |---|---|---|---|
-| Threshold after trim, seeds within 5% of 0.5 PE, ss_cold | 39 of 40 (0.489 to 0.516 PE; seed 21 at 0.311 PE, its driver tripping near the rest clamp), threshold at TOT's first rise | 39 of 40 | met |
-| Threshold without mismatch, tt and ff_hot | 0.509 and 0.555 PE | 0.475 to 0.525 (own row) | missed at ff_hot (pending) |
+| Threshold after trim, seeds within 5% of 0.5 PE, ss_cold | 39 of 40 at 9af31ad (0.484 to 0.518 PE; seed 29 at 0.469 PE, its balance of 23 codes below OFS, ERR high), threshold at TOT's first rise | 39 of 40 | met |
+| Threshold without mismatch, tt and ff_hot | 0.498 and 0.540 PE (trim bench at 9af31ad) | 0.475 to 0.525 (own row) | missed at ff_hot (pending) |
 | DAC monotonic, DNL, INL, 40 seeds, three corners | 0.179 / 0.118 LSB worst | 0.5 / 0.25 LSB | met, extracted array |
 | Calibration cycles, 1 PE fires, 0.3 PE quiet, ERR low | 122, 1, 0, 0 at every corner | 128 | met |
 | Pulses after DONE other than the test pulses | 0 at every corner | 0 (own row) | met |
-| Power at tt | 2.31 mW | 2.5 mW | met |
-| Delay, 1 PE | 4.64 tt, 5.64 ss_cold, 4.85 ff_hot ns | 5 ns | missed at ss_cold (pending), and by more at slow and at fast devices with 1.62 V and 85 C (6.25 and 5.67 ns at ddc4de8, doc/crossings.rst), which the delay bench does not run |
-| Input noise | 9.643 tt, 9.056 ss_cold, 9.691 ff_hot % | 10% | met |
+| Power at tt | 2.21 mW at 9af31ad | 2.5 mW | met |
+| Delay, 1 PE | 4.65 tt, 5.65 ss_cold, 4.86 ff_hot ns at 9af31ad | 5 ns | missed at ss_cold (pending), and by more at slow and at fast devices with 1.62 V and 85 C (6.27 and 5.71 ns at 9af31ad, doc/crossings.rst), which the delay bench does not run |
+| Input noise | 8.509 tt, 8.026 ss_cold, 8.563 ff_hot % at 9af31ad; 7.55 to 9.28% over the twelve supply and temperature crossings (doc/crossings.rst) | 10% | met |
 | Node A noise in the decision filter's band, CAL high | 0.034 to 0.153 LSB rms | 0.25 (own row) | met |
 | TOT one pulse each, widths rising, 1 to 4000 PE | one pulse each at every corner | | met |
 | Overload recovery | 1.5 us | 1 us (own row) | missed (pending) |
-| Least phase margin (reference OTA, constant-gm cell, both gain boosters of gm, MOUT servo) | 63.4 deg (ff_hot, output booster) | 60 deg | met |
+| Least phase margin (reference OTA, constant-gm cell, both gain boosters of gm, MOUT servo) | 64.9 deg at 9af31ad (ff_hot) | 60 deg | met |
 | Bias start-up | 12.2 us (tt) | 20 us | met |
 | INP at 4000 PE | 0.028 V above VSS at least | within the rails (own rows) | met |
 | PRE release, ss_cold, 10 seeds | no false pulse, one pulse at 1 PE | own rows | met |
-| Least seed's front-end gain | 0.926 of nominal | 0.85 (own row) | met |
+| Least seed's front-end gain | 0.905 of nominal at 9af31ad | 0.85 (own row) | met |
 | Model threshold against the transistors' | 0.022 to 0.145% | 3% | met (model, with block runs at each corner) |
 | calcmp's half-LSB source | 0.460 to 0.544 LSB | 0.4 to 0.6 LSB (own row) | met |
 | Model's DAC DNL | 0.038 LSB worst (tt) | 0.5 LSB (own row) | met |
