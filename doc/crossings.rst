@@ -33,10 +33,11 @@ Results
 -------
 
 One run of ``make crossings`` on the schematic netlists at revision 54fced6
-with VREF 0.342 V. ss_hot_low_vdd was added later, for the delay, and has
-no row in this table. The threshold is the trim bench's nominal threshold, which
-lies within half an LSB (2%) of the 25-code value; the window is 0.475 to
-0.525 PE.
+with VREF 0.342 V. ss_hot_low_vdd was added later, for the delay, and has no
+row in this table, and the seven corners after it in the table above are for
+the noise bench only. The threshold is the trim bench's nominal threshold,
+which lies within half an LSB (2%) of the 25-code value; the window is 0.475
+to 0.525 PE.
 
 ========================= ========= ========== ========= ======== ========
 Corner                    Threshold Gain,      Balance / Least    Clamp at
@@ -90,10 +91,10 @@ a copy of the noise bench that ends once the figure at DIN is printed, so the
 bench's node A part (row cal_noise) was not run at these corners. The limit is
 10% of the 1 PE peak at INP.
 
-================= ========== =============== ============
+================= ========== =============== =============
 Corner            Gain INP   Noise at INP,   Share of 1 PE
                   to DIN     uV rms          peak, %
-================= ========== =============== ============
+================= ========== =============== =============
 tt_cold_low_vdd   25.8       108.4           7.89
 tt_cold_high_vdd  29.5       112.8           8.21
 tt_hot_low_vdd    25.8       116.4           8.59
@@ -106,7 +107,7 @@ ff_cold_low_vdd   25.2       103.8           7.55
 ff_cold_high_vdd  30.6       107.0           7.78
 ff_hot_low_vdd    24.7       112.7           8.33
 ff_hot            33.8       115.4           8.56
-================= ========== =============== ============
+================= ========== =============== =============
 
 The worst case is slow devices at 1.98 V and 85 C, where the constant-gm
 tails carry the most current and R_D is at its high corner. There the sinks

@@ -35,16 +35,16 @@ Change                                                     Noise, %
 ========================================================== ========
 none                                                       10.60
 R_D of three segments, mirror 1:20                         9.21
-sink degeneration doubled (one segment per sink, twelve    10.69
-in the reference diodes)
+sink degeneration doubled                                  10.69
 pair W 324 um in place of 216 um                           10.33
 R_D of three segments, mirror 1:17                         9.59
 R_D of three segments, mirror 1:18, MOUT sink 22 units     9.25
 ========================================================== ========
 
-Doubling the sink degeneration lowered the sinks' own share from 29% to 17%,
-but the share of the fold current source and the booster rose from 6% to 16%,
-as it had at L = 4 um (doc/attempts/noise.rst, attempt 1). A wider pair raises
-gm only slowly in moderate inversion. With the mirror at 1:17 the mid-band
-gain from INP to DIN at tt fell to 27.3 from 29.0, so the threshold would have
-moved up by about 6%; 1:18 gives 29.0 again.
+Doubling the sink degeneration (one segment per sink, twelve in the reference
+diodes) lowered the sinks' own share from 29% to 17%, but the share of the
+fold current source and the booster rose from 6% to 16%, as it had at L = 4 um
+(doc/attempts/noise.rst, attempt 1). A wider pair raises gm only slowly in
+moderate inversion. With the mirror at 1:17 the mid-band gain from INP to DIN
+at tt fell to 27.3 from 29.0, so the threshold would have moved up by about
+6%; 1:18 gives 29.0 again.
